@@ -1,0 +1,60 @@
+# pa60 build: netlists, benches and sign-off
+
+SHELL := /bin/bash
+PYTHON ?= python3
+JOBS ?= 8
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc \
+	--tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all netlist test typical check signoff review-cases trim-samples psrr-paths unit-nx clean
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 without a ~/.xschem when several start at once
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc | build/xschem
+	@mkdir -p $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+build/xschem:
+	mkdir -p $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# the whole amplifier at typical: a 60 GHz tone with the bias running
+typical: netlist
+	signoff sim signoff/pa60.toml tone --corner tt
+
+signoff: netlist
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+check: netlist test signoff
+
+# outside CI: the review's failing cases, each on a patched copy
+review-cases: netlist
+	@for patch in tests/cases/*.patch; do tests/cases/run_case.sh $$(basename $$patch .patch); done
+
+# outside CI: 200 fixed-seed mismatch samples of the trim at tt, ss_cold and ff_cold
+trim-samples: netlist
+	@for corner in tt ss_cold ff_cold; do signoff sim signoff/pa60.toml trim --corner $$corner --samples 200; done
+
+# outside CI: supply rejection path by path, and the unit's MSG against its size
+psrr-paths: netlist
+	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do signoff sim signoff/pa60.toml psrr_paths --corner $$corner | head -n 1; done
+
+unit-nx: netlist
+	signoff sim signoff/pa60.toml unit_nx --corner ss_hot
+
+clean:
+	rm -rf build

@@ -1,0 +1,195 @@
+"""Output P1dB of pa60 at 60 GHz, with the bias filter and the device temperature in steady state."""
+
+import resource
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from pa60 import bench, measure, spice, steady  # noqa: E402
+
+F0 = 60e9
+SAMPLES_PER_CYCLE = 80
+STEP = 1 / (F0 * SAMPLES_PER_CYCLE)
+RUN_NS = 0.5
+FIT_FROM = 0.2e-9
+CYCLES = 15
+CODE = 16
+
+# coarse below compression, then 1 dB steps until the gain has fallen 3 dB
+FIRST_LEVELS = [-20.0, -10.0, -4.0, -1.0]
+FINE_STEP_DB = 1.0
+MAX_LEVELS = 16
+STOP_COMPRESSION_DB = 3.0
+MAX_RUNS = 6
+
+# 0.5 mV on the base bias is 2 % of collector current, well inside 0.1 dB of P1dB
+TOLERANCE = [0.5e-3, 0.25]
+MAX_STEP = [50e-3, 30.0]
+DELTAS = [2e-3, 1.0]
+
+
+class Circuit:
+    """Probe names inside pa60, read from the netlists that signoff supplies."""
+
+    def __init__(self, netlist):
+        text = bench.read(netlist) + bench.read(spice.ROOT / "spice" / "pa60_core.spice")
+        unit = bench.subcircuit(text, "pa_unit")
+        devices = bench.instances(unit, "npn13G2")
+        if len(devices) < 4:
+            raise spice.SimulationError(f"pa_unit holds {len(devices)} npn13G2 instances")
+        core = bench.subcircuit(text, "pa60_core")
+        filters = bench.instances(core, "bias_filter")
+        if len(filters) != 2:
+            raise spice.SimulationError(f"pa60_core holds {len(filters)} bias_filter instances")
+        resistors = bench.instances(bench.subcircuit(text, "bias_filter"), "rppd")
+        if len(resistors) != 1:
+            raise spice.SimulationError("bias_filter must hold one rppd")
+        self.thermal = [f"xpa.xcore.{unit_name}.{device}.t" for unit_name in ("xunit_a", "xunit_b")
+                        for device in devices]
+        self.filter_nodes = ["xpa.xcore.bf_a", "xpa.xcore.bf_b"]
+        self.resistor = f"@n.xpa.xcore.{filters[0]}.{resistors[0]}.nr1[r_dc]"
+
+
+def run_level(settings, circuit, folder, name, emf, state):
+    """One short transient from the slow states given; returns the drift and the figures."""
+    v_filter, rise = state
+    ic = " ".join([f"v({node})={v_filter:.6f}" for node in circuit.filter_nodes]
+                  + [f"v({node})={rise:.4f}" for node in circuit.thermal])
+    vectors = ["v(rfout)", "i(vsupply)", "v(xpa.xcore.bf_a)", "v(xpa.xcore.bf_b)", "v(xpa.vbias)",
+               "v(xpa.xcore.c_a)", "v(xpa.xcore.e_a)", "v(xpa.xcore.c_b)", "v(xpa.xcore.e_b)"]
+    vectors += [f"v({node})" for node in circuit.thermal]
+
+    def body(start):
+        return "\n".join([
+            bench.pins(CODE, f"vsignal src 0 sin(0 {emf:.6g} {F0:g})", start),
+            f".ic {ic}",
+            ".options method=gear reltol=1e-4 maxord=2",
+            ".control",
+            "op",
+            f"let r_filter = {circuit.resistor}",
+            "print r_filter",
+            f"tran {STEP:.10g} {RUN_NS}n 0 {2 * STEP:.10g}",
+            f"linearize {' '.join(vectors)}",
+            f"wrdata {name}.txt {' '.join(vectors)}",
+            ".endc",
+        ])
+
+    texts = [spice.deck(f"pa60 p1db {name}", spice.header(settings["header"]), settings["netlist"], body(start))
+             for start in bench.STARTS]
+    log, _ = spice.run_first(texts, folder, name)
+    r_filter = spice.values(log, ["r_filter"])["r_filter"]
+    data = spice.table(folder / f"{name}.txt", vectors)
+    t = data["time"]
+    filter_mean = (data["v(xpa.xcore.bf_a)"] + data["v(xpa.xcore.bf_b)"]) / 2
+    rise_mean = np.mean([data[f"v({node})"] for node in circuit.thermal], axis=0)
+    drift = [measure.slope(t, filter_mean, F0, FIT_FROM), measure.slope(t, rise_mean, F0, FIT_FROM)]
+    supply = -settings["vdd"] * measure.late_mean(t, data["i(vsupply)"], F0, CYCLES)
+    base_a = (measure.late_mean(t, data["v(xpa.vbias)"], F0, CYCLES)
+              - measure.late_mean(t, data["v(xpa.xcore.bf_a)"], F0, CYCLES)) / r_filter
+    figures = {
+        "pout_dbm": measure.dbm(measure.tone_power(t, data["v(rfout)"], F0, CYCLES)),
+        "pdc_w": supply,
+        "vce_peak_v": max(measure.late_peak(t, data[f"v(xpa.xcore.c_{unit})"] - data[f"v(xpa.xcore.e_{unit})"],
+                                            F0, CYCLES) for unit in "ab"),
+        "ib_net_a": base_a,
+    }
+    return drift, figures
+
+
+def quiescent(settings, circuit, folder):
+    """Filter voltage and device temperature rise at the operating point, with no drive."""
+    names = [f"v({node})" for node in circuit.filter_nodes + circuit.thermal]
+    texts = [spice.deck("pa60 p1db quiescent", spice.header(settings["header"]), settings["netlist"],
+                        "\n".join([bench.pins(CODE, start=start), ".options method=gear reltol=1e-4", ".control",
+                                   "op", *[f"print {name}" for name in names], ".endc"]))
+             for start in bench.STARTS]
+    found = spice.values(spice.run_first(texts, folder, "quiescent")[0], names)
+    filter_v = np.mean([found[f"v({node})"] for node in circuit.filter_nodes])
+    rise = np.mean([found[f"v({node})"] for node in circuit.thermal])
+    return np.array([filter_v, rise])
+
+
+def levels():
+    yield from FIRST_LEVELS
+    level = FIRST_LEVELS[-1]
+    while True:
+        level += FINE_STEP_DB
+        yield level
+
+
+def main():
+    started = clock.process_time()
+    settings = spice.environment()
+    folder = Path(settings["dir"])
+    circuit = Circuit(settings["netlist"])
+
+    state = quiescent(settings, circuit, folder)
+    print(f"quiescent_filter_v = {state[0]:.5f}")
+    print(f"quiescent_rise_k = {state[1]:.3f}")
+    jacobian = None
+
+    sweep = []
+    previous = []
+    for index, pin in enumerate(levels()):
+        if index >= MAX_LEVELS:
+            break
+        emf = measure.emf_for(pin)
+        guess = state if len(previous) < 2 else state + (state - previous[-2]) * 0.5
+
+        def drift(x, count=[0]):
+            count[0] += 1
+            return run_level(settings, circuit, folder, f"level{index:02d}_run{count[0]}", emf, x)
+
+        first = None
+        if jacobian is None:
+            jacobian, *first = steady.finite_difference(drift, guess, DELTAS)
+        result = steady.solve(drift, guess, jacobian, TOLERANCE, MAX_RUNS, MAX_STEP, first)
+        previous.append(state)
+        state, jacobian = result.x, result.jacobian
+        figures = result.record
+        gain = figures["pout_dbm"] - pin
+        sweep.append((pin, figures, result))
+        print(f"level {index}: pin {pin:+.1f} dBm, pout {figures['pout_dbm']:+.2f} dBm, gain {gain:.2f} dB, "
+              f"runs {result.runs}, filter {state[0]:.4f} V, rise {state[1]:.2f} K, "
+              f"last steps {result.step[0] * 1e3:.3f} mV {result.step[1]:.3f} K"
+              + ("" if result.converged else ", not converged"))
+        if len(sweep) >= 3 and sweep[0][1]["pout_dbm"] - sweep[0][0] - gain >= STOP_COMPRESSION_DB:
+            break
+
+    pin = np.array([level for level, _, _ in sweep])
+    pout = np.array([figures["pout_dbm"] for _, figures, _ in sweep])
+    pdc = np.array([figures["pdc_w"] for _, figures, _ in sweep])
+    pin_1db, p1db = measure.compression(pin, pout)
+    nearest = int(np.argmin(np.abs(pin - pin_1db)))
+    _, _, at_p1db = sweep[nearest]
+
+    print(f"small_signal_gain_db = {pout[0] - pin[0]:.3f}")
+    print(f"pin_1db_dbm = {pin_1db:.3f}")
+    print(f"p1db_dbm = {p1db:.3f}")
+    print(f"pdc_mw = {1e3 * measure.at_level(pin, pdc, pin_1db):.3f}")
+    print(f"vce_peak_v = {measure.at_level(pin, [f['vce_peak_v'] for _, f, _ in sweep], pin_1db):.4f}")
+    print(f"ib_net_ua = {1e6 * measure.at_level(pin, [f['ib_net_a'] for _, f, _ in sweep], pin_1db):.2f}")
+    print(f"psat_dbm = {pout.max():.3f}")
+    print(f"pae_peak_pct = {measure.pae_pct(pin, pout, pdc).max():.3f}")
+    print(f"drift_filter_mv_per_us = {at_p1db.drift[0] * 1e3 * 1e-6:.4f}")
+    print(f"drift_rise_k_per_us = {at_p1db.drift[1] * 1e-6:.4f}")
+    print(f"step_filter_mv = {at_p1db.step[0] * 1e3:.4f}")
+    print(f"step_rise_k = {at_p1db.step[1]:.4f}")
+    print(f"levels = {len(sweep)}")
+    print(f"runs = {sum(result.runs for _, _, result in sweep) + len(DELTAS)}")
+    unconverged = [index for index, (_, _, result) in enumerate(sweep) if not result.converged]
+    print(f"unconverged_levels = {len(unconverged)}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {clock.process_time() - started + children.ru_utime + children.ru_stime:.1f}")
+    if not at_p1db.converged:
+        print("the level nearest P1dB did not reach its steady state", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

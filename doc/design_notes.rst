@@ -1,0 +1,107 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with what caused it and what was done.
+Figures are schematic unless said otherwise, and come from ``signoff sim`` runs of the named bench.
+
+DAC unit sources lose current at low headroom
+---------------------------------------------
+A single PMOS unit source lost 5.6 % of its current at L = 1 um, 4.0 % at L = 2 um and still 1.2 % at
+L = 12 um when the headroom at ss_cold went from 0.46 V down to 0.16 V. The lv PMOS has a floor of
+output conductance that channel length alone does not remove. Each unit is now a self-cascode: a
+48/1 um PMOS on the VDD side in triode under a 336/1 um PMOS at the output, gates tied. The same test
+then loses 0.76 % (bench ``dac``, ss_cold), at about three times the area of the plain source.
+
+DAC path carries more supply ripple than planned
+------------------------------------------------
+The plan allowed -60 dB from VDD to a base through the DAC and the replica node. The source array's
+drain capacitance (about 17 pF) couples VDD straight into the replica node, and the gate line does not
+follow VDD exactly, so the replica node carries -21 dB at tt and -15 dB at ss_hot at 10 MHz, and the
+buffer input still -37 dB behind the replica filter (bench ``dac``). It partly cancels the buffer's
+own path, and the whole rejection at the bases is 44.9 dB at tt (bench ``psrr``). The replica filter
+was kept at 20 kohm and 5 pF. A corner near 400 kHz (80 kohm with 5 pF) would restore the planned
+share if a corner comes close to the 30 dB limit.
+
+Buffer input pair flipped the loop sign at low headroom
+-------------------------------------------------------
+With a plain NMOS input pair sized for offset, the first stage left saturation at 0.157 V of output
+headroom, and the operating point settled on a branch with positive feedback that still showed a
+large "DC gain". The input pair and the mirror are now self-cascodes, and the loop bench fails its
+run when the loop gain's phase at 1 kHz lies beyond 90 degrees, so a reversed loop can never pass as
+a large gain.
+
+A real Miller capacitor costs supply rejection
+----------------------------------------------
+A Miller capacitor ties the output PMOS's gate to the quiet output, so the gate no longer follows VDD
+and the buffer's rejection falls. The dominant pole is set instead by 29.4 pF from the first-stage
+output to VDD, and the Miller capacitor is only 0.1 pF. The buffer alone then rejects VDD by 25.1 dB
+at tt and 22.4 dB at ss_cold at 10 MHz, in a run outside the benches with an ideal source in place of the DAC, short of its 23 dB share at
+ss_cold. The limit is the gate-drain overlap of the output device (about 0.9 pF) against the gate
+decoupling.
+
+Whole-circuit operating point fails at ff_hot
+---------------------------------------------
+From ngspice's default start, the operating point of the whole circuit fails at ff_hot with a NaN in
+the self-heating temperature limiter of the replica (``xpa.xrep.xq1``), and it also failed with
+``reltol=1e-4`` or a supply resistance of 1 ohm. The decks set
+``.nodeset v(xpa.rep)=0.9 v(xpa.rep_f)=0.9 v(xpa.vbias)=0.9``, from which it converges (a start at
+0.88 V or 0.90 V works, 0.86 V does not).
+
+Emitter feed inductance limits the gain
+---------------------------------------
+At tt an emitter feed inductance of 15 pH costs about 2 dB of MAG and 20 pH about 3 dB, which would
+break S21. The feed is taken as 10 pH, which needs the emitter strap to drop straight to the ground
+plane through vias when the unit is drawn.
+
+P1dB sweep over its CPU budget
+------------------------------
+The first p1db bench started its secant iteration at every level from a diagonal Jacobian
+(-1/70 ns for the filter, -1/5 ns for the temperature). The two states are strongly coupled through
+the base current's temperature coefficient, so the iteration wandered and took four runs at many
+levels: 575 s of CPU at tt and 359 s at ss_hot, against 300 s. The bench now takes the Jacobian by
+finite differences once, at the first level, and lets the secant updates carry it, with runs of
+0.5 ns and a tolerance of 0.5 mV and 0.25 K. ss_hot then took 217 s in 35 runs, and P1dB moved by
+0.05 dB.
+
+Supply-rejection bench did not parse
+------------------------------------
+``meas ac ... find vdb(vdd) - vdb(node)`` is not valid ngspice syntax. The difference is now formed
+as a vector with ``let`` and then measured.
+
+Power-up settles slowly
+-----------------------
+After VDD and IREF ramp up over 1 us, the supply current takes 7.9 us to settle within 1 % at tt
+(bench ``powerup``). The buffer stays off until its bias current passes the NMOS threshold (about
+2.8 us), then overshoots to 1.03 V, and after that the DAC's output creeps with a time constant near
+2 us, which is its gate line (the source array's gate capacitance) charged from the 10 uA reference.
+
+A missing beta-compensation resistor is invisible to the rows
+-------------------------------------------------------------
+With the replica's bases wired straight to the replica node, tone gain at tt fell only from 9.23 dB
+to 9.02 dB, because the ballast and the emitter resistance degenerate the units, and the trim takes
+the current error out. No row catches this slip, so the planted circuit fault is another one: the
+buffer's gate decoupling returned to VSS, which takes the rejection at tt from 44.9 dB to 10.3 dB.
+
+Buffer leaves saturation with a resistive supply
+------------------------------------------------
+The benches first fed VDD through 1 ohm and 1 nH. At ss_hot the macro draws about 40 mA, so its pin
+sat near 1.10 V, below the specified 1.14 V, and the buffer's DC loop gain fell to 33.8 dB against
+the 40 dB row (bench ``loop``), because its output PMOS left saturation. The specification's supply
+range applies at the macro's pins, so every bench now feeds VDD through 0.1 ohm and 1 nH, and the
+same corner gives 47.2 dB. The buffer has only about 30 mV of supply margin there, which the layout's
+supply drop must respect.
+
+Operating points of some mismatch samples fail
+----------------------------------------------
+Even with the start voltages above, one mismatch sample of 60 (ff_cold, sample 2, code 13) failed its
+operating point with the same NaN in the replica's temperature limiter. The command benches now try
+the bias-node starts 0.9, 0.88, 0.92 and 0.86 V in that order, keep the first run that passes, and
+the trim bench prints how many retries it took (``op_retries``). The trim bench also voids a sample
+whose operating point and settled current differ by more than 0.2 %. The device temperature rises
+are started at 10 K (replica) and 16 K (units) in every deck.
+
+P1dB sweep stops short of full saturation
+-----------------------------------------
+To stay inside 5 minutes of CPU a corner, the sweep stops once the gain has fallen 3 dB. There the
+output still rises by about 0.2 dB for each dB of drive, so ``psat_dbm`` is the largest output of the
+sweep and a lower bound on the saturated power, and the sweep does not reach 3 dB past saturation.

@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan of pa60 was reviewed before any design work, by passes that were given only the
+specification and the plan and worked concrete cases through it by hand. The table keeps each
+finding with its failing case, its severity, the fix that went into the plan, and the bench or run
+that now covers it with that run's present result. Results are from the schematic (every leaf as
+transistors, no layout yet), from the run named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 36
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and present result
+   * - R1
+     - Odd mode: with the units out of phase, n_in and n_out are virtual grounds, so the ports never
+       see the mode and K says nothing about it. At ff_cold near 40 GHz only the lines' loss holds it.
+     - high
+     - odd_damp resistors (41 ohm each) between base_a and base_b and between coll_a and coll_b,
+       which carry no even-mode current
+     - bench ``oddmode`` at every corner: the odd-mode real part between the bases and between the
+       collectors stays at least 0.203 ohm from 1 to 110 GHz, and a 1 ps kick into base_a alone
+       decays to 2e-5 to 5e-5 of its early swing (``odd_decay``). Review case ``r1_no_odd_damp``:
+       without the resistors the real part falls to -6.0 ohm at ff_cold and ``odd_decay`` is 0.31.
+   * - R2
+     - The stub and choke cold ends are no RF grounds on the chip, so S11 reads about -5.7 dB and
+       S21 loses 1.4 dB, and the drawn unit's feeds extract with no inductance.
+     - high
+     - a local cap_rfcmim at every cold end with C_F and the damped bulk decap behind it, dc_blocks
+       as cap_rfcmim, lumped feeds in pa60_core (base and collector 25 pH, emitter 10 pH), VDD
+       through 0.1 ohm and 1 nH in every bench
+     - benches ``sparam`` and ``p1db`` with the real cold ends at every corner: S11 -23.2 dB and S21
+       9.11 dB at tt, S11 -23.5 dB and S21 7.55 dB at ss_hot, K at least 1.179 (ff_cold). The
+       margin on S21 at ss_hot is 0.55 dB before layout.
+   * - R3
+     - Avalanche at bcs, 85 C, 1.26 V reverses the net base current under drive, and with
+       R_F = 1 kohm the bias loop gain nears one, so the bias runs away. No corner covered fast and
+       hot.
+     - high
+     - corner ff_hot, R_F = 500 ohm with C_F = 140 pF, and a buffer sink of 166 to 195 uA
+     - bench ``p1db`` at ff_hot, swept to 3 dB of compression (not 3 dB past saturation, see the
+       design notes): P1dB +12.30 dBm, peak collector-emitter voltage 2.48 V, net base current
+       +12.9 uA a unit at P1dB (not reversed), filter residual step 0.37 mV. Review case
+       ``r3_bias_filter_1k``: RESULT_R3_CASE
+   * - R4
+     - Supply rejection does not close once the replica-node and collector paths add in phase.
+     - high
+     - replica_filter (20 kohm, 5 pF) ahead of the buffer, the buffer's gate decoupling to VDD, the
+       bias filter at 500 ohm and 140 pF
+     - bench ``psrr`` at every corner: at least 42.9 dB (ss_hot), 44.9 dB at tt. ``make psrr-paths``
+       at tt gives -37.7 dB through the buffer, -41.1 dB through the DAC and -61.5 dB through the
+       chokes. The buffer and DAC paths partly cancel here, and even added in phase they would give
+       34.0 dB at tt and 32.9 dB at ss_hot.
+   * - R5
+     - One replica instance against six unit instances and an on-chip reference give about
+       10.6 % sigma, and about 4.5 % of samples pin the code and miss the 6 % limit.
+     - medium
+     - IREF from the chip's bias generator, a replica of two instances against four a unit, trim
+       span of 0.75 to 1.25 of target in 32 codes
+     - bench ``trim``, 20 samples at tt, ss_cold and ff_cold in CI: untrimmed sigma 2.1 mA (6.0 %)
+       at tt, no code pinned (codes 4 to 22), trimmed current 33.72 to 34.31 mA. The 200-sample run
+       (``make trim-samples``) has not been run yet.
+   * - R6
+     - No unit size meets the gain, power and current budgets together.
+     - medium
+     - unit of Nx 16 (four instances of Nx 4), replica of Nx 2 at the unit's current density
+     - ``make unit-nx`` (ss_hot): MSG 11.94, 11.41, 11.02 and 10.09 dB for Nx 10, 16, 20 and 30, K at
+       60 GHz 0.98, 1.07, 1.10 and 1.13. ``p1db`` at ss_hot gives +10.70 dBm and ``bias`` at
+       ss_cold holds the follower within 0.35 mV with the replica node near 0.93 V.
+   * - R7
+     - The P1dB bench's substitution on the filter voltage diverges at ss_hot (loop gain 1.35), the
+       device temperature is a second slow state, and 24 levels cost 9 to 18 minutes a corner.
+     - high
+     - secant iteration on the filter voltage and the device temperature, Jacobian from finite
+       differences at the first level and carried by the secant updates, warm-started from the
+       previous level
+     - bench ``p1db``: 12 to 13 levels and 26 to 34 short runs a corner, every level within 0.5 mV
+       and 0.25 K except one past P1dB at tt and at ff_hot, CPU time 152.6 s at tt, 148.0 s at
+       ss_hot and 199.9 s at ff_hot.
+   * - R8
+     - A line with a constant series R has Q proportional to f, which overstates the loss at low
+       frequency that K relies on, and the choke's R is also its DC resistance.
+     - medium
+     - each line section has a DC resistance from the metal's sheet resistance and an R-L skin
+       ladder fitted to Q = 15 at 60 GHz, with Q rising as the square root of f
+     - ``spice/line.spice`` keeps Q at 15 at 60 GHz and within about 10 % of its square-root law from
+       10 to 110 GHz; ``sparam`` at ff_cold gives K_min 1.179 and mu_min 1.008, and ``p1db`` at
+       ss_hot +10.70 dBm, both with the fitted line.
+
+The review cases of R1 and R3 are kept as patches in ``tests/cases`` and run with
+``make review-cases``, outside CI. They are failing variants of the design, so each is expected to
+miss its row.

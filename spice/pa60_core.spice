@@ -1,0 +1,53 @@
+* pa60 RF path: two units, lumped lines, feeds, odd-mode damping and decoupling
+.include line.spice
+
+.subckt pa60_core rfin rfout vdd vss vbias
+
+* dc blocks at the ports
+xdc_in rfin n_in vss dc_block
+xdc_out n_out rfout vss dc_block
+
+* input lines, 100 ohm at n_in to the unit source at the base
+* Line widths are those of TopMetal2 microstrip over Metal1 at each z0 and
+* set only the DC resistance.
+xline_in_a n_in base_a vss line z0=25 len=690u w=55u
+xline_in_b n_in base_b vss line z0=25 len=690u w=55u
+
+* base stubs, cold ends grounded and biased by the filters
+* The stubs are longer than a quarter wave, so at 60 GHz they add the shunt
+* capacitance that the input match needs, and still short the base at DC.
+xstub_a base_a bf_a vss line z0=100 len=976u w=5u
+xstub_b base_b bf_b vss line z0=100 len=976u w=5u
+xbf_a vbias bf_a vss bias_filter
+xbf_b vbias bf_b vss bias_filter
+
+* feed inductances of the drawn units
+* Extraction gives none, so they stay here after layout. The emitter value
+* assumes the emitter strap drops straight to the ground plane through vias.
+lb_a base_a b_a 25p
+lb_b base_b b_b 25p
+le_a e_a vss 10p
+le_b e_b vss 10p
+lc_a c_a coll_a 25p
+lc_b c_b coll_b 25p
+
+* units
+xunit_a c_a b_a e_a vss pa_unit
+xunit_b c_b b_b e_b vss pa_unit
+
+* collector chokes to VDD, each with a local RF ground at its cold end
+xchoke_a coll_a vdd vss line z0=50 len=175u w=20u
+xchoke_b coll_b vdd vss line z0=50 len=175u w=20u
+xcold_a vdd vss vss cap_rfcmim w=20u l=20u wfeed=5u
+xcold_b vdd vss vss cap_rfcmim w=20u l=20u wfeed=5u
+xdecap vdd vss supply_decap
+
+* output lines, unit load at the collector to 100 ohm at n_out
+xline_out_a coll_a n_out vss line z0=50 len=565u w=20u
+xline_out_b coll_b n_out vss line z0=50 len=565u w=20u
+
+* odd-mode damping, no current in the even mode
+xodd_base base_a base_b vss odd_damp
+xodd_coll coll_a coll_b vss odd_damp
+
+.ends pa60_core

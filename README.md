@@ -1,0 +1,83 @@
+# pa60
+
+pa60 is a two-way 60 GHz power amplifier hard macro on IHP SG13G2 for the transmit path of a 60 GHz radio. Two identical common-emitter npn13G2 units share one input node and one output node. Each unit's series line transforms twice the port impedance (100 ohm) to the unit's own optimum source or load, so the lines split and combine the power while they match, and there is no separate combiner (Bohsali, *Millimeter-Wave CMOS Power Amplifiers Design*, section 2.4.3). A diode-connected replica sets the quiescent current. It is fed by a 5-bit PMOS current DAC with a production trim code, and its voltage is buffered by a two-stage op-amp into both bases through RC low-pass filters.
+
+```
+        VDD ──┬── supply_decap ──┬── choke a ──┐                      ┌── choke b ──┐
+              │                  │             │                      │             │
+RFIN ─ dc_block ─ n_in ─┬─ line_in_a ─ base_a ─[pa_unit a]─ coll_a ─ line_out_a ─┬─ n_out ─ dc_block ─ RFOUT
+                        │              │   odd_damp           odd_damp           │
+                        └─ line_in_b ─ base_b ─[pa_unit b]─ coll_b ─ line_out_b ─┘
+                                       │
+                         base stubs, cold ends bf_a and bf_b
+                                       │
+ IREF ─> trim_dac ─> bias_replica ─> replica_filter ─> bias_buffer ─┬─> bias_filter a ─> bf_a
+         TRIM[4:0]                                                  └─> bias_filter b ─> bf_b
+```
+
+Lines, stubs and chokes are lumped models with Q = 15 at 60 GHz, outside the drawn core. The odd_damp resistors carry no current in the even mode that the ports drive and damp the odd mode that the ports cannot see.
+
+## Results
+
+Figures are from the schematic (every leaf cell as transistors, no layout yet), from the run `signoff run signoff/pa60.toml` of 2026-12-21. The typical column is at tt (1.2 V, 27 C), and the worst column is the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot. Quiescent currents are at 27 C and 1.2 V at tt, ss and ff, over 20 fixed-seed mismatch samples each.
+
+| figure | limit | typical | worst (corner) |
+|---|---|---|---|
+| S21 at 60 GHz | at least 7 dB | 9.11 dB | 7.55 dB (ss_hot) |
+| S11 at 60 GHz | at most -7 dB | -23.2 dB | -16.5 dB (ff_cold) |
+| Rollett K, lowest from 1 to 110 GHz | above 1 | 1.255 | 1.179 (ff_cold) |
+| gain of a -15 dBm tone, bias running | at least 7 dB | 9.10 dB | 7.53 dB (ss_hot) |
+| output P1dB | at least +4 dBm | +11.66 dBm | +10.70 dBm (ss_hot) |
+| DC power at P1dB drive | at most 90 mW | 55.4 mW | tt only |
+| peak collector-emitter voltage at P1dB | printed | 2.33 V | 2.56 V (ff_cold) |
+| Psat, largest output of the sweep (stretch) | at least +10 dBm | +12.83 dBm | +11.65 dBm (ss_hot) |
+| peak PAE (stretch) | at least 12 % | 24.6 % | 21.0 % (ss_hot) |
+| rejection from VDD to each base at 10 MHz | at least 30 dB | 44.9 dB | 42.9 dB (ss_hot) |
+| buffer follow error | at most 2 mV | 0.33 mV | 0.35 mV (ss_cold) |
+| buffer loop gain at DC | at least 40 dB | 54.0 dB | 47.2 dB (ss_hot) |
+| buffer phase margin | at least 45 deg | 54.8 deg | 48.7 deg (ff_cold) |
+| odd-mode real part, lowest from 1 to 110 GHz | above 0 ohm | 0.203 ohm | 0.203 ohm (ss_cold) |
+| settling after power-up | at most 10 us | 7.8 us | 9.0 us (ss_cold) |
+| quiescent current after trim | 34 mA +/-6 % | 33.77 to 34.29 mA | 33.72 to 34.31 mA (ff_cold) |
+| quiescent current at mid-scale, before trim | printed | 31.2 to 40.2 mA | 30.8 to 42.0 mA (ss_cold, ff_cold) |
+| trimmed current change from -20 C to 85 C | printed | 16.1 to 18.5 % | 18.5 % (ss_cold) |
+
+Without mismatch at tt, the quiescent current is 35.8 mA at mid-scale and 34.1 mA at the trimmed code 13 (`signoff sim signoff/pa60.toml trim --corner tt --samples 0`). The units run at a PTAT current, so the trimmed current rises by about 17 % from -20 C to 85 C, by design. The sweep of the P1dB bench stops at 3 dB of compression, where the output still rises slowly, so Psat is a lower bound. The model's P1dB has no figure yet, because the Python model is not built.
+
+## Running it
+
+Two commands cover the work. The first runs the whole amplifier at the typical corner (a 60 GHz tone with the bias running), the second builds everything from source, runs the tests and signs off every configuration in `signoff/`, which is what CI runs.
+
+```
+make typical
+make check
+```
+
+The tools needed are ngspice (45), xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off. The run now ends with `SIGNOFF OPEN`, because the items listed in `signoff/pending` (the layouts, the model, the trim procedure and the datasheet) are not built yet, and CI prints that list.
+
+Longer runs are make targets outside CI: `make review-cases` (the design review's failing cases), `make trim-samples` (200 mismatch samples of the trim a corner), `make psrr-paths` (supply rejection path by path) and `make unit-nx` (unit MSG against its size).
+
+## Ports
+
+| pin | type | description |
+|---|---|---|
+| RFIN | RF in | 50 ohm, DC-blocked inside |
+| RFOUT | RF out | 50 ohm, DC-blocked inside |
+| VDD | supply | 1.2 V +/-5 %, shared with the digital baseband |
+| VSS | ground | emitters, substrate and bias ground |
+| IREF | bias in | 10 uA PTAT, sunk by the chip's bias generator |
+| TRIM[4:0] | static CMOS in | trim code at VDD levels, code 16 is mid-scale |
+
+The SPICE order of the top is `pa60 rfin rfout vdd vss iref trim4 trim3 trim2 trim1 trim0`.
+
+## Contents
+
+| path | content |
+|---|---|
+| `xschem/` | leaf cells as xschem schematics with symbols |
+| `spice/` | the lumped line model, `pa60_core` (the RF path) and the top `pa60` |
+| `benches/` | ngspice decks, and the P1dB and trim commands |
+| `pa60/` | measurement code of the command benches (tone power, compression, secant steady state, trim search) |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | tests of the measurement code, the planted fault and the review cases |
+| `doc/` | the design review table and the design notes |
