@@ -45,7 +45,10 @@ transistors, no layout yet), from the run named in the last column.
      - bench ``p1db`` at ff_hot, swept to 3 dB of compression (not 3 dB past saturation, see the
        design notes): P1dB +12.30 dBm, peak collector-emitter voltage 2.48 V, net base current
        +12.9 uA a unit at P1dB (not reversed), filter residual step 0.37 mV. Review case
-       ``r3_bias_filter_1k``: RESULT_R3_CASE
+       ``r3_bias_filter_1k``: with R_F = 1 kohm (and 8 kohm in the replica) P1dB is
+       +12.16 dBm and DC power 79.8 mW, and two levels past P1dB find no steady state (the filter
+       step was still -113 mV and -28 K at +5 dBm in), against one level with 500 ohm. The
+       runaway that the review predicted was not seen at the P1dB level itself.
    * - R4
      - Supply rejection does not close once the replica-node and collector paths add in phase.
      - high
@@ -92,5 +95,7 @@ transistors, no layout yet), from the run named in the last column.
        ss_hot +10.70 dBm, both with the fitted line.
 
 The review cases of R1 and R3 are kept as patches in ``tests/cases`` and run with
-``make review-cases``, outside CI. They are failing variants of the design, so each is expected to
-miss its row.
+``make review-cases``, outside CI. Each is a variant of the design that the review found at fault.
+The R1 case misses its row (``oddmode`` at ff_cold). The R3 case meets the P1dB row on the
+schematic, and shows its fault only as the loss of a steady state past P1dB, so it is kept as a
+recorded run and not as a row.
