@@ -160,6 +160,13 @@ def main():
         if len(sweep) >= 3 and sweep[0][1]["pout_dbm"] - sweep[0][0] - gain >= STOP_COMPRESSION_DB:
             break
 
+    with open(folder / "sweep.csv", "w") as table:
+        table.write("pin_dbm,pout_dbm,pdc_mw,vce_peak_v,ib_net_ua,runs,converged\n")
+        for level, figures, result in sweep:
+            table.write(f"{level:.2f},{figures['pout_dbm']:.4f},{1e3 * figures['pdc_w']:.3f},"
+                        f"{figures['vce_peak_v']:.4f},{1e6 * figures['ib_net_a']:.2f},{result.runs},"
+                        f"{int(result.converged)}\n")
+
     pin = np.array([level for level, _, _ in sweep])
     pout = np.array([figures["pout_dbm"] for _, figures, _ in sweep])
     pdc = np.array([figures["pdc_w"] for _, figures, _ in sweep])

@@ -5,7 +5,8 @@ The plan of pa60 was reviewed before any design work, by passes that were given 
 specification and the plan and worked concrete cases through it by hand. The table keeps each
 finding with its failing case, its severity, the fix that went into the plan, and the bench or run
 that now covers it with that run's present result. Results are from the schematic (every leaf as
-transistors, no layout yet), from the run named in the last column.
+transistors, no layout yet), from ``signoff run signoff/pa60.toml`` of 2026-12-21 unless the last
+column names a make target.
 
 .. list-table::
    :header-rows: 1
@@ -82,8 +83,8 @@ transistors, no layout yet), from the run named in the last column.
        differences at the first level and carried by the secant updates, warm-started from the
        previous level
      - bench ``p1db``: 12 to 13 levels and 26 to 34 short runs a corner, every level within 0.5 mV
-       and 0.25 K except one past P1dB at tt and at ff_hot, CPU time 152.6 s at tt, 148.0 s at
-       ss_hot and 199.9 s at ff_hot.
+       and 0.25 K except one past P1dB at tt and at ff_hot, and 168 to 264 s of CPU a corner in a
+       whole run on 8 cores (208 s at tt, 206 s at ss_hot, 264 s at ff_hot).
    * - R8
      - A line with a constant series R has Q proportional to f, which overstates the loss at low
        frequency that K relies on, and the choke's R is also its DC resistance.

@@ -44,6 +44,10 @@ Figures are from the schematic (every leaf cell as transistors, no layout yet), 
 
 Without mismatch at tt, the quiescent current is 35.8 mA at mid-scale and 34.1 mA at the trimmed code 13 (`signoff sim signoff/pa60.toml trim --corner tt --samples 0`). The units run at a PTAT current, so the trimmed current rises by about 17 % from -20 C to 85 C, by design. The sweep of the P1dB bench stops at 3 dB of compression, where the output still rises slowly, so Psat is a lower bound. The model's P1dB has no figure yet, because the Python model is not built.
 
+![S-parameters and output power against drive at the five corners](doc/pa60_curves.png)
+
+The plot is drawn by `doc/plot_curves.py` from the same run (schematic). Solid lines are S21 and dashed lines S11 from 1 to 110 GHz, and the right panel is the output power of the P1dB sweep, each point with the bias filter and the device temperature in steady state.
+
 ## Running it
 
 Two commands cover the work. The first runs the whole amplifier at the typical corner (a 60 GHz tone with the bias running), the second builds everything from source, runs the tests and signs off every configuration in `signoff/`, which is what CI runs.
@@ -76,8 +80,8 @@ The SPICE order of the top is `pa60 rfin rfout vdd vss iref trim4 trim3 trim2 tr
 |---|---|
 | `xschem/` | leaf cells as xschem schematics with symbols |
 | `spice/` | the lumped line model, `pa60_core` (the RF path) and the top `pa60` |
-| `benches/` | ngspice decks, and the P1dB and trim commands |
+| `benches/` | ngspice decks with their shared surroundings (`pa60_pins.spice`), and the P1dB and trim commands |
 | `pa60/` | measurement code of the command benches (tone power, compression, secant steady state, trim search) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, the planted fault and the review cases |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the design review table, the design notes and the plot of the main curves with its script |
