@@ -1,5 +1,6 @@
 """Output P1dB of pa60 at 60 GHz, with the bias filter and the device temperature in steady state."""
 
+import itertools
 import resource
 import sys
 import time as clock
@@ -132,24 +133,25 @@ def main():
     print(f"quiescent_rise_k = {state[1]:.3f}")
     jacobian = None
 
+    # steady states so far, quiescent first; each level's guess extrapolates from them
+    states = [state]
     sweep = []
-    previous = []
     for index, pin in enumerate(levels()):
         if index >= MAX_LEVELS:
             break
         emf = measure.emf_for(pin)
-        guess = state if len(previous) < 2 else state + (state - previous[-2]) * 0.5
+        guess = states[-1] if len(states) < 3 else states[-1] + (states[-1] - states[-3]) / 2
+        runs = itertools.count(1)
 
-        def drift(x, count=[0]):
-            count[0] += 1
-            return run_level(settings, circuit, folder, f"level{index:02d}_run{count[0]}", emf, x)
+        def drift(x):
+            return run_level(settings, circuit, folder, f"level{index:02d}_run{next(runs)}", emf, x)
 
         first = None
         if jacobian is None:
             jacobian, *first = steady.finite_difference(drift, guess, DELTAS)
         result = steady.solve(drift, guess, jacobian, TOLERANCE, MAX_RUNS, MAX_STEP, first)
-        previous.append(state)
         state, jacobian = result.x, result.jacobian
+        states.append(state)
         figures = result.record
         gain = figures["pout_dbm"] - pin
         sweep.append((pin, figures, result))
@@ -188,8 +190,7 @@ def main():
     print(f"step_rise_k = {at_p1db.step[1]:.4f}")
     print(f"levels = {len(sweep)}")
     print(f"runs = {sum(result.runs for _, _, result in sweep) + len(DELTAS)}")
-    unconverged = [index for index, (_, _, result) in enumerate(sweep) if not result.converged]
-    print(f"unconverged_levels = {len(unconverged)}")
+    print(f"unconverged_levels = {sum(not result.converged for _, _, result in sweep)}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {clock.process_time() - started + children.ru_utime + children.ru_stime:.1f}")
     if not at_p1db.converged:
