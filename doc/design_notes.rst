@@ -105,3 +105,12 @@ P1dB sweep stops short of full saturation
 To stay inside 5 minutes of CPU a corner, the sweep stops once the gain has fallen 3 dB. There the
 output still rises by about 0.2 dB for each dB of drive, so ``psat_dbm`` is the largest output of the
 sweep and a lower bound on the saturated power, and the sweep does not reach 3 dB past saturation.
+
+MIM area above the kit's recommended total
+------------------------------------------
+C_F of 140 pF is 17 cap_cmim devices of 74 x 74 um, because one MIM device may not exceed
+75 x 75 um. The two bias filters alone hold 186,000 um2, and the supply decap adds 27,000 um2,
+against the 174,800 um2 that the kit's rule MIM.gR (design rules, section 6.11) recommends as the
+most for a whole chip. Nothing is changed in the first cut, because the filter corner sets the supply
+rejection. The layout must settle it, for example with part of C_F as MOS capacitance under the
+MIM. A larger R_F with a smaller C_F is not open, because the base may see at most 500 ohm at DC.
