@@ -70,17 +70,19 @@ as a vector with ``let`` and then measured.
 
 Power-up settles slowly
 -----------------------
-After VDD and IREF ramp up over 1 us, the supply current takes 7.9 us to settle within 1 % at tt
-(bench ``powerup``). The buffer stays off until its bias current passes the NMOS threshold (about
-2.8 us), then overshoots to 1.03 V, and after that the DAC's output creeps with a time constant near
-2 us, which is its gate line (the source array's gate capacitance) charged from the 10 uA reference.
+After VDD and IREF ramp up over 1 us, the supply current took 7.9 us to settle within 1 % at tt in
+the first run of bench ``powerup`` (7.8 us now). The buffer stays off until its bias current passes
+the NMOS threshold (about 2.8 us), then overshoots to 1.03 V, and after that the DAC's output creeps
+with a time constant near 2 us, which is its gate line (the source array's gate capacitance)
+charged from the 10 uA reference.
 
 A missing beta-compensation resistor is invisible to the rows
 -------------------------------------------------------------
 With the replica's bases wired straight to the replica node, tone gain at tt fell only from 9.23 dB
-to 9.02 dB, because the ballast and the emitter resistance degenerate the units, and the trim takes
-the current error out. No row catches this slip, so the planted circuit fault is another one: the
-buffer's gate decoupling returned to VSS, which takes the rejection at tt from 44.9 dB to 10.3 dB.
+to 9.02 dB (both with the earlier 1 ohm supply feed), because the ballast and the emitter resistance
+degenerate the units, and the trim takes the current error out. No row catches this slip, so the
+planted circuit fault is another one: the buffer's gate decoupling returned to VSS, which takes the
+rejection at tt from 44.9 dB to 10.3 dB.
 
 Buffer leaves saturation with a resistive supply
 ------------------------------------------------
