@@ -22,7 +22,7 @@ let s11conj = real(s_1_1) - j(imag(s_1_1))
 let mu = (1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*s11conj) + loop)
 let k_real = real(k)
 wrdata sparam.txt s21db s11db k_real
-let k_min = vecmin(real(k))
+let k_min = vecmin(k_real)
 let mu_min = vecmin(real(mu))
 print k_min mu_min
 .endc

@@ -46,7 +46,7 @@ Without mismatch at tt, the quiescent current is 35.8 mA at mid-scale and 34.1 m
 
 ![S-parameters and output power against drive at the five corners](doc/pa60_curves.png)
 
-The plot is drawn by `doc/plot_curves.py` from the same run (schematic). Solid lines are S21 and dashed lines S11 from 1 to 110 GHz, and the right panel is the output power of the P1dB sweep, each point with the bias filter and the device temperature in steady state.
+The plot is drawn by `doc/plot_curves.py` (which needs matplotlib, outside CI) from the same run (schematic). Solid lines are S21 and dashed lines S11 from 1 to 110 GHz, and the right panel is the output power of the P1dB sweep, each point with the bias filter and the device temperature in steady state.
 
 ## Running it
 
