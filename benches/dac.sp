@@ -8,6 +8,7 @@
 .param bit4={floor(code/16)-2*floor(code/32)}
 
 vsupply vdd 0 dc {vdd} ac 1
+ven en 0 {vdd}
 
 * PTAT reference sink with its output resistance and pin capacitance
 biref iref 0 i={10u*(temper+273.15)/300.15}
@@ -26,7 +27,7 @@ rtrim2 t2 trim2 1k
 rtrim3 t3 trim3 1k
 rtrim4 t4 trim4 1k
 
-xdac out ibuf iref trim4 trim3 trim2 trim1 trim0 vdd 0 trim_dac
+xdac out ibuf iref en trim4 trim3 trim2 trim1 trim0 vdd 0 trim_dac
 vmeas out rep 0
 xrep rep 0 bias_replica
 xfilter rep filtered 0 replica_filter

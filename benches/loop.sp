@@ -11,6 +11,7 @@ lsupply supply_l vdd 1n
 biref iref 0 i=10u*(temper+273.15)/300.15
 rirefpin iref 0 1meg
 cirefpin iref 0 0.5p
+ven en 0 {vdd}
 vtrim4 trim4 0 {vdd}
 vtrim3 trim3 0 0
 vtrim2 trim2 0 0
@@ -18,10 +19,10 @@ vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
 * bias chain
-xdac rep ibuf iref trim4 trim3 trim2 trim1 trim0 vdd 0 trim_dac
+xdac rep ibuf iref en trim4 trim3 trim2 trim1 trim0 vdd 0 trim_dac
 xrep rep 0 bias_replica
 xrfil rep rep_f 0 replica_filter
-xbuf rep_f inn vbias ibuf vdd 0 bias_buffer
+xbuf rep_f inn vbias ibuf en vdd 0 bias_buffer
 
 * The loop is broken by a series source between the output and inn. inn is a
 * gate, so the ratio of the two sides is the loop gain.

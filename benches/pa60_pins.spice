@@ -10,13 +10,14 @@ lsupply supply_l vdd 1n
 biref iref 0 i=10u*(temper+273.15)/300.15
 rirefpin iref 0 1meg
 cirefpin iref 0 0.5p
+ven en 0 {vdd}
 vtrim4 trim4 0 {vdd}
 vtrim3 trim3 0 0
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
-xpa rfin rfout vdd 0 iref trim4 trim3 trim2 trim1 trim0 pa60
+xpa rfin rfout vdd 0 iref en trim4 trim3 trim2 trim1 trim0 pa60
 
 * Start the operating point near the bias voltage and the devices' own
 * temperature rise. From the default start the self-heating of the replica

@@ -14,6 +14,7 @@ vbranch_core vdd vdd_core dc 0 ac 0
 biref iref 0 i=10u*(temper+273.15)/300.15
 rirefpin iref 0 1meg
 cirefpin iref 0 0.5p
+ven en 0 {vdd}
 vtrim4 trim4 0 {vdd}
 vtrim3 trim3 0 0
 vtrim2 trim2 0 0
@@ -21,10 +22,10 @@ vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
 * pa60's blocks as in the top, with the supply split
-xdac rep ibuf iref trim4 trim3 trim2 trim1 trim0 vdd_dac 0 trim_dac
+xdac rep ibuf iref en trim4 trim3 trim2 trim1 trim0 vdd_dac 0 trim_dac
 xrep rep 0 bias_replica
 xrfil rep rep_f 0 replica_filter
-xbuf rep_f vbias vbias ibuf vdd_buffer 0 bias_buffer
+xbuf rep_f vbias vbias ibuf en vdd_buffer 0 bias_buffer
 xcore rfin rfout vdd_core 0 vbias pa60_core
 rsource rfin 0 50
 rload rfout 0 50

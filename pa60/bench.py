@@ -40,7 +40,8 @@ def pins(code, rf_source=None, start=0.9):
     for bit in range(5):
         level = "{vdd}" if code >> bit & 1 else "0"
         lines.append(f"vtrim{bit} trim{bit} 0 {level}")
-    lines.append("xpa rfin rfout vdd 0 iref trim4 trim3 trim2 trim1 trim0 pa60")
+    lines.append("ven en 0 {vdd}")
+    lines.append("xpa rfin rfout vdd 0 iref en trim4 trim3 trim2 trim1 trim0 pa60")
     lines.append(nodeset(start))
     lines.append("rload rfout 0 50")
     if rf_source:

@@ -1,13 +1,13 @@
 * pa60 top: two-way 60 GHz power amplifier with trimmed replica bias
 .include pa60_core.spice
 
-.subckt pa60 rfin rfout vdd vss iref trim4 trim3 trim2 trim1 trim0
+.subckt pa60 rfin rfout vdd vss iref en trim4 trim3 trim2 trim1 trim0
 
 * bias chain
-xdac rep ibuf iref trim4 trim3 trim2 trim1 trim0 vdd vss trim_dac
+xdac rep ibuf iref en trim4 trim3 trim2 trim1 trim0 vdd vss trim_dac
 xrep rep vss bias_replica
 xrfil rep rep_f vss replica_filter
-xbuf rep_f vbias vbias ibuf vdd vss bias_buffer
+xbuf rep_f vbias vbias ibuf en vdd vss bias_buffer
 
 * rf path
 xcore rfin rfout vdd vss vbias pa60_core

@@ -136,3 +136,29 @@ C {sg13g2_pr/cap_cpara.sym} 1000 1240 0 0 {name=CW5 model=cparasitic C=30f spice
 C {lab_pin.sym} 1000 1210 0 0 {name=l69 lab=ibias}
 C {lab_pin.sym} 1000 1270 0 0 {name=l70 lab=vss}
 T {ibias gate line to the tail and the sink} 1040 1230 0 0 0.2 0.2 {}
+C {iopin.sym} -300 -80 0 0 {name=p7 lab=en}
+T {enable: EN low turns M6 off and pulls the output, and so the bases, to VSS} 1400 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 900 0 0 {name=MENP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 870 0 1 {name=l9049 lab=vdd}
+C {lab_pin.sym} 1380 900 0 0 {name=l9050 lab=en}
+C {lab_pin.sym} 1420 930 0 1 {name=l9051 lab=en_n}
+C {lab_pin.sym} 1420 900 0 1 {name=l9052 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1020 0 0 {name=MENN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 990 0 1 {name=l9053 lab=en_n}
+C {lab_pin.sym} 1380 1020 0 0 {name=l9054 lab=en}
+C {lab_pin.sym} 1420 1050 0 1 {name=l9055 lab=vss}
+C {lab_pin.sym} 1420 1020 0 1 {name=l9056 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MOFFP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 870 0 1 {name=l9057 lab=vdd}
+C {lab_pin.sym} 1580 900 0 0 {name=l9058 lab=en}
+C {lab_pin.sym} 1620 930 0 1 {name=l9059 lab=out1}
+C {lab_pin.sym} 1620 900 0 1 {name=l9060 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1020 0 0 {name=MOFFN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 990 0 1 {name=l9061 lab=out}
+C {lab_pin.sym} 1580 1020 0 0 {name=l9062 lab=en_n}
+C {lab_pin.sym} 1620 1050 0 1 {name=l9063 lab=vss}
+C {lab_pin.sym} 1620 1020 0 1 {name=l9064 lab=vss}

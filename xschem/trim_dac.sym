@@ -7,13 +7,14 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -70 80 -70 {}
+L 4 -80 -90 80 -90 {}
 L 4 -80 70 80 70 {}
-L 4 -80 -70 -80 70 {}
-L 4 80 -70 80 70 {}
+L 4 -80 -90 -80 70 {}
+L 4 80 -90 80 70 {}
 B 5 97.5 -52.5 102.5 -47.5 {name=iout dir=inout}
 B 5 97.5 -32.5 102.5 -27.5 {name=ibuf dir=inout}
 B 5 -102.5 -52.5 -97.5 -47.5 {name=iref dir=inout}
+B 5 -102.5 -72.5 -97.5 -67.5 {name=en dir=inout}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=trim4 dir=inout}
 B 5 -102.5 -12.5 -97.5 -7.5 {name=trim3 dir=inout}
 B 5 -102.5 7.5 -97.5 12.5 {name=trim2 dir=inout}
@@ -41,5 +42,7 @@ L 7 80 -10 100 -10 {}
 T {vdd} 75 -16 0 1 0.2 0.2 {}
 L 7 80 10 100 10 {}
 T {vss} 75 4 0 1 0.2 0.2 {}
+L 7 -100 -70 -80 -70 {}
+T {en} -75 -76 0 0 0.2 0.2 {}
 T {@symname} -80 -100 0 0 0.25 0.25 {}
 T {@name} -80 75 0 0 0.2 0.2 {}
