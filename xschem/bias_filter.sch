@@ -17,55 +17,41 @@ C {lab_pin.sym} 200 -30 0 1 {name=l3 lab=out}
 C {lab_pin.sym} 200 30 0 1 {name=l4 lab=vss}
 C {lab_pin.sym} 170 0 0 0 {name=l5 lab=vss}
 T {0.5 pF local RF ground} 240 -10 0 0 0.2 0.2 {}
-T {C_F is 17 x 8.2 pF = 140 pF, corner 2.8 MHz at bcs. One MIM device may not exceed 75 x 75 um.} 0 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=CF1 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 170 0 1 {name=l6 lab=out}
-C {lab_pin.sym} 400 230 0 1 {name=l7 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 520 200 0 0 {name=CF2 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 520 170 0 1 {name=l8 lab=out}
-C {lab_pin.sym} 520 230 0 1 {name=l9 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 640 200 0 0 {name=CF3 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 170 0 1 {name=l10 lab=out}
-C {lab_pin.sym} 640 230 0 1 {name=l11 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 760 200 0 0 {name=CF4 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 760 170 0 1 {name=l12 lab=out}
-C {lab_pin.sym} 760 230 0 1 {name=l13 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 880 200 0 0 {name=CF5 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 880 170 0 1 {name=l14 lab=out}
-C {lab_pin.sym} 880 230 0 1 {name=l15 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=CF6 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 170 0 1 {name=l16 lab=out}
-C {lab_pin.sym} 1000 230 0 1 {name=l17 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 400 320 0 0 {name=CF7 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 290 0 1 {name=l18 lab=out}
-C {lab_pin.sym} 400 350 0 1 {name=l19 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 520 320 0 0 {name=CF8 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 520 290 0 1 {name=l20 lab=out}
-C {lab_pin.sym} 520 350 0 1 {name=l21 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 640 320 0 0 {name=CF9 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 290 0 1 {name=l22 lab=out}
-C {lab_pin.sym} 640 350 0 1 {name=l23 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 760 320 0 0 {name=CF10 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 760 290 0 1 {name=l24 lab=out}
-C {lab_pin.sym} 760 350 0 1 {name=l25 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 880 320 0 0 {name=CF11 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 880 290 0 1 {name=l26 lab=out}
-C {lab_pin.sym} 880 350 0 1 {name=l27 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 320 0 0 {name=CF12 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 290 0 1 {name=l28 lab=out}
-C {lab_pin.sym} 1000 350 0 1 {name=l29 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 400 440 0 0 {name=CF13 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 410 0 1 {name=l30 lab=out}
-C {lab_pin.sym} 400 470 0 1 {name=l31 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 520 440 0 0 {name=CF14 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 520 410 0 1 {name=l32 lab=out}
-C {lab_pin.sym} 520 470 0 1 {name=l33 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 640 440 0 0 {name=CF15 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 410 0 1 {name=l34 lab=out}
-C {lab_pin.sym} 640 470 0 1 {name=l35 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 760 440 0 0 {name=CF16 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 760 410 0 1 {name=l36 lab=out}
-C {lab_pin.sym} 760 470 0 1 {name=l37 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 880 440 0 0 {name=CF17 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 880 410 0 1 {name=l38 lab=out}
-C {lab_pin.sym} 880 470 0 1 {name=l39 lab=vss}
+T {C_F is NMOS gate capacitance in inversion, 6 x 24.6 pF = 148 pF at 0.87 V, eight times the density of MIM.} 0 100 0 0 0.2 0.2 {}
+T {L = 10 um keeps the channel resistance near 4 ohm in all, well below C_F at 10 MHz.} 0 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 200 0 0 {name=MCF1 l=10u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X as=68p ad=68p ps=413.6u pd=413.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 570 170 0 1 {name=l9601 lab=vss}
+C {lab_pin.sym} 530 200 0 0 {name=l9602 lab=out}
+C {lab_pin.sym} 570 230 0 1 {name=l9603 lab=vss}
+C {lab_pin.sym} 570 200 0 1 {name=l9604 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MCF2 l=10u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X as=68p ad=68p ps=413.6u pd=413.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 720 170 0 1 {name=l9605 lab=vss}
+C {lab_pin.sym} 680 200 0 0 {name=l9606 lab=out}
+C {lab_pin.sym} 720 230 0 1 {name=l9607 lab=vss}
+C {lab_pin.sym} 720 200 0 1 {name=l9608 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 200 0 0 {name=MCF3 l=10u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X as=68p ad=68p ps=413.6u pd=413.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 870 170 0 1 {name=l9609 lab=vss}
+C {lab_pin.sym} 830 200 0 0 {name=l9610 lab=out}
+C {lab_pin.sym} 870 230 0 1 {name=l9611 lab=vss}
+C {lab_pin.sym} 870 200 0 1 {name=l9612 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MCF4 l=10u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X as=68p ad=68p ps=413.6u pd=413.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1020 170 0 1 {name=l9613 lab=vss}
+C {lab_pin.sym} 980 200 0 0 {name=l9614 lab=out}
+C {lab_pin.sym} 1020 230 0 1 {name=l9615 lab=vss}
+C {lab_pin.sym} 1020 200 0 1 {name=l9616 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 200 0 0 {name=MCF5 l=10u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X as=68p ad=68p ps=413.6u pd=413.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1170 170 0 1 {name=l9617 lab=vss}
+C {lab_pin.sym} 1130 200 0 0 {name=l9618 lab=out}
+C {lab_pin.sym} 1170 230 0 1 {name=l9619 lab=vss}
+C {lab_pin.sym} 1170 200 0 1 {name=l9620 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=MCF6 l=10u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X as=68p ad=68p ps=413.6u pd=413.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1320 170 0 1 {name=l9621 lab=vss}
+C {lab_pin.sym} 1280 200 0 0 {name=l9622 lab=out}
+C {lab_pin.sym} 1320 230 0 1 {name=l9623 lab=vss}
+C {lab_pin.sym} 1320 200 0 1 {name=l9624 lab=vss}

@@ -9,26 +9,23 @@ C {sg13g2_pr/cap_rfcmim.sym} 0 0 0 0 {name=C1 model=cap_rfcmim w=26e-6 l=26e-6 w
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} -30 0 0 0 {name=l3 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C2 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 -30 0 0 {name=l4 lab=vdd}
-C {lab_pin.sym} 200 30 0 0 {name=l5 lab=mid}
-C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=C3 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l6 lab=vdd}
-C {lab_pin.sym} 320 30 0 0 {name=l7 lab=mid}
-C {sg13g2_pr/cap_cmim.sym} 440 0 0 0 {name=C4 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 440 -30 0 0 {name=l8 lab=vdd}
-C {lab_pin.sym} 440 30 0 0 {name=l9 lab=mid}
-C {sg13g2_pr/cap_cmim.sym} 560 0 0 0 {name=C5 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 560 -30 0 0 {name=l10 lab=vdd}
-C {lab_pin.sym} 560 30 0 0 {name=l11 lab=mid}
-C {sg13g2_pr/cap_cmim.sym} 680 0 0 0 {name=C6 model=cap_cmim w=74e-6 l=74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 680 -30 0 0 {name=l12 lab=vdd}
-C {lab_pin.sym} 680 30 0 0 {name=l13 lab=mid}
 C {sg13g2_pr/rppd.sym} 200 140 0 0 {name=R1 w=33e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 110 0 0 {name=l14 lab=mid}
 C {lab_pin.sym} 200 170 0 0 {name=l15 lab=vss}
 T {C1 1.0 pF: RF return at the chokes} 40 -60 0 0 0.2 0.2 {}
-T {C2-C6 5 x 8.2 pF = 41 pF bulk, 74 x 74 um, below the 75 x 75 um limit of one MIM} 200 -90 0 0 0.2 0.2 {}
+T {M1-M2 2 x 20.3 pF = 41 pF bulk, NMOS gate capacitance at 1.2 V with its channel on mid} 200 -90 0 0 0.2 0.2 {}
 T {R1 5 ohm: damps the supply inductance against the bulk decap} 240 170 0 0 0.2 0.2 {}
 C {iopin.sym} 880 -100 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 880 -80 0 0 {name=p2 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 0 0 0 {name=M1 l=10u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X as=54.4p ad=54.4p ps=330.9u pd=330.9u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 370 -30 0 1 {name=l9701 lab=mid}
+C {lab_pin.sym} 330 0 0 0 {name=l9702 lab=vdd}
+C {lab_pin.sym} 370 30 0 1 {name=l9703 lab=mid}
+C {lab_pin.sym} 370 0 0 1 {name=l9704 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2 l=10u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X as=54.4p ad=54.4p ps=330.9u pd=330.9u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 520 -30 0 1 {name=l9705 lab=mid}
+C {lab_pin.sym} 480 0 0 0 {name=l9706 lab=vdd}
+C {lab_pin.sym} 520 30 0 1 {name=l9707 lab=mid}
+C {lab_pin.sym} 520 0 0 1 {name=l9708 lab=vss}
