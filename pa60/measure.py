@@ -146,3 +146,49 @@ def pae_pct(pin_dbm, pout_dbm, pdc_w):
         raise MeasureError("DC power must be positive at every level")
     added = 1e-3 * (10 ** (pout / 10) - 10 ** (pin / 10))
     return 100 * added / pdc
+
+
+def window_peaks(time, wave, start, width, count):
+    """Largest magnitude of a waveform in each of count windows of one width from start."""
+    time = _check(time, wave)
+    if not width > 0 or count < 2:
+        raise MeasureError("at least two windows of positive width are needed")
+    if start < time[0] or start + count * width > time[-1] * (1 + 1e-9):
+        raise MeasureError("the windows do not lie inside the record")
+    wave = np.abs(np.asarray(wave, dtype=float))
+    peaks = []
+    for index in range(count):
+        inside = (time >= start + index * width) & (time < start + (index + 1) * width)
+        if not np.any(inside):
+            raise MeasureError(f"window {index} holds no sample")
+        peaks.append(float(wave[inside].max()))
+    return peaks
+
+
+def growth(peaks, floor):
+    """Ratio of the last window's peak to the one before it.
+
+    A response that has fallen below floor (the simulator's own error, in the units of the peaks)
+    before the last two windows has decayed into noise, where the ratio says nothing, so it counts
+    as 0. A mode that grows from a small start is still judged, because only the last two windows
+    are compared.
+    """
+    if len(peaks) < 3 or not all(np.isfinite(peaks)) or not floor > 0:
+        raise MeasureError("growth needs at least three finite window peaks and a positive floor")
+    if peaks[0] <= floor:
+        raise MeasureError("the kick is no larger than the floor")
+    if peaks[-2] <= floor:
+        return 0.0
+    return peaks[-1] / peaks[-2]
+
+
+def free_part(time, wave, frequency):
+    """A waveform less itself one carrier period earlier, zero for the first period.
+
+    What repeats with the carrier cancels, and a free oscillation at another frequency remains.
+    """
+    time = _check(time, wave)
+    period = 1.0 / frequency
+    wave = np.asarray(wave, dtype=float)
+    earlier = np.interp(time - period, time, wave)
+    return np.where(time >= time[0] + period, wave - earlier, 0.0)

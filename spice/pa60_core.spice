@@ -47,7 +47,13 @@ xline_out_a coll_a n_out vss line z0=50 len=565u w=20u
 xline_out_b coll_b n_out vss line z0=50 len=565u w=20u
 
 * odd-mode damping, no current in the even mode
-xodd_base base_a base_b vss odd_damp
-xodd_coll coll_a coll_b vss odd_damp
+* Each resistor sits midway on a thin route between the two units, which
+* are 150 um apart, so half a pitch of line stands on either side of it.
+xroute_base_a base_a odd_ba vss line z0=70 len=75u w=3u
+xodd_base odd_ba odd_bb vss odd_damp
+xroute_base_b odd_bb base_b vss line z0=70 len=75u w=3u
+xroute_coll_a coll_a odd_ca vss line z0=70 len=75u w=3u
+xodd_coll odd_ca odd_cb vss odd_damp
+xroute_coll_b odd_cb coll_b vss line z0=70 len=75u w=3u
 
 .ends pa60_core
