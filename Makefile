@@ -7,10 +7,13 @@ JOBS ?= 8
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
 XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist test typical check signoff review-cases trim-samples psrr-paths unit-nx clean
+.PHONY: all netlist layout layout-plots test typical check signoff review-cases trim-samples psrr-paths unit-nx clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -24,8 +27,21 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc | build/xschem
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
-build/xschem:
+build/xschem build/layout:
 	mkdir -p $@
+
+layout: $(LAYOUTS)
+
+build/layout/npn13g2_nx4.gds: layout/npn13g2.py | build/layout
+	klayout -b -r $<
+
+# One Magic script a block. Magic writes rppd without EXTBlock, which LVS
+# needs to see the resistor, so a KLayout step adds it.
+build/layout/%.gds: layout/%.tcl layout/extblock.py build/layout/npn13g2_nx4.gds
+	rm -f $@
+	$(MAGIC) $< </dev/null
+	@test -f $@ || { echo "$< wrote no $@"; exit 1; }
+	klayout -b -r layout/extblock.py -rd gds=$@
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -34,12 +50,12 @@ test:
 typical: netlist
 	signoff sim signoff/pa60.toml tone --corner tt
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: netlist test signoff
+check: netlist layout test signoff
 
 # outside CI: the review's failing cases, each on a patched copy
 review-cases: netlist
@@ -55,6 +71,10 @@ psrr-paths: netlist
 
 unit-nx: netlist
 	signoff sim signoff/pa60.toml unit_nx --corner ss_hot
+
+# outside CI: doc/CELL_layout.png of every drawn block
+layout-plots: layout
+	@for gds in $(LAYOUTS); do klayout -b -r doc/plot_layout.py -rd cell=$$(basename $$gds .gds); done
 
 clean:
 	rm -rf build

@@ -53,21 +53,9 @@ C {lab_pin.sym} 920 -30 0 0 {name=l33 lab=c}
 C {lab_pin.sym} 880 0 0 0 {name=l34 lab=bq4}
 C {lab_pin.sym} 920 30 0 0 {name=l35 lab=e}
 C {lab_pin.sym} 920 0 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -300 300 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -300 270 0 0 {name=l37 lab=b}
-C {lab_pin.sym} -300 330 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -200 300 0 0 {name=CW2 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} -200 270 0 0 {name=l39 lab=c}
-C {lab_pin.sym} -200 330 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -100 300 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -100 270 0 0 {name=l41 lab=e}
-C {lab_pin.sym} -100 330 0 0 {name=l42 lab=vss}
 T {Q1-Q4 Nx 4: four instances make Nx 16, about 1 mA per Nx at 15.8 mA} -150 120 0 0 0.2 0.2 {}
 T {R1-R4 41 ohm and C1-C4 0.30 pF: R || C in each base, bypassed at 60 GHz} -150 150 0 0 0.2 0.2 {}
 T {and lossy near 30 GHz, where K of the amplifier is lowest} -150 175 0 0 0.2 0.2 {}
-T {CW1 5f: base manifold and ballast wiring, about 40 um} -150 360 0 0 0.2 0.2 {}
-T {CW2 8f: collector strap over four devices up to TopMetal1} -150 390 0 0 0.2 0.2 {}
-T {CW3 5f: emitter strap to the ground vias} -150 420 0 0 0.2 0.2 {}
 C {iopin.sym} 1100 -100 0 0 {name=p1 lab=c}
 C {iopin.sym} 1100 -80 0 0 {name=p2 lab=b}
 C {iopin.sym} 1100 -60 0 0 {name=p3 lab=e}

@@ -1,0 +1,143 @@
+# pa_unit: four npn13G2 Nx 4 in a row, each with its rppd ballast and cap_rfcmim bypass
+#
+# Collector strap above the row, base manifold below it, both fed from the
+# centre. Extraction gives capacitance only, so the feed inductances stay
+# lumped in pa60_core: 25 pH in the base and in the collector, 10 pH in the
+# emitter. The emitter value assumes what is drawn here, each emitter strap
+# dropping through Via1 into the Metal1 plane right beside its device.
+
+# ballast and bypass
+set ballast_w 4
+set ballast_l 0.5
+set bypass_w 14
+set bypass_l 14
+set bypass_feed 5
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc pin {name layer x y number} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make $number
+}
+
+# devices
+gds readonly true
+gds read build/layout/npn13g2_nx4.gds
+load pa_unit -silent
+box values 0 0 0 0
+magic::gencell sg13g2::rppd ballast w $ballast_w l $ballast_l bar 0 guard 0
+magic::gencell sg13g2::cap_rfcmim bypass w $bypass_w l $bypass_l tconnect 0 bconnect 0
+set resistor [instance list celldef ballast]
+set capacitor [instance list celldef bypass]
+foreach instance {ballast bypass} {
+    select cell $instance
+    delete
+}
+
+# Offsets below are those of the kit's cells. The npn13G2 Nx 4 has its
+# emitter centre at (2.775, 0) and its pSD 6.125 um either side. The rppd
+# has its terminals 0.095 um past the body, and the rfcmim its Metal5 plate
+# 0.6 um and its guard ring 5.63 um past the MIM.
+set guard_x [expr {$bypass_w / 2.0 + 5.63}]
+set guard_y [expr {$bypass_l / 2.0 + 5.63}]
+set plate_top [expr {$bypass_l / 2.0 + 0.6}]
+set pitch [expr {2 * $guard_x + 0.74}]
+set edge [expr {2 * $pitch}]
+
+set near_end -4.655
+set resistor_y [expr {$near_end - $ballast_l / 2.0 - 0.095}]
+set far_end [expr {$resistor_y - $ballast_l / 2.0 - 0.055}]
+set stack_top [expr {$far_end - 0.7}]
+set stack_bottom [expr {$stack_top - 2.0}]
+set cap_y [expr {$far_end - 1.7 - $guard_y}]
+set ring_bottom [expr {$cap_y - $guard_y}]
+set manifold_y [expr {$ring_bottom - 1.0}]
+
+set stack_half [expr {$ballast_w / 2.0 - 0.1}]
+set feed_half [expr {max($bypass_feed / 2.0, $stack_half + 0.42)}]
+set leg_inner [expr {$ballast_w / 2.0 + 0.4}]
+set leg_outer [expr {max($leg_inner + 1.35, 3.75)}]
+
+for {set i 0} {$i < 4} {incr i} {
+    set x [expr {($i - 1.5) * $pitch}]
+
+    box values 0 0 0 0
+    getcell npn13g2_nx4 child 0 0 parent [expr {$x - 2.775}]um 0um
+    getcell $resistor child 0 0 parent ${x}um ${resistor_y}um
+    getcell $capacitor child 0 0 parent ${x}um ${cap_y}um
+
+    # collector up to TopMetal1
+    rect m1 [expr {$x - 3.7}] 1.02 [expr {$x + 3.7}] 2.9
+    foreach via {via1 via2 via3 via4 via5} {
+        rect $via [expr {$x - 3.6}] 1.1 [expr {$x + 3.6}] 2.85
+    }
+
+    # emitter strap down to the Metal1 plane on both sides
+    rect m2 [expr {$x - 6.5}] -0.785 [expr {$x + 6.5}] 0.77
+    rect via1 [expr {$x - 9.5}] -3.0 [expr {$x - 6.5}] 3.0
+    rect via1 [expr {$x + 6.5}] -3.0 [expr {$x + 9.5}] 3.0
+
+    # base to the ballast's near end, and two legs down to the bypass bottom plate
+    rect m1 [expr {$x - $leg_outer}] $near_end [expr {$x + $leg_outer}] -1.02
+    foreach side {-1 1} {
+        set inner [expr {$x + $side * $leg_inner}]
+        set outer [expr {$x + $side * $leg_outer}]
+        set left [expr {min($inner, $outer)}]
+        set right [expr {max($inner, $outer)}]
+        foreach via {via1 via2 via3 via4} {
+            rect $via $left $near_end $right -3.0
+        }
+        rect m5 $left [expr {$cap_y + $plate_top}] $right -3.0
+    }
+
+    # ballast far end up to the bypass top plate, between the legs
+    rect m2 [expr {$x - $stack_half - 0.03}] $stack_bottom [expr {$x + $stack_half + 0.03}] $far_end
+    foreach via {via2 via3 via4 via5} {
+        rect $via [expr {$x - $stack_half}] $stack_bottom [expr {$x + $stack_half}] $stack_top
+    }
+    rect m6 [expr {$x - $feed_half}] [expr {$manifold_y - 4.0}] \
+        [expr {$x + $feed_half}] [expr {$stack_top + 0.42}]
+}
+
+# collector strap and its centre feed
+# TopMetal1 must enclose TopVia1 by 0.42 um, more than Magic's via5 gives.
+rect m6 [expr {-1.5 * $pitch - 4.02}] 0.68 [expr {1.5 * $pitch + 4.02}] 5.1
+rect m6 -2.5 5.1 2.5 8.0
+
+# emitter wall
+# The emitter strap is stacked up to Metal5 across the row, so that it
+# screens the collector stacks from the base legs.
+foreach via {via2 via3 via4} {
+    rect $via [expr {-$edge}] -0.785 $edge 0.77
+}
+
+# emitter plane in Metal1 around the devices
+rect m1 [expr {-$edge}] 4.2 $edge 9.0
+for {set i 0} {$i < 5} {incr i} {
+    set left [expr {($i - 2.5) * $pitch + 6.4}]
+    set right [expr {($i - 1.5) * $pitch - 6.4}]
+    rect m1 [expr {max($left, -$edge)}] -6.4 [expr {min($right, $edge)}] 4.2
+}
+
+# base manifold in TopMetal1 and its centre feed
+rect m6 [expr {-1.5 * $pitch - $feed_half}] [expr {$manifold_y - 4.0}] \
+    [expr {1.5 * $pitch + $feed_half}] $manifold_y
+rect m6 -2.5 [expr {$manifold_y - 7.0}] 2.5 [expr {$manifold_y - 4.0}]
+
+# substrate ties: the bypass guard rings, joined along their lower bars
+rect m1 [expr {-1.5 * $pitch - $guard_x + 0.1}] [expr {$ring_bottom + 0.1}] \
+    [expr {1.5 * $pitch + $guard_x - 0.1}] [expr {$ring_bottom + 1.96}]
+
+# ports
+pin c m6 0 7.0 1
+pin b m6 0 [expr {$manifold_y - 6.0}] 2
+pin e m1 0 0 3
+pin vss m1 0 [expr {$ring_bottom + 1.0}] 4
+
+select clear
+gds write build/layout/pa_unit.gds
+quit -noprompt

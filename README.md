@@ -48,6 +48,24 @@ Without mismatch at tt, the quiescent current is 35.8 mA at mid-scale and 34.1 m
 
 The plot is drawn by `doc/plot_curves.py` (which needs matplotlib, outside CI) from the same run (schematic). Solid lines are S21 and dashed lines S11 from 1 to 110 GHz, and the right panel is the output power of the P1dB sweep, each point with the bias filter and the device temperature in steady state.
 
+## Layout
+
+pa_unit is drawn and signed off on its own (`signoff run signoff/pa_unit.toml`). The four npn13G2 of Nx 4 stand in a row under a TopMetal1 collector strap, with their ballast resistors and bypass MIMs below them and a TopMetal1 base manifold at the bottom. Both are fed from the centre. Each emitter strap drops through Via1 into a Metal1 plane beside its device, and the emitter metal is stacked up to Metal5 between the collector and base wiring as a screen. The devices come from the kit's KLayout PCell and the rest is one Magic script, `layout/pa_unit.tcl`.
+
+The run finds no DRC violation and an LVS match, and extracts 180 fF of wiring capacitance. The feed inductances (25 pH in base and collector, 10 pH in the emitter) are not extracted and stay lumped in `pa60_core`. MSG (|S21/S12|) at 60 GHz, unit with those feeds at 15.8 mA:
+
+| corner | schematic | extracted |
+|---|---|---|
+| tt | 12.30 dB | 12.41 dB |
+| ss_cold | 11.76 dB | 11.90 dB |
+| ss_hot | 11.42 dB | 11.64 dB |
+| ff_cold | 13.18 dB | 13.14 dB |
+| ff_hot | 12.80 dB | 12.89 dB |
+
+The limit is 10.4 dB at every corner. The extracted MSG is higher than the schematic's because the 33 fF from the collector strap to the emitter metal, returned through the lumped 10 pH, partly cancels the collector-base feedback (about +0.5 dB at ss_hot). The wiring that couples collector and base (about 1.1 fF) costs about 0.2 dB. The pa60 benches still simulate pa_unit's schematic, which no longer carries estimated wire loads.
+
+![pa_unit layout](doc/pa_unit_layout.png)
+
 ## Running it
 
 Two commands cover the work. The first runs the whole amplifier at the typical corner (a 60 GHz tone with the bias running), the second builds everything from source, runs the tests and signs off every configuration in `signoff/`, which is what CI runs.
@@ -57,9 +75,9 @@ make typical
 make check
 ```
 
-The tools needed are ngspice (45), xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off. The run now ends with `SIGNOFF OPEN`, because the items listed in `signoff/pending` (the layouts, the model, the trim procedure and the datasheet) are not built yet, and CI prints that list.
+The tools needed are ngspice (45), xschem, Magic, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off. The run now ends with `SIGNOFF OPEN`, because the items listed in `signoff/pending` (the layouts, the model, the trim procedure and the datasheet) are not built yet, and CI prints that list.
 
-Longer runs are make targets outside CI: `make review-cases` (the design review's failing cases), `make trim-samples` (200 mismatch samples of the trim a corner), `make psrr-paths` (supply rejection path by path) and `make unit-nx` (unit MSG against its size).
+Longer runs are make targets outside CI: `make review-cases` (the design review's failing cases), `make trim-samples` (200 mismatch samples of the trim a corner), `make psrr-paths` (supply rejection path by path), `make unit-nx` (unit MSG against its size) and `make layout-plots` (a picture of each drawn block's layout in `doc/`).
 
 ## Ports
 
@@ -82,6 +100,7 @@ The SPICE order of the top is `pa60 rfin rfout vdd vss iref trim4 trim3 trim2 tr
 | `spice/` | the lumped line model, `pa60_core` (the RF path) and the top `pa60` |
 | `benches/` | ngspice decks with their shared surroundings (`pa60_pins.spice`), and the P1dB and trim commands |
 | `pa60/` | measurement code of the command benches (tone power, compression, secant steady state, trim search) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, the planted fault and the review cases |
-| `doc/` | the design review table, the design notes and the plot of the main curves with its script |
+| `layout/` | Magic scripts of the drawn blocks, the npn13G2 PCell script and the EXTBlock step |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | tests of the measurement code, the planted faults and the review cases |
+| `doc/` | the design review table, the design notes, and the plots of the main curves and of the layouts with their scripts |
