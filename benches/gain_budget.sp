@@ -19,8 +19,8 @@ let p_stub = 0.5*real(v(xpa.xcore.base_a)*conj(i(l.xpa.xcore.xstub_a.x1.lmain)))
 let p_base = 0.5*real(v(xpa.xcore.b_a)*conj(i(l.xpa.xcore.lb_a)))
 let p_line_in = 0.5*real(v(xpa.xcore.n_in)*conj(i(l.xpa.xcore.xline_in_a.x1.lmain)))
 let p_coll = 0.5*real(v(xpa.xcore.c_a)*conj(i(l.xpa.xcore.lc_a)))
-let p_choke = -0.5*real(v(xpa.xcore.coll_a)*conj(i(l.xpa.xcore.xchoke_a.x1.lmain)))
-let p_line_out = -0.5*real(v(xpa.xcore.coll_a)*conj(i(l.xpa.xcore.xline_out_a.x1.lmain)))
+let p_choke = 0.5*real(v(xpa.xcore.coll_a)*conj(i(l.xpa.xcore.xchoke_a.x1.lmain)))
+let p_line_out = 0.5*real(v(xpa.xcore.coll_a)*conj(i(l.xpa.xcore.xline_out_a.x1.lmain)))
 print p_avail p_in p_line_in p_stub p_base p_coll p_choke p_line_out p_load
 
 * losses in dB, each unit carries half of the power
@@ -28,10 +28,11 @@ let mismatch_in_db = 10*log10(p_avail/p_in)
 let dc_block_in_db = 10*log10(p_in/(2*p_line_in))
 let line_in_db = 10*log10(p_line_in/(p_base + p_stub))
 let stub_db = 10*log10((p_base + p_stub)/p_base)
-let unit_gain_db = 10*log10(-p_coll/p_base)
-let choke_db = 10*log10(-p_coll/(-p_coll - p_choke))
+let unit_gain_db = 10*log10(p_coll/p_base)
+let choke_db = 10*log10(p_coll/(p_coll - p_choke))
 let line_out_db = 10*log10(p_line_out/(p_load/2))
+let collector_node_db = 10*log10((p_coll - p_choke)/p_line_out)
 let s21_db = 10*log10(p_load/p_avail)
-print mismatch_in_db dc_block_in_db line_in_db stub_db unit_gain_db choke_db line_out_db s21_db
+print mismatch_in_db dc_block_in_db line_in_db stub_db unit_gain_db choke_db collector_node_db line_out_db s21_db
 .endc
 .end

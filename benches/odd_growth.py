@@ -35,7 +35,7 @@ def main():
         print(f"odd_first_{case}_v = {peaks[0]:.4g}")
         print(f"odd_last_{case}_v = {peaks[-1]:.4g}")
         print(f"odd_growth_{case} = {figures[case]:.4g}")
-    print(f"odd_growth = {max(figures.values()):.4g}")
+    print(f"odd_growth = {measure.worst_growth(figures.values()):.4g}")
     return 0
 
 

@@ -17,7 +17,8 @@ itest_coll xpa.xcore.coll_b xpa.xcore.coll_a dc 0 ac 0
 ikick_a 0 xpa.xcore.base_a dc 0 pulse(0 10m 100p 0.2p 0.2p 1p 1)
 ikick_b xpa.xcore.base_b 0 dc 0 pulse(0 10m 100p 0.2p 0.2p 1p 1)
 
-* Trapezoidal at a step of 0.25 ps: gear would damp a 40 GHz ring by itself.
+* Trapezoidal at 72 steps a carrier period (0.23 ps): gear would damp a
+* 40 GHz ring by itself, and a whole period lets the carrier cancel.
 .options method=trap reltol=1e-4
 .control
 save xpa.xcore.base_a xpa.xcore.base_b xpa.xcore.coll_a xpa.xcore.coll_b
@@ -37,12 +38,12 @@ print rez_coll_ohm
 alter itest_coll acmag=0
 
 * kick response, idle and driven, for benches/odd_growth.py
-tran 0.25p 2.1n 0 0.25p
+tran 0.23148148p 2.1n 0 0.23148148p
 linearize xpa.xcore.coll_a xpa.xcore.coll_b
 wrdata odd_idle.txt xpa.xcore.coll_a xpa.xcore.coll_b
 alterparam rfdrive = 0.894
 reset
-tran 0.25p 2.1n 0 0.25p
+tran 0.23148148p 2.1n 0 0.23148148p
 linearize xpa.xcore.coll_a xpa.xcore.coll_b
 wrdata odd_drive.txt xpa.xcore.coll_a xpa.xcore.coll_b
 .endc

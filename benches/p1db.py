@@ -32,6 +32,12 @@ TOLERANCE = [0.5e-3, 0.25]
 MAX_STEP = [50e-3, 30.0]
 DELTAS = [2e-3, 1.0]
 
+# The stability check's Jacobian: 2 ns runs and larger steps, so that each drift it differences
+# moves the filter node by more than ten times the simulator's tolerance (reltol 1e-4 of 0.9 V).
+STABILITY_RUN_NS = 2.0
+STABILITY_FIT_FROM = 0.5e-9
+STABILITY_DELTAS = [10e-3, 3.0]
+
 
 class Circuit:
     """Probe names inside pa60, read from the netlists that signoff supplies."""
@@ -46,22 +52,24 @@ class Circuit:
         filters = bench.instances(core, "bias_filter")
         if len(filters) != 2:
             raise spice.SimulationError(f"pa60_core holds {len(filters)} bias_filter instances")
-        resistors = bench.instances(bench.subcircuit(text, "bias_filter"), "rppd")
-        if len(resistors) != 1:
-            raise spice.SimulationError("bias_filter must hold one rppd")
         self.thermal = [f"xpa.xcore.{unit_name}.{device}.t" for unit_name in ("xunit_a", "xunit_b")
                         for device in devices]
         self.filter_nodes = ["xpa.xcore.bf_a", "xpa.xcore.bf_b"]
-        self.resistor = f"@n.xpa.xcore.{filters[0]}.{resistors[0]}.nr1[r_dc]"
 
 
-def run_level(settings, circuit, folder, name, emf, state):
-    """One short transient from the slow states given; returns the drift and the figures."""
+def run_level(settings, circuit, folder, name, emf, state, run_ns=RUN_NS, fit_from=FIT_FROM):
+    """One short transient from the slow states given; returns the drift and the figures.
+
+    DC power and base current come from the devices' own currents (the collector and base feeds),
+    because the supply network and the buffer output are still settling within the run.
+    """
     v_filter, rise = state
     ic = " ".join([f"v({node})={v_filter:.6f}" for node in circuit.filter_nodes]
                   + [f"v({node})={rise:.4f}" for node in circuit.thermal])
     vectors = ["v(rfout)", "i(vsupply)", "v(xpa.xcore.bf_a)", "v(xpa.xcore.bf_b)", "v(xpa.vbias)",
-               "v(xpa.xcore.c_a)", "v(xpa.xcore.e_a)", "v(xpa.xcore.c_b)", "v(xpa.xcore.e_b)"]
+               "v(xpa.xcore.c_a)", "v(xpa.xcore.e_a)", "v(xpa.xcore.c_b)", "v(xpa.xcore.e_b)",
+               "i(l.xpa.xcore.lc_a)", "i(l.xpa.xcore.lc_b)", "i(l.xpa.xcore.lb_a)", "i(l.xpa.xcore.lb_b)",
+               "v(vdd)"]
     vectors += [f"v({node})" for node in circuit.thermal]
 
     def body(start):
@@ -71,9 +79,7 @@ def run_level(settings, circuit, folder, name, emf, state):
             ".options method=gear reltol=1e-4 maxord=2",
             ".control",
             "op",
-            f"let r_filter = {circuit.resistor}",
-            "print r_filter",
-            f"tran {STEP:.10g} {RUN_NS}n 0 {2 * STEP:.10g}",
+            f"tran {STEP:.10g} {run_ns}n 0 {2 * STEP:.10g}",
             f"linearize {' '.join(vectors)}",
             f"wrdata {name}.txt {' '.join(vectors)}",
             ".endc",
@@ -81,34 +87,44 @@ def run_level(settings, circuit, folder, name, emf, state):
 
     texts = [spice.deck(f"pa60 p1db {name}", spice.header(settings["header"]), settings["netlist"], body(start))
              for start in bench.STARTS]
-    log, _ = spice.run_first(texts, folder, name)
-    r_filter = spice.values(log, ["r_filter"])["r_filter"]
+    spice.run_first(texts, folder, name)
     data = spice.table(folder / f"{name}.txt", vectors)
     t = data["time"]
     filter_mean = (data["v(xpa.xcore.bf_a)"] + data["v(xpa.xcore.bf_b)"]) / 2
     rise_mean = np.mean([data[f"v({node})"] for node in circuit.thermal], axis=0)
-    drift = [measure.slope(t, filter_mean, F0, FIT_FROM), measure.slope(t, rise_mean, F0, FIT_FROM)]
-    supply = -settings["vdd"] * measure.late_mean(t, data["i(vsupply)"], F0, CYCLES)
-    base_a = (measure.late_mean(t, data["v(xpa.vbias)"], F0, CYCLES)
-              - measure.late_mean(t, data["v(xpa.xcore.bf_a)"], F0, CYCLES)) / r_filter
+    drift = [measure.slope(t, filter_mean, F0, fit_from), measure.slope(t, rise_mean, F0, fit_from)]
+    # the feed inductors run from the unit's pin outwards, so collector current reads negative
+    collectors = -sum(measure.late_mean(t, data[f"i(l.xpa.xcore.lc_{unit})"], F0, CYCLES) for unit in "ab")
     figures = {
         "pout_dbm": measure.dbm(measure.tone_power(t, data["v(rfout)"], F0, CYCLES)),
-        "pdc_w": supply,
-        "vce_peak_v": max(measure.late_peak(t, data[f"v(xpa.xcore.c_{unit})"] - data[f"v(xpa.xcore.e_{unit})"],
-                                            F0, CYCLES) for unit in "ab"),
-        "ib_net_a": base_a,
+        "collectors_a": collectors,
+        "pdc_w": settings["vdd"] * (collectors + settings["rest_a"]),
+        "supply_w": -settings["vdd"] * measure.late_mean(t, data["i(vsupply)"], F0, CYCLES),
+        "residual_supply_v_per_s": measure.slope(t, data["v(vdd)"], F0, fit_from),
+        "residual_buffer_v_per_s": measure.slope(t, data["v(xpa.vbias)"], F0, fit_from),
+        "vce_peak_v": measure.largest_peak(t, [data[f"v(xpa.xcore.c_{unit})"] - data[f"v(xpa.xcore.e_{unit})"]
+                                                for unit in "ab"], F0, CYCLES),
+        "ib_net_a": measure.lowest_mean(t, [data[f"i(l.xpa.xcore.lb_{unit})"] for unit in "ab"], F0, CYCLES),
     }
     return drift, figures
 
 
 def quiescent(settings, circuit, folder):
-    """Filter voltage and device temperature rise at the operating point, with no drive."""
-    names = [f"v({node})" for node in circuit.filter_nodes + circuit.thermal]
+    """Filter voltage and device temperature rise at the operating point, with no drive.
+
+    It also sets settings["rest_a"], the supply current beside the two collectors (bias chain and
+    leakage), which DC power under drive adds to the collectors' own currents.
+    """
+    currents = ["i(vsupply)", "i(l.xpa.xcore.lc_a)", "i(l.xpa.xcore.lc_b)"]
+    names = [f"v({node})" for node in circuit.filter_nodes + circuit.thermal] + currents
     texts = [spice.deck("pa60 p1db quiescent", spice.header(settings["header"]), settings["netlist"],
                         "\n".join([bench.pins(CODE, start=start), ".options method=gear reltol=1e-4", ".control",
                                    "op", *[f"print {name}" for name in names], ".endc"]))
              for start in bench.STARTS]
     found = spice.values(spice.run_first(texts, folder, "quiescent")[0], names)
+    settings["rest_a"] = -found["i(vsupply)"] + found["i(l.xpa.xcore.lc_a)"] + found["i(l.xpa.xcore.lc_b)"]
+    if not 0 < settings["rest_a"] < 5e-3:
+        raise spice.SimulationError(f"bias chain current {settings['rest_a']:.4g} A is out of range")
     filter_v = np.mean([found[f"v({node})"] for node in circuit.filter_nodes])
     rise = np.mean([found[f"v({node})"] for node in circuit.thermal])
     return np.array([filter_v, rise])
@@ -176,26 +192,47 @@ def main():
     nearest = int(np.argmin(np.abs(pin - pin_1db)))
     _, _, at_p1db = sweep[nearest]
 
+    # slow-loop stability at the level nearest P1dB and at the last level, from a fresh
+    # finite-difference Jacobian of long runs at each solved state
+    taus = {}
+    checks = {"p1db": nearest, "last": len(sweep) - 1} if nearest != len(sweep) - 1 else {"p1db": nearest}
+    for label, index in checks.items():
+        level, _, result = sweep[index]
+        emf = measure.emf_for(level)
+        runs = itertools.count(1)
+
+        def drift_long(x):
+            return run_level(settings, circuit, folder, f"stability_{label}_run{next(runs)}", emf, x,
+                             STABILITY_RUN_NS, STABILITY_FIT_FROM)
+
+        jacobian_long, _, _ = steady.finite_difference(drift_long, result.x, STABILITY_DELTAS)
+        eigenvalues, taus[label] = steady.stability(jacobian_long)
+        for number, value in enumerate(sorted(eigenvalues, key=lambda e: -e.real)):
+            print(f"eigenvalue_{label}_{number}_per_us = {value.real * 1e-6:.4f}")
+        print(f"slow_tau_{label}_ns = {taus[label] * 1e9:.2f}")
+    slow_tau = steady.slowest(taus.values())
+
     print(f"small_signal_gain_db = {pout[0] - pin[0]:.3f}")
     print(f"pin_1db_dbm = {pin_1db:.3f}")
     print(f"p1db_dbm = {p1db:.3f}")
     print(f"pdc_mw = {1e3 * measure.at_level(pin, pdc, pin_1db):.3f}")
+    print(f"pdc_supply_mw = {1e3 * at_p1db.record['supply_w']:.3f}")
     print(f"vce_peak_v = {measure.at_level(pin, [f['vce_peak_v'] for _, f, _ in sweep], pin_1db):.4f}")
     print(f"ib_net_ua = {1e6 * measure.at_level(pin, [f['ib_net_a'] for _, f, _ in sweep], pin_1db):.2f}")
     print(f"psat_dbm = {pout.max():.3f}")
     print(f"pae_peak_pct = {measure.pae_pct(pin, pout, pdc).max():.3f}")
-    print(f"drift_filter_mv_per_us = {at_p1db.drift[0] * 1e3 * 1e-6:.4f}")
-    print(f"drift_rise_k_per_us = {at_p1db.drift[1] * 1e-6:.4f}")
+    print(f"slow_tau_ns = {slow_tau * 1e9:.2f}")
+    print(f"residual_filter_mv_per_us = {at_p1db.drift[0] * 1e3 * 1e-6:.4f}")
+    print(f"residual_rise_k_per_us = {at_p1db.drift[1] * 1e-6:.4f}")
+    print(f"residual_supply_mv_per_us = {at_p1db.record['residual_supply_v_per_s'] * 1e3 * 1e-6:.4f}")
+    print(f"residual_buffer_mv_per_us = {at_p1db.record['residual_buffer_v_per_s'] * 1e3 * 1e-6:.4f}")
     print(f"step_filter_mv = {at_p1db.step[0] * 1e3:.4f}")
     print(f"step_rise_k = {at_p1db.step[1]:.4f}")
     print(f"levels = {len(sweep)}")
-    print(f"runs = {sum(result.runs for _, _, result in sweep) + len(DELTAS)}")
     print(f"unconverged_levels = {sum(not result.converged for _, _, result in sweep)}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {clock.process_time() - started + children.ru_utime + children.ru_stime:.1f}")
-    if not at_p1db.converged:
-        print("the level nearest P1dB did not reach its steady state", file=sys.stderr)
-        return 1
+    steady.accept(at_p1db.converged, slow_tau)
     return 0
 
 

@@ -185,10 +185,40 @@ def growth(peaks, floor):
 def free_part(time, wave, frequency):
     """A waveform less itself one carrier period earlier, zero for the first period.
 
-    What repeats with the carrier cancels, and a free oscillation at another frequency remains.
+    What repeats with the carrier cancels exactly, because the record must hold a whole number of
+    uniform samples a period, and a free oscillation at another frequency remains.
     """
     time = _check(time, wave)
-    period = 1.0 / frequency
+    step = time[1] - time[0]
+    if not np.allclose(np.diff(time), step, rtol=1e-6, atol=1e-18):
+        raise MeasureError("samples are not uniform: linearize before measuring")
+    per_period = 1.0 / (frequency * step)
+    shift = int(round(per_period))
+    if abs(per_period - shift) > 1e-4 or shift >= len(time):
+        raise MeasureError("a carrier period is not a whole number of samples inside the record")
     wave = np.asarray(wave, dtype=float)
-    earlier = np.interp(time - period, time, wave)
-    return np.where(time >= time[0] + period, wave - earlier, 0.0)
+    result = np.zeros_like(wave)
+    result[shift:] = wave[shift:] - wave[:-shift]
+    return result
+
+
+def largest_peak(time, waves, frequency, cycles):
+    """The larger of several waveforms' peaks over the last whole cycles (the worse unit's Vce)."""
+    if not waves:
+        raise MeasureError("no waveforms to compare")
+    return max(late_peak(time, wave, frequency, cycles) for wave in waves)
+
+
+def lowest_mean(time, waves, frequency, cycles):
+    """The lower of several waveforms' means over the last whole cycles (the more reversed base)."""
+    if not waves:
+        raise MeasureError("no waveforms to compare")
+    return min(late_mean(time, wave, frequency, cycles) for wave in waves)
+
+
+def worst_growth(growths):
+    """The largest of several growth ratios (idle and driven)."""
+    values = [float(value) for value in growths]
+    if not values or not all(np.isfinite(values)) or min(values) < 0:
+        raise MeasureError("growth ratios must be finite and not negative")
+    return max(values)

@@ -93,3 +93,37 @@ def solve(drift, x0, jacobian, tolerance, max_runs=6, max_step=None, first=None)
         change = f_new - f
         jacobian = jacobian + np.outer(change - jacobian @ step, step) / (step @ step)
         x, f = x_new, f_new
+
+
+def stability(jacobian):
+    """Eigenvalues of a linearised slow system, and its slowest time constant.
+
+    The time constant is -1/Re of the eigenvalue with the largest real part: positive where every
+    mode decays, negative where one grows, so an unstable equilibrium can never read as a slow but
+    stable one.
+    """
+    jacobian = np.asarray(jacobian, dtype=float)
+    if jacobian.ndim != 2 or jacobian.shape[0] != jacobian.shape[1] or not np.all(np.isfinite(jacobian)):
+        raise SteadyStateError("the Jacobian must be a finite square matrix")
+    eigenvalues = np.linalg.eigvals(jacobian)
+    slowest = eigenvalues[np.argmax(eigenvalues.real)]
+    if slowest.real == 0:
+        raise SteadyStateError("a mode neither grows nor decays: the Jacobian is singular")
+    return eigenvalues, -1.0 / slowest.real
+
+
+def slowest(time_constants):
+    """The worst of several slowest time constants: the fastest-growing unstable one, else the longest."""
+    values = [float(value) for value in time_constants]
+    if not values or not all(np.isfinite(values)):
+        raise SteadyStateError("no finite time constants to compare")
+    unstable = [value for value in values if value < 0]
+    return min(unstable, key=abs) if unstable else max(values)
+
+
+def accept(converged, time_constant):
+    """Refuse a level that did not reach its steady state, or whose slow loop would run away."""
+    if not converged:
+        raise SteadyStateError("the level did not reach its steady state")
+    if not time_constant > 0:
+        raise SteadyStateError(f"the slow loop is unstable (time constant {time_constant:.3g} s)")

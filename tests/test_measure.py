@@ -115,3 +115,17 @@ def test_power_added_efficiency():
     assert int(np.argmax(pae)) == 1
     with pytest.raises(measure.MeasureError):
         measure.pae_pct([-10.0, 0.0, 3.0], [0.0, 10.0, 11.0], [0.05, 0.0, 0.09])
+
+
+def test_worse_unit_in_both_orders():
+    time = record()
+    low = 1.2 + 0.8 * np.sin(2 * np.pi * F0 * time)
+    high = 1.2 + 1.1 * np.sin(2 * np.pi * F0 * time)
+    assert measure.largest_peak(time, [low, high], F0, 30) == pytest.approx(2.3, rel=1e-4)
+    assert measure.largest_peak(time, [high, low], F0, 30) == pytest.approx(2.3, rel=1e-4)
+    reversed_base = -20e-6 + 0 * time
+    forward_base = 15e-6 + 0 * time
+    assert measure.lowest_mean(time, [reversed_base, forward_base], F0, 30) == pytest.approx(-20e-6)
+    assert measure.lowest_mean(time, [forward_base, reversed_base], F0, 30) == pytest.approx(-20e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_peak(time, [], F0, 30)
