@@ -7,10 +7,13 @@ JOBS ?= 8
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
 XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist test typical check signoff review-cases trim-samples psrr-paths unit-nx clean
+.PHONY: all netlist layout test typical check signoff review-cases trim-samples psrr-paths unit-nx clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -24,8 +27,16 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc | build/xschem
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
-build/xschem:
+build/xschem build/layout:
 	mkdir -p $@
+
+layout: $(LAYOUTS)
+
+# one Magic script a block, run in build/layout
+build/layout/%.gds: layout/%.tcl | build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../$< </dev/null
+	@test -f $@ || { echo "$< wrote no $@"; exit 1; }
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -34,7 +45,7 @@ test:
 typical: netlist
 	signoff sim signoff/pa60.toml tone --corner tt
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"
 	@cat signoff/pending
