@@ -97,9 +97,6 @@ C {lab_pin.sym} 1220 730 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1180 760 0 0 {name=l50 lab=trim0}
 C {lab_pin.sym} 1220 790 0 1 {name=l51 lab=gate0}
 C {lab_pin.sym} 1220 760 0 1 {name=l52 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 1220 880 0 0 {name=CW0 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1220 850 0 1 {name=l53 lab=gate0}
-C {lab_pin.sym} 1220 910 0 1 {name=l54 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M1t l=1u w=48u ng=6 m=2 model=sg13_lv_pmos spiceprefix=X as=11.52p ad=9.12p ps=66.88u pd=50.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 -30 0 1 {name=l55 lab=vdd}
@@ -143,9 +140,6 @@ C {lab_pin.sym} 1620 730 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 1580 760 0 0 {name=l80 lab=trim1}
 C {lab_pin.sym} 1620 790 0 1 {name=l81 lab=gate1}
 C {lab_pin.sym} 1620 760 0 1 {name=l82 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 1620 880 0 0 {name=CW1 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1620 850 0 1 {name=l83 lab=gate1}
-C {lab_pin.sym} 1620 910 0 1 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=M2t l=1u w=48u ng=6 m=4 model=sg13_lv_pmos spiceprefix=X as=11.52p ad=9.12p ps=66.88u pd=50.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2020 -30 0 1 {name=l85 lab=vdd}
@@ -189,9 +183,6 @@ C {lab_pin.sym} 2020 730 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 1980 760 0 0 {name=l110 lab=trim2}
 C {lab_pin.sym} 2020 790 0 1 {name=l111 lab=gate2}
 C {lab_pin.sym} 2020 760 0 1 {name=l112 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 2020 880 0 0 {name=CW2 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 2020 850 0 1 {name=l113 lab=gate2}
-C {lab_pin.sym} 2020 910 0 1 {name=l114 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=M3t l=1u w=48u ng=6 m=8 model=sg13_lv_pmos spiceprefix=X as=11.52p ad=9.12p ps=66.88u pd=50.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2420 -30 0 1 {name=l115 lab=vdd}
@@ -235,9 +226,6 @@ C {lab_pin.sym} 2420 730 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 2380 760 0 0 {name=l140 lab=trim3}
 C {lab_pin.sym} 2420 790 0 1 {name=l141 lab=gate3}
 C {lab_pin.sym} 2420 760 0 1 {name=l142 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 2420 880 0 0 {name=CW3 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 2420 850 0 1 {name=l143 lab=gate3}
-C {lab_pin.sym} 2420 910 0 1 {name=l144 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=M4t l=1u w=48u ng=6 m=16 model=sg13_lv_pmos spiceprefix=X as=11.52p ad=9.12p ps=66.88u pd=50.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2820 -30 0 1 {name=l145 lab=vdd}
@@ -281,9 +269,6 @@ C {lab_pin.sym} 2820 730 0 1 {name=l169 lab=vdd}
 C {lab_pin.sym} 2780 760 0 0 {name=l170 lab=trim4}
 C {lab_pin.sym} 2820 790 0 1 {name=l171 lab=gate4}
 C {lab_pin.sym} 2820 760 0 1 {name=l172 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 2820 880 0 0 {name=CW4 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 2820 850 0 1 {name=l173 lab=gate4}
-C {lab_pin.sym} 2820 910 0 1 {name=l174 lab=vss}
 T {bit inverters, minimum size} 1160 260 0 0 0.2 0.2 {}
 T {L=0.5u on the gate switches and pull-ups keeps their leakage into the gate line small at ff_hot} 1160 500 0 0 0.2 0.2 {}
 T {group gate lines run across the common-centroid array, about 300 um each} 1160 950 0 0 0.2 0.2 {}
@@ -293,18 +278,6 @@ C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CD model=cap_cmim w=50e-6 l=50e-6 m=1
 C {lab_pin.sym} 0 370 0 1 {name=l175 lab=gline}
 C {lab_pin.sym} 0 430 0 1 {name=l176 lab=vdd}
 T {gate line to VDD, 3.8 pF} 40 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 560 0 0 {name=CWR model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 0 530 0 1 {name=l177 lab=gline}
-C {lab_pin.sym} 0 590 0 1 {name=l178 lab=vss}
-T {gate line along the array, about 400 um} 40 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 700 0 0 {name=CWO model=cparasitic C=80f spiceprefix=X}
-C {lab_pin.sym} 0 670 0 1 {name=l179 lab=iout}
-C {lab_pin.sym} 0 730 0 1 {name=l180 lab=vss}
-T {output bus over 77 units, about 400 um} 40 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 840 0 0 {name=CWB model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 810 0 1 {name=l181 lab=ibuf}
-C {lab_pin.sym} 0 870 0 1 {name=l182 lab=vss}
-T {route to the buffer, about 100 um} 40 830 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p11 lab=en}
 T {enable: EN low opens IREF from the gate line and pulls the line to VDD, so every source is off,
 and MCL takes IREF from VSS, so the generator draws nothing from VDD whatever it does} 2000 1100 0 0 0.2 0.2 {}
