@@ -74,13 +74,13 @@ C {lab_pin.sym} -20 1000 0 0 {name=l34 lab=ibias}
 C {lab_pin.sym} 20 1030 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 20 1000 0 1 {name=l36 lab=vss}
 T {Diode for the 10 uA that the DAC sources into ibias} 60 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1140 0 0 {name=M5 l=1u w=2u ng=2 m=8 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1140 0 0 {name=M5 l=1u w=2u ng=2 m=10 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1110 0 1 {name=l37 lab=tail}
 C {lab_pin.sym} -20 1140 0 0 {name=l38 lab=ibias}
 C {lab_pin.sym} 20 1170 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 20 1140 0 1 {name=l40 lab=vss}
-T {Tail, 8 x 10 uA (87 uA at 27 C): gm of the pair for loop gain at 10 MHz} 60 1130 0 0 0.2 0.2 {}
+T {Tail, 10 x 10 uA (109 uA at 27 C): the crossover moves past the phase dip of the bias filters, for 50 deg over mismatch} 60 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=M7 l=1u w=2u ng=2 m=16 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1250 0 1 {name=l41 lab=out}
