@@ -10,6 +10,13 @@ op
 let iq_op_ma = -1000 * i(vsupply)
 let vbias_op_v = v(xpa.vbias)
 print iq_op_ma
+
+* output PMOS saturation margin
+* PSP gives a PMOS's vds and vdss as positive source-drain values.
+let vsd_m6_v = @n.xpa.xbuf.xm6.nsg13_lv_pmos[vds]
+let vdsat_m6_v = @n.xpa.xbuf.xm6.nsg13_lv_pmos[vdss]
+let sat_margin_m6_mv = 1000 * (vsd_m6_v - vdsat_m6_v)
+print vsd_m6_v vdsat_m6_v sat_margin_m6_mv
 set iq_op = "$&iq_op_ma"
 set vbias_op = "$&vbias_op_v"
 
