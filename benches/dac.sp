@@ -1,11 +1,5 @@
 * trim DAC into the bias replica, all 32 codes
 
-.param code=16
-.param bit0={floor(code/1)-2*floor(code/2)}
-.param bit1={floor(code/2)-2*floor(code/4)}
-.param bit2={floor(code/4)-2*floor(code/8)}
-.param bit3={floor(code/8)-2*floor(code/16)}
-.param bit4={floor(code/16)-2*floor(code/32)}
 
 vsupply vdd 0 dc {vdd} ac 1
 ven en 0 {vdd}
@@ -15,12 +9,14 @@ biref iref 0 i={10u*(temper+273.15)/300.15}
 riref iref 0 1meg
 ciref iref 0 1p
 
-* trim pins from static CMOS levels
-vtrim0 t0 0 {vdd*bit0}
-vtrim1 t1 0 {vdd*bit1}
-vtrim2 t2 0 {vdd*bit2}
-vtrim3 t3 0 {vdd*bit3}
-vtrim4 t4 0 {vdd*bit4}
+* trim pins from static CMOS levels, decoded from a swept code
+* The half count keeps floor() away from its steps at the sweep's integer points.
+vcode code 0 0
+btrim0 t0 0 v={vdd}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
+btrim1 t1 0 v={vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
+btrim2 t2 0 v={vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
+btrim3 t3 0 v={vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
+btrim4 t4 0 v={vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
 rtrim0 t0 trim0 1k
 rtrim1 t1 trim1 1k
 rtrim2 t2 trim2 1k
@@ -32,6 +28,10 @@ vmeas out rep 0
 xrep rep 0 bias_replica
 xfilter rep filtered 0 replica_filter
 
+* The replica's self-heating gives NaN from a cold start, and every op then
+* falls back to gmin stepping.
+.nodeset v(rep)=0.9 v(xrep.xq1.t)=5 v(xrep.xq2.t)=5
+
 * buffer bias load, an NMOS diode like the buffer's own
 vibuf ibuf load 0
 xload load load 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=1 as=0.88p ad=0.76p ps=6.76u pd=4.76u
@@ -39,50 +39,46 @@ xload load load 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=1 as=0.88p ad=0.76p ps=6.76u p
 .options method=gear reltol=1e-4
 
 .control
-setplot const
+* Every code, each at the nominal output and with the output 0.3 V lower
+* to show the sources saturated. One swept analysis steps from code to
+* code, so no code starts its operating point from nothing.
+dc vmeas 0 -0.3 -0.3 vcode 0 31 1
+let isweep = i(vmeas)
 let iout = vector(32)
-let vrep16 = 0
-let ibuf16 = 0
-let isupply16 = 0
-let vsd31 = 0
-let vsdbottom31 = 0
-let iout31 = 0
-let iout31more = 0
-let ripple_rep = 0
-let ripple_filtered = 0
-
 let k = 0
 while k < 32
-  alterparam code = $&k
-  reset
-  op
-  let const.iout[k] = i(vmeas)
-  if k = 16
-    let const.vrep16 = v(rep)
-    let const.ibuf16 = i(vibuf)
-    let const.isupply16 = -i(vsupply)
-  end
-  if k = 31
-    let const.vsd31 = v(vdd) - v(out)
-    let bottom = v(xdac.mid_fix) - v(out)
-    let bottom = min(bottom, v(xdac.mid0) - v(out))
-    let bottom = min(bottom, v(xdac.mid1) - v(out))
-    let bottom = min(bottom, v(xdac.mid2) - v(out))
-    let bottom = min(bottom, v(xdac.mid3) - v(out))
-    let const.vsdbottom31 = min(bottom, v(xdac.mid4) - v(out))
-    let const.iout31 = i(vmeas)
-    * the ammeter drops the output node by 0.3 V for one point, to show the sources saturated
-    alter vmeas dc = -0.3
-    op
-    let const.iout31more = i(vmeas)
-    alter vmeas dc = 0
-  end
+  let index = 2*k
+  let iout[k] = isweep[index]
   let k = k + 1
 end
 
+* mid-scale and full-scale points of the sweep
+let vrep16 = v(rep)[32]
+let ibuf16 = i(vibuf)[32]
+let isupply16 = -i(vsupply)[32]
+let vsd31 = v(vdd)[62] - v(out)[62]
+let bottom = v(xdac.mid_fix)[62] - v(out)[62]
+let bottom = min(bottom, v(xdac.mid0)[62] - v(out)[62])
+let bottom = min(bottom, v(xdac.mid1)[62] - v(out)[62])
+let bottom = min(bottom, v(xdac.mid2)[62] - v(out)[62])
+let bottom = min(bottom, v(xdac.mid3)[62] - v(out)[62])
+let vsdbottom31 = min(bottom, v(xdac.mid4)[62] - v(out)[62])
+let iout31 = iout[31]
+let iout31more = isweep[63]
+setplot const
+let iout = dc1.iout
+let vrep16 = dc1.vrep16
+let ibuf16 = dc1.ibuf16
+let isupply16 = dc1.isupply16
+let vsd31 = dc1.vsd31
+let vsdbottom31 = dc1.vsdbottom31
+let iout31 = dc1.iout31
+let iout31more = dc1.iout31more
+let ripple_rep = 0
+let ripple_filtered = 0
+
 * supply ripple at mid-scale, on the replica node and behind its filter
-alterparam code = 16
-reset
+alter vcode dc = 16
 op
 ac lin 1 10meg 10meg
 let const.ripple_rep = vdb(rep)

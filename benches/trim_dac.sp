@@ -2,12 +2,6 @@
 .include $ROOT/build/xschem/bias_replica.spice
 .include $ROOT/build/xschem/replica_filter.spice
 
-.param code=16
-.param bit0={floor(code/1)-2*floor(code/2)}
-.param bit1={floor(code/2)-2*floor(code/4)}
-.param bit2={floor(code/4)-2*floor(code/8)}
-.param bit3={floor(code/8)-2*floor(code/16)}
-.param bit4={floor(code/16)-2*floor(code/32)}
 
 vsupply vdd 0 dc {vdd}
 ven en 0 {vdd}
@@ -17,12 +11,14 @@ biref iref 0 i={10u*(temper+273.15)/300.15}
 riref iref 0 1meg
 ciref iref 0 1p
 
-* trim pins from static CMOS levels
-vtrim0 t0 0 {vdd*bit0}
-vtrim1 t1 0 {vdd*bit1}
-vtrim2 t2 0 {vdd*bit2}
-vtrim3 t3 0 {vdd*bit3}
-vtrim4 t4 0 {vdd*bit4}
+* trim pins from static CMOS levels, decoded from a swept code
+* The half count keeps floor() away from its steps at the sweep's integer points.
+vcode code 0 0
+btrim0 t0 0 v={vdd}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
+btrim1 t1 0 v={vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
+btrim2 t2 0 v={vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
+btrim3 t3 0 v={vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
+btrim4 t4 0 v={vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
 rtrim0 t0 trim0 1k
 rtrim1 t1 trim1 1k
 rtrim2 t2 trim2 1k
@@ -34,6 +30,10 @@ vmeas out rep 0
 xrep rep 0 bias_replica
 xfilter rep filtered 0 replica_filter
 
+* The replica's self-heating gives NaN from a cold start, and every op then
+* falls back to gmin stepping.
+.nodeset v(rep)=0.9 v(xrep.xq1.t)=5 v(xrep.xq2.t)=5
+
 * buffer bias load, an NMOS diode like the buffer's own
 vibuf ibuf load 0
 xload load load 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=1 as=0.88p ad=0.76p ps=6.76u pd=4.76u
@@ -41,29 +41,21 @@ xload load load 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=1 as=0.88p ad=0.76p ps=6.76u p
 .options method=gear reltol=1e-4
 
 .control
-setplot const
+* Every code, each at the nominal output and with the output 0.3 V lower
+* to show the sources saturated. One swept analysis steps from code to
+* code, so no code starts its operating point from nothing.
+dc vmeas 0 -0.3 -0.3 vcode 0 31 1
+let isweep = i(vmeas)
 let iout = vector(32)
-let iout31 = 0
-let iout31more = 0
-
 let k = 0
 while k < 32
-  alterparam code = $&k
-  reset
-  op
-  let const.iout[k] = i(vmeas)
-  if k = 31
-    let const.iout31 = i(vmeas)
-    * the ammeter drops the output node by 0.3 V for one point, to show the sources saturated
-    alter vmeas dc = -0.3
-    op
-    let const.iout31more = i(vmeas)
-    alter vmeas dc = 0
-  end
+  let index = 2*k
+  let iout[k] = isweep[index]
   let k = k + 1
 end
+let iout31 = iout[31]
+let iout31more = isweep[63]
 
-setplot const
 let lsb = (iout[31] - iout[0])/31
 let step = (iout[1,31] - iout[0,30])/lsb
 let dnl_max = vecmax(abs(step - 1))
