@@ -116,26 +116,6 @@ C {sg13g2_pr/cap_cmim.sym} 1480 520 0 0 {name=CG4 model=cap_cmim w=70e-6 l=70e-6
 C {lab_pin.sym} 1480 490 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1480 550 0 0 {name=l60 lab=out1}
 T {Gate decoupling, 4 x 7.35 pF to VDD: out1 follows VDD at 10 MHz, and this sets the dominant pole} 1000 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 760 0 0 {name=CW1 model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 1000 730 0 0 {name=l61 lab=out1}
-C {lab_pin.sym} 1000 790 0 0 {name=l62 lab=vss}
-T {out1 spans M6, M4C, M1C and the gate decoupling} 1040 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 880 0 0 {name=CW2 model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 1000 850 0 0 {name=l63 lab=out}
-C {lab_pin.sym} 1000 910 0 0 {name=l64 lab=vss}
-T {out runs to both bias filters} 1040 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 1000 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1000 970 0 0 {name=l65 lab=mir}
-C {lab_pin.sym} 1000 1030 0 0 {name=l66 lab=vss}
-T {mir gate line over the four mirror devices} 1040 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 1120 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 1090 0 0 {name=l67 lab=tail}
-C {lab_pin.sym} 1000 1150 0 0 {name=l68 lab=vss}
-T {tail joins the two halves of the pair} 1040 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 1240 0 0 {name=CW5 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1000 1210 0 0 {name=l69 lab=ibias}
-C {lab_pin.sym} 1000 1270 0 0 {name=l70 lab=vss}
-T {ibias gate line to the tail and the sink} 1040 1230 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -80 0 0 {name=p7 lab=en}
 T {enable: EN low turns M6 off and pulls the output, and so the bases, to VSS} 1400 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 900 0 0 {name=MENP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
