@@ -8,6 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MERGED := build/extracted/trim_dac.merged.spice build/extracted/bias_buffer.merged.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc \
@@ -30,7 +31,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc | build/xschem
 build/xschem build/layout:
 	mkdir -p $@
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(MERGED)
 
 build/layout/npn13g2_nx4.gds: layout/npn13g2.py | build/layout
 	klayout -b -r $<
@@ -42,6 +43,11 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py build/layout/npn13g2_nx4.gds
 	$(MAGIC) $< </dev/null
 	@test -f $@ || { echo "$< wrote no $@"; exit 1; }
 	klayout -b -r layout/extblock.py -rd gds=$@
+
+# Magic's netlist from the block's own configuration, its MOS fingers merged
+build/extracted/%.merged.spice: build/layout/%.gds layout/merge_fingers.py signoff/%.toml build/xschem/%.spice
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -10,14 +10,14 @@ xdc_out n_out rfout vss dc_block
 * input lines, 100 ohm at n_in to the unit source at the base
 * Line widths are those of TopMetal2 microstrip over Metal1 at each z0 and
 * set only the DC resistance.
-xline_in_a n_in base_a vss line z0=25 len=690u w=55u
-xline_in_b n_in base_b vss line z0=25 len=690u w=55u
+xline_in_a n_in base_a vss line z0=24.5 len=695u w=55u
+xline_in_b n_in base_b vss line z0=24.5 len=695u w=55u
 
 * base stubs, cold ends grounded and biased by the filters
 * The stubs are longer than a quarter wave, so at 60 GHz they add the shunt
 * capacitance that the input match needs, and still short the base at DC.
-xstub_a base_a bf_a vss line z0=100 len=976u w=5u
-xstub_b base_b bf_b vss line z0=100 len=976u w=5u
+xstub_a base_a bf_a vss line z0=102 len=950u w=5u
+xstub_b base_b bf_b vss line z0=102 len=950u w=5u
 xbf_a vbias bf_a vss bias_filter
 xbf_b vbias bf_b vss bias_filter
 
@@ -36,15 +36,15 @@ xunit_a c_a b_a e_a vss pa_unit
 xunit_b c_b b_b e_b vss pa_unit
 
 * collector chokes to VDD, each with a local RF ground at its cold end
-xchoke_a coll_a vdd vss line z0=50 len=175u w=20u
-xchoke_b coll_b vdd vss line z0=50 len=175u w=20u
-xcold_a vdd vss vss cap_rfcmim w=20u l=20u wfeed=5u
-xcold_b vdd vss vss cap_rfcmim w=20u l=20u wfeed=5u
+xchoke_a coll_a vdd vss line z0=52.5 len=180u w=18u
+xchoke_b coll_b vdd vss line z0=52.5 len=180u w=18u
+xcold_a vdd vss vss cap_rfcmim w=44u l=44u wfeed=5u
+xcold_b vdd vss vss cap_rfcmim w=44u l=44u wfeed=5u
 xdecap vdd vss supply_decap
 
 * output lines, unit load at the collector to 100 ohm at n_out
-xline_out_a coll_a n_out vss line z0=50 len=565u w=20u
-xline_out_b coll_b n_out vss line z0=50 len=565u w=20u
+xline_out_a coll_a n_out vss line z0=43 len=595u w=26u
+xline_out_b coll_b n_out vss line z0=43 len=595u w=26u
 
 * odd-mode damping, no current in the even mode
 * Each resistor sits midway on a thin route between the two units, which
