@@ -47,7 +47,7 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py build/layout/npn13g2_nx4.gds
 # Magic's netlist from the block's own configuration, its MOS fingers merged
 build/extracted/%.merged.spice: build/layout/%.gds layout/merge_fingers.py signoff/%.toml build/xschem/%.spice
 	signoff extract signoff/$*.toml $*
-	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice build/xschem/$*.spice $@
 
 test:
 	$(PYTHON) -m pytest -q tests

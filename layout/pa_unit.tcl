@@ -82,7 +82,11 @@ for {set i 0} {$i < 4} {incr i} {
     rect via1 [expr {$x + 6.5}] -3.0 [expr {$x + 9.5}] 3.0
 
     # base to the ballast's near end, and two legs down to the bypass bottom plate
+    # The label gives the device its schematic name in the extracted netlist,
+    # so that benches can reach its thermal node.
     rect m1 [expr {$x - $leg_outer}] $near_end [expr {$x + $leg_outer}] -1.02
+    box values ${x}um -2.0um ${x}um -2.0um
+    label bq[expr {$i + 1}] c m1
     foreach side {-1 1} {
         set inner [expr {$x + $side * $leg_inner}]
         set outer [expr {$x + $side * $leg_outer}]

@@ -48,6 +48,20 @@ def test_parallel_fingers_become_one_device_with_areas_per_net():
     assert not any(line.startswith("X3 ") for line in merged)
 
 
+def test_a_device_alone_on_its_nets_takes_the_schematic_name_and_orientation():
+    schematic = ["XM6 b g a vdd sg13_lv_pmos w=48u l=1u ng=4",
+                 "XM7 a g b vdd sg13_lv_pmos w=16u l=2u",
+                 "XM8 a g b vdd sg13_lv_pmos w=16u l=2u"]
+    names = merge_fingers.schematic_names(schematic)
+    merged, _, _ = merge_fingers.merge(NETLIST.splitlines(), names)
+    first, other = devices(merged)
+    assert first.split()[:5] == ["XM6", "b", "g", "a", "vdd"]
+    assert float(params(first)["ad"]) == pytest.approx(21e-12)
+    assert float(params(first)["as"]) == pytest.approx(20e-12)
+    # two schematic devices share the 2 um key, so the drawn name stays
+    assert other.split()[0] == "X4"
+
+
 def test_garbled_values_and_a_netlist_without_a_cell_fail(tmp_path):
     with pytest.raises(merge_fingers.NetlistError):
         merge_fingers.merge(["X0 a g b vdd sg13_lv_pmos w=16q l=1u"])
@@ -56,6 +70,6 @@ def test_garbled_values_and_a_netlist_without_a_cell_fail(tmp_path):
     source = tmp_path / "empty.spice"
     source.write_text("* nothing\n")
     with pytest.raises(merge_fingers.NetlistError):
-        merge_fingers.main(source, tmp_path / "out.spice")
+        merge_fingers.main(source, source, tmp_path / "out.spice")
     with pytest.raises(FileNotFoundError):
-        merge_fingers.main(tmp_path / "none.spice", tmp_path / "out.spice")
+        merge_fingers.main(tmp_path / "none.spice", source, tmp_path / "out.spice")
