@@ -14,7 +14,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist layout layout-plots test typical check signoff review-cases trim-samples psrr-paths unit-nx clean
+.PHONY: all netlist layout layout-plots test typical check signoff review-cases trim-samples psrr-paths crossings p1db-hold unit-nx clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -69,11 +69,23 @@ review-cases: netlist
 
 # outside CI: 200 fixed-seed mismatch samples of the trim at tt, ss_cold and ff_cold
 trim-samples: netlist
-	@for corner in tt ss_cold ff_cold; do signoff sim signoff/pa60.toml trim --corner $$corner --samples 200; done
+	@for corner in tt ss_cold ff_cold; do \
+		signoff sim signoff/pa60.toml trim --corner $$corner --samples 200 -j $(JOBS) --out build/trim_samples/$$corner; done
 
 # outside CI: supply rejection path by path, and the unit's MSG against its size
 psrr-paths: netlist
 	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do signoff sim signoff/pa60.toml psrr_paths --corner $$corner | head -n 1; done
+
+# outside CI: each block's shortest bench at the crossings of the specified ranges
+CROSSINGS := ss_cold_high_vdd,ff_hot_low_vdd,ss_hot_bcs_passives,ff_cold_wcs_passives
+crossings: netlist layout
+	@for bench in sparam loop dac bias; do \
+		signoff sim tests/crossings/pa60_crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 4 \
+			--out build/crossings/$$bench | grep -v '^ *$$'; done
+
+# outside CI: the level nearest P1dB held for 10 ns, DC power against the sweep's
+p1db-hold: netlist layout
+	signoff sim signoff/pa60.toml p1db_hold --corner tt --out build/p1db_hold
 
 unit-nx: netlist
 	signoff sim signoff/pa60.toml unit_nx --corner ss_hot

@@ -1,4 +1,7 @@
-"""Growth of the odd mode after opposite kicks into the bases, from the oddmode bench's records."""
+"""Growth of the odd mode after opposite kicks into the bases, from the oddmode benches' records.
+
+Usage: odd_growth.py [CASE ...], the cases idle and drive by default.
+"""
 
 import os
 import sys
@@ -18,10 +21,12 @@ WINDOWS = 8
 FLOOR_RELTOL = 10 * 1e-4
 
 
-def main():
+def main(cases):
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
     figures = {}
-    for case in ("idle", "drive"):
+    for case in cases or ["idle", "drive"]:
+        if case not in ("idle", "drive"):
+            raise ValueError(f"unknown case {case}")
         data = spice.table(folder / f"odd_{case}.txt", ["coll_a", "coll_b"])
         difference = data["coll_a"] - data["coll_b"]
         if case == "drive":
@@ -40,4 +45,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

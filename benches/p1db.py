@@ -32,10 +32,11 @@ TOLERANCE = [0.5e-3, 0.25]
 MAX_STEP = [50e-3, 30.0]
 DELTAS = [2e-3, 1.0]
 
-# The stability check's Jacobian: 2 ns runs and larger steps, so that each drift it differences
-# moves the filter node by more than ten times the simulator's tolerance (reltol 1e-4 of 0.9 V).
-STABILITY_RUN_NS = 2.0
-STABILITY_FIT_FROM = 0.5e-9
+# The stability check's Jacobian: 1 ns runs fitted from 0.3 ns, and larger steps than the
+# sweep's, so that each drift it differences is well above the simulator's tolerance (reltol 1e-4
+# of 0.9 V). Runs of 2 ns gave eigenvalues within 10 % of these at ss_hot for twice the CPU.
+STABILITY_RUN_NS = 1.0
+STABILITY_FIT_FROM = 0.3e-9
 STABILITY_DELTAS = [10e-3, 3.0]
 
 
@@ -57,8 +58,11 @@ class Circuit:
         self.filter_nodes = ["xpa.xcore.bf_a", "xpa.xcore.bf_b"]
 
 
-def run_level(settings, circuit, folder, name, emf, state, run_ns=RUN_NS, fit_from=FIT_FROM):
+def run_level(settings, circuit, folder, name, emf, state, run_ns=RUN_NS, fit_from=FIT_FROM, hold=False):
     """One short transient from the slow states given; returns the drift and the figures.
+
+    With hold, sources pin the filter nodes and the device temperatures at the given state for
+    the whole run, so that only the supply network and the buffer move.
 
     DC power and base current come from the devices' own currents (the collector and base feeds),
     because the supply network and the buffer output are still settling within the run.
@@ -72,9 +76,15 @@ def run_level(settings, circuit, folder, name, emf, state, run_ns=RUN_NS, fit_fr
                "v(vdd)"]
     vectors += [f"v({node})" for node in circuit.thermal]
 
+    holds = []
+    if hold:
+        holds = [f"vhold_filter_{n} {node} 0 dc {v_filter:.6f}" for n, node in enumerate(circuit.filter_nodes)]
+        holds += [f"vhold_rise_{n} {node} 0 dc {rise:.4f}" for n, node in enumerate(circuit.thermal)]
+
     def body(start):
         return "\n".join([
             bench.pins(CODE, f"vsignal src 0 sin(0 {emf:.6g} {F0:g})", start),
+            *holds,
             f".ic {ic}",
             ".options method=gear reltol=1e-4 maxord=2",
             ".control",
@@ -138,7 +148,8 @@ def levels():
         yield level
 
 
-def main():
+def main(arguments):
+    hold_ns = float(arguments[arguments.index("--hold-ns") + 1]) if "--hold-ns" in arguments else None
     started = clock.process_time()
     settings = spice.environment()
     folder = Path(settings["dir"])
@@ -233,8 +244,20 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {clock.process_time() - started + children.ru_utime + children.ru_stime:.1f}")
     steady.accept(at_p1db.converged, slow_tau)
+
+    # outside CI: the level nearest P1dB held for a long run, against the sweep's DC power
+    if hold_ns is not None:
+        level, figures, result = sweep[nearest]
+        _, held = run_level(settings, circuit, folder, "hold", measure.emf_for(level), result.x,
+                            hold_ns, hold_ns * 1e-9 / 2, hold=True)
+        print(f"hold_ns = {hold_ns:g}")
+        print(f"pdc_level_mw = {1e3 * figures['pdc_w']:.3f}")
+        print(f"pdc_hold_supply_mw = {1e3 * held['supply_w']:.3f}")
+        print(f"pdc_hold_error_pct = {100 * (figures['pdc_w'] / held['supply_w'] - 1):.3f}")
+        print(f"residual_hold_supply_mv_per_us = {held['residual_supply_v_per_s'] * 1e3 * 1e-6:.4f}")
+        print(f"residual_hold_buffer_mv_per_us = {held['residual_buffer_v_per_s'] * 1e3 * 1e-6:.4f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -116,3 +116,95 @@ against the 174,800 um2 that the kit's rule MIM.gR (design rules, section 6.11) 
 most for a whole chip. Nothing is changed in the first cut, because the filter corner sets the supply
 rejection. The layout must settle it, for example with part of C_F as MOS capacitance under the
 MIM. A larger R_F with a smaller C_F is not open, because the base may see at most 500 ohm at DC.
+
+Gain lost between the unit's MSG and S21
+----------------------------------------
+At ss_hot the schematic unit (Nx 16 with its ballast and feeds) has an MSG of 11.4 dB but a MAG of
+only 9.78 dB, because its K at 60 GHz is 1.07. Bench ``gain_budget`` follows the signal network by
+network at ss_hot on the schematic, before the retuning below: the input line costs 0.90 dB, the base
+stub 0.02 dB, a dc_block 0.06 dB, the choke 0.92 dB and the output line 0.50 dB, and the unit in
+place gives 9.70 dB. S21 was 7.55 dB. The ballast (32 ohm bypassed by about 9 ohm at 60 GHz) was a
+suspect, but a larger bypass capacitor (20 and 26 um instead of 14 um) left S21 flat or lower, and
+with the lines retuned it gains at most 0.06 dB and lowers K at ff_cold to 0.98. The losses are
+those of Q = 15 networks that transform 100 ohm down to a unit of a few ohms, so S21 can exceed the
+unit's MAG less about 2 dB only with a unit of higher MAG.
+
+Extraction and the MOS decap cost S21
+-------------------------------------
+Two changes took S21 at ss_hot from 7.55 dB to 6.52 dB. With the bulk supply decap and C_F moved from
+MIM to MOS gate capacitance, the long-channel MOS capacitors no longer ground the choke's cold end at
+60 GHz, and S21 fell to 7.27 dB. The extracted unit then gives 8.96 dB in place instead of 9.70 dB:
+Magic finds 33 fF from collector to emitter, 27 fF from base to ground and 0.5 fF from base to
+collector, and the 10 pH emitter feed turns the first into feedback. The choke's local RF ground is
+now a 44 x 44 um cap_rfcmim instead of 20 x 20 um, and the eight line parameters were retuned on
+the extracted unit with the bias held, by a Nelder-Mead search over ss_hot, ss_cold and ff_cold
+with K above 1.15 and S11 below -12 dB. The search moved S21 by 0.72 dB in that reduced bench
+(0.58 dB of it from the larger cold-end capacitor), and the full bench gives 7.06 dB at ss_hot
+(``signoff sim signoff/pa60.toml sparam``, extracted). Quarter-wave chokes with no capacitor to
+resonate, tried as a lower-loss choke, brought K down to 0.58 in the search and were dropped.
+
+Extracted DAC and buffer slow every bench
+-----------------------------------------
+Magic extracts each gate finger as a device, so the drawn DAC holds 2,342 PSP instances and the
+buffer 813, against about 40 in their schematics, and a 0.5 ns run of the P1dB bench took about
+2 minutes instead of 12 s. Each operating point also fell back to gmin stepping, because the
+replica's self-heating gives NaN from a cold start and the units' thermal nodesets no longer found
+their devices under Magic's names. ``layout/merge_fingers.py`` now merges parallel fingers into one
+device with the summed width and junction areas and the schematic's name, keeping every wire
+capacitance, and pa60 simulates those netlists. The unit's base nets are labelled in the layout, so
+that signoff gives its npn13G2 their schematic names. The DAC benches sweep the code in one DC
+analysis instead of 32 operating points from nothing (from 8 minutes to 1.5 minutes of CPU at
+ss_cold for the drawn DAC alone).
+
+Supply-decap RF ground and the IREF pin with EN low
+---------------------------------------------------
+With EN low the DAC's gate line is pulled to VDD, so the reference pin was left to the 10 uA sink of
+the bench and fell below VSS. A clamp NMOS (MCL) now holds IREF at VSS when EN is low, so the off
+current is leakage only (bench ``enable``, 0.03 to 10.7 uA, the most at ff_hot from the gate
+leakage of the MOS decaps).
+
+Power-up at code 31
+-------------------
+At code 31 and ss_cold the supply current settled in 10.8 us against the 10 us row, because the gate
+line of all 77 unit sources (0.35 to 0.5 nF) is slewed by the 10 uA reference. A start-up boost in
+the DAC now sinks about 50 uA from the gate line (MBST) until MDET, a copy of the reference device,
+carries more than the 3 uA of its leak MLK, which happens about 50 mV of gate voltage short of
+settling.
+Bench ``powerup`` runs codes 16 and 31 and gates the slower: 8.54 us at ss_hot and 7.16 us at
+ss_cold for code 31 (schematic).
+
+Odd-mode growth needs a floor
+-----------------------------
+The odd-mode transient kicks the bases in opposite directions and compares the peak of
+v(coll_a) - v(coll_b) in the last 250 ps window with the window before. Where the mode has decayed
+to the solver's noise, that ratio is noise over noise and reads near one. The measurement counts a
+window as decayed below 10 x reltol of the largest collector voltage, and at P1dB drive it first
+removes the carrier, which mismatch leaves in the difference, by subtracting the waveform shifted by
+a whole number of carrier periods. The trapezoidal step is 0.2315 ps, 72 steps a period, because
+gear at 1 ps damps a 40 GHz ring by 0.18 in 2 ns and would hide a slow growth.
+
+Replica resistor warnings
+-------------------------
+About a quarter of the trim runs' logs warn that the voltage of ``xrep.xrb`` against its body
+exceeds vmax. The kit's rppd card sets no vmax, so r3_cmc's default of 9.9e9 V applies, and no bias
+point comes near it (the replica node sits near 0.9 V). The warnings come from the Newton iterations
+that follow the NaN of the replica's self-heating at a cold start, and they go with the runs that
+needed gmin stepping.
+
+Drawing the blocks
+------------------
+LVS refused the estimated wire loads (cap_cpara) as ideal elements, so each drawn block's schematic
+lost them. TopMetal1 must enclose TopVia1 by 0.42 um (TV1.d), more than Magic's via gives, so the
+scripts draw TopMetal1 larger around it. In pa_unit the collector-base coupling was 2.8 fF until the
+emitter metal was stacked up to Metal5 between the collector and base wiring, which took it to
+1.1 fF. The rfcmim guard rings set the unit pitch at 26 um. In the buffer, each gate Via1 had only
+0.005 um of Metal2 under it against the 0.05 um end cap (M2.c1, 35 errors), fixed by starting the
+gate stub's Metal2 0.1 um lower. Magic's gencell in batch leaves the generated instance placed, so
+the scripts delete it and place the cell with getcell.
+
+Planted circuit fault after the buffer was drawn
+------------------------------------------------
+The fault that returns the buffer's gate decoupling to VSS patched only the schematic. Once pa60
+simulates the drawn buffer, such a patch no longer reaches the simulation and only LVS would notice
+it. The patch now makes the same slip in the layout script as well (the plates' strap and track on
+VSS), so LVS matches and the supply rejection row catches it, 8.96 dB at ss_hot against 30 dB.

@@ -2,11 +2,14 @@ Design review
 =============
 
 The plan of pa60 was reviewed before any design work, by passes that were given only the
-specification and the plan and worked concrete cases through it by hand. The table keeps each
-finding with its failing case, its severity, the fix that went into the plan, and the bench or run
-that now covers it with that run's present result. Results are from the schematic (every leaf as
-transistors, no layout yet), from ``signoff run signoff/pa60.toml`` of 2026-12-21 unless the last
-column names a make target.
+specification and the plan and worked concrete cases through it by hand. A second round (R9 to R16)
+read the plan again against the first cut. The table keeps each finding with its failing case, its
+severity, the fix that went into the design, and the bench or run that now covers it with that
+run's present result. Results of R1 to R8 are from the schematic of the first cut, from
+``signoff run signoff/pa60.toml`` of 2026-12-21. Results of R9 to R16 are from the run of
+2026-12-22 in which pa_unit, bias_buffer and trim_dac are simulated from their extracted layouts
+and every other block from its schematic (called extracted below), unless the last column names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -94,6 +97,81 @@ column names a make target.
      - ``spice/line.spice`` keeps Q at 15 at 60 GHz and within about 10 % of its square-root law from
        10 to 110 GHz; ``sparam`` at ff_cold gives K_min 1.179 and mu_min 1.008, and ``p1db`` at
        ss_hot +10.70 dBm, both with the fitted line.
+   * - R9
+     - On the chip VDD also feeds the baseband, so the trim bench's reading of VDD alone would trim
+       pa60 about 15 % low with 5 mA of idle baseband, and IREF off gives no clean baseline
+       because the generator's 1 Mohm still runs the macro at about 2 mA.
+     - high
+     - a static CMOS input EN in trim_dac and bias_buffer. EN low pulls the DAC gate line to VDD,
+       opens IREF from it and clamps the pin to VSS, and pulls the buffer output and so the bases
+       to VSS. The trim reading becomes VDD current with EN high minus with EN low.
+     - bench ``enable`` at every corner with the generator's 1 Mohm in place: the off current is
+       0.18 uA (ss_cold) to 10.7 uA (ff_hot, MOS decap gate leakage) against the 20 uA row, and the
+       supply current settles 2.6 to 6.5 us after EN rises. The trim procedure that reads through
+       EN is not built yet (``signoff/pending``).
+   * - R10
+     - The P1dB solver finds an equilibrium whether or not it is stable, and a short run started
+       there barely drifts, so a bias that would run away in silicon passes.
+     - high
+     - a finite-difference Jacobian of the filter voltage and the device temperature at the level
+       nearest P1dB and at the last level, from runs long enough to resolve the drift; a level is
+       accepted only when every eigenvalue is negative, and the slowest time constant is a row
+     - bench ``p1db``, row ``slow_tau`` at every corner: SLOWTAU. Review case ``r10_rf_2k``
+       (R_F = 2 kohm, ff_hot) R10CASE
+   * - R11
+     - A positive real part of the odd-mode impedance does not prove odd-mode stability, since the
+       probe sees the damping and the transistor branch in parallel, and a gear step of 1 ps damps
+       a 40 GHz ring by itself.
+     - high
+     - opposite 1 ps current kicks into the two bases, trapezoidal at 0.23 ps, the growth of
+       v(coll_a) - v(coll_b) judged between the last two 250 ps windows, idle and at about P1dB
+       drive, and the odd_damp routes as 75 um lines either side of each resistor
+     - rows ``odd_growth`` at every corner and ``odd_growth_mismatch`` over 20 samples at ff_cold
+       (idle only): ODDGROWTH. The real part is still printed (0.21 ohm at the collectors,
+       0.46 ohm at the bases). ``tests/test_odd.py`` runs the measurement on a 40 GHz resonator
+       with negative resistance, which must read as growing.
+   * - R12
+     - The P1dB bench read DC power and the net base current while the supply network and the
+       buffer were still settling within the 0.5 ns run.
+     - medium
+     - DC power from the collector feed currents plus the bias chain's quiescent current, the net
+       base current from the base feeds, and the residual of every slow state printed
+     - bench ``p1db`` prints the filter, temperature, supply and buffer residuals at P1dB.
+       ``make p1db-hold`` holds the level nearest P1dB for 10 ns at tt with the filter and the
+       temperatures pinned: P1DBHOLD
+   * - R13
+     - The gain budget did not hold: 7.55 dB of S21 at ss_hot on the schematic left nothing for
+       layout.
+     - high
+     - gain budget measured network by network (design notes), a larger RF ground at the choke's
+       cold end and the lines retuned on the extracted unit
+     - bench ``sparam``, extracted: S21 7.06 dB at ss_hot, 9.35 dB at ff_cold. On the schematic
+       (``signoff sim ... --schematic``) 7.63 dB at ss_hot. The 8.5 dB aimed for on the schematic
+       is not reached (``signoff/pending``, four recorded attempts in the design notes).
+   * - R14
+     - Power-up at code 31 and ss_cold settled in 10.8 us, over the 10 us row, because the 10 uA
+       reference slews the gate line of all 77 unit sources.
+     - high
+     - a start-up boost that sinks about 50 uA from the gate line until a copy of the reference
+       device carries its share
+     - bench ``powerup`` at codes 16 and 31, the slower gated: 8.89 us worst (ss_hot, code 31),
+       7.53 us at ss_cold
+   * - R15
+     - The macro held about 243,000 um2 of MIM, 1.39 times what the kit recommends for a whole
+       chip, in devices above the PCell's 8 pF.
+     - medium
+     - C_F as six NMOS of 200/10 um (about 148 pF) and the bulk decap as NMOS gate capacitance
+     - ``python3 -m pa60.mim`` and ``tests/test_mim.py`` on the netlists: 33,000 um2 in 22
+       devices, the largest 7.35 pF (the buffer's gate decoupling). Supply rejection 41.1 dB,
+       phase margin 54.3 deg and power-up 8.89 us at their worst corners after the change.
+   * - R16
+     - The buffer's output PMOS was never shown saturated at 1.14 V and -20 C, and mu was only
+       printed.
+     - low
+     - the bias bench prints the output PMOS's source-drain voltage against its saturation
+       voltage; mu_min is a row
+     - bench ``bias`` at ss_cold: 101 to 118 mV of margin over 20 samples; row ``mu_min`` at every
+       corner, 1.0086 worst (ff_cold)
 
 The review cases of R1 and R3 are kept as patches in ``tests/cases`` and run with
 ``make review-cases``, outside CI. Each is a variant of the design that the review found at fault.

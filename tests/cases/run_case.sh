@@ -18,7 +18,7 @@ log=build/cases/$name.log
 (
     cd "$copy" &&
     patch -p1 -s < "../../../$patch_file" &&
-    make -s netlist &&
+    make -s netlist layout &&
     signoff sim signoff/pa60.toml "$bench" --corner "$corner"
 ) > "$log" 2>&1
 status=$?
