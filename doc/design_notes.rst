@@ -143,6 +143,21 @@ with K above 1.15 and S11 below -12 dB. The search moved S21 by 0.72 dB in that 
 (``signoff sim signoff/pa60.toml sparam``, extracted). Quarter-wave chokes with no capacitor to
 resonate, tried as a lower-loss choke, brought K down to 0.58 in the search and were dropped.
 
+The aim of 8.5 dB on the schematic at every corner, which would leave 1 dB for layout, is not
+reached. The attempts, all at ss_hot:
+
+1. Ballast bypass of 20 and 26 um instead of 14 um, lines unchanged: 7.57 and 7.47 dB (schematic).
+2. Nelder-Mead over the eight line parameters on the schematic unit: 7.79 dB with K 1.081 and
+   S11 -15.9 dB. Adding the ballast's bypass and resistance to the search gave 7.84 dB only with K
+   below 1.
+3. Quarter-wave choke and stub, for lower loss: K fell to 0.58 in the search.
+4. The search of the last paragraph on the extracted unit, with the larger cold-end capacitor:
+   7.06 dB extracted and 7.63 dB on the schematic (``signoff sim ... --schematic``).
+
+The best schematic figure is 7.79 dB. The unit's MAG of 9.78 dB less the networks' loss sets the
+ceiling, so more gain needs a unit of higher MAG, for example less emitter and base feed inductance
+than the drawn unit's, which is left for a later revision.
+
 Extracted DAC and buffer slow every bench
 -----------------------------------------
 Magic extracts each gate finger as a device, so the drawn DAC holds 2,342 PSP instances and the

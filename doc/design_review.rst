@@ -173,8 +173,10 @@ another run.
      - bench ``bias`` at ss_cold: 101 to 118 mV of margin over 20 samples; row ``mu_min`` at every
        corner, 1.0086 worst (ff_cold)
 
-The review cases of R1 and R3 are kept as patches in ``tests/cases`` and run with
+R9, R10 and R11 were also raised by a later reading of the plan, as the trim reading on a shared
+supply, the P1dB equilibrium accepted without a stability test, and the odd-mode sign test. They are
+kept once, here.
+
+The review cases of R1, R3 and R10 are kept as patches in ``tests/cases`` and run with
 ``make review-cases``, outside CI. Each is a variant of the design that the review found at fault.
-The R1 case misses its row (``oddmode`` at ff_cold). The R3 case meets the P1dB row on the
-schematic, and shows its fault only as the loss of a steady state past P1dB, so it is kept as a
-recorded run and not as a row.
+REVIEWCASES
