@@ -12,7 +12,7 @@ RFIN ─ dc_block ─ n_in ─┬─ line_in_a ─ base_a ─[pa_unit a]─ coll
                          base stubs, cold ends bf_a and bf_b
                                        │
  IREF ─> trim_dac ─> bias_replica ─> replica_filter ─> bias_buffer ─┬─> bias_filter a ─> bf_a
-         TRIM[4:0]                                                  └─> bias_filter b ─> bf_b
+         TRIM[4:0], EN                                       EN     └─> bias_filter b ─> bf_b
 ```
 
 Lines, stubs and chokes are lumped models with Q = 15 at 60 GHz, outside the drawn core. The odd_damp resistors carry no current in the even mode that the ports drive and damp the odd mode that the ports cannot see.
@@ -50,21 +50,21 @@ The plot is drawn by `doc/plot_curves.py` (which needs matplotlib, outside CI) f
 
 ## Layout
 
-pa_unit is drawn and signed off on its own (`signoff run signoff/pa_unit.toml`). The four npn13G2 of Nx 4 stand in a row under a TopMetal1 collector strap, with their ballast resistors and bypass MIMs below them and a TopMetal1 base manifold at the bottom. Both are fed from the centre. Each emitter strap drops through Via1 into a Metal1 plane beside its device, and the emitter metal is stacked up to Metal5 between the collector and base wiring as a screen. The devices come from the kit's KLayout PCell and the rest is one Magic script, `layout/pa_unit.tcl`.
+The three blocks that matter most to the figures are drawn, each by one Magic script in `layout/`, and each is signed off on its own configuration with zero DRC errors, an LVS match and one row on the block alone.
 
-The run finds no DRC violation and an LVS match, and extracts 180 fF of wiring capacitance. The feed inductances (25 pH in base and collector, 10 pH in the emitter) are not extracted and stay lumped in `pa60_core`. MSG (|S21/S12|) at 60 GHz, unit with those feeds at 15.8 mA:
+| block | configuration | drawn as | row on the block alone |
+|---|---|---|---|
+| pa_unit | `signoff/pa_unit.toml` | four npn13G2 of Nx 4 in a row from the kit's KLayout PCell, TopMetal1 collector strap and base manifold fed from the centre, each emitter strap dropping into a Metal1 plane beside its device | MSG at 60 GHz of at least 10.4 dB: 11.64 dB at ss_hot extracted |
+| bias_buffer | `signoff/bias_buffer.toml` | rows of kit devices on a Metal4 channel, input pair and mirror common-centroid with dummies, four 70 x 70 um gate-decoupling MIMs | phase margin of at least 50 deg over 20 samples at ff_cold: 58.3 deg extracted |
+| trim_dac | `signoff/trim_dac.toml` | 77 PMOS unit sources in an 11 x 7 common-centroid array, each binary group centred, a row of dummy units above and below | worst step against one LSB over the 32 codes at most 0.5 LSB: DACDNL |
 
-| corner | schematic | extracted |
-|---|---|---|
-| tt | 12.30 dB | 12.41 dB |
-| ss_cold | 11.76 dB | 11.90 dB |
-| ss_hot | 11.42 dB | 11.64 dB |
-| ff_cold | 13.18 dB | 13.14 dB |
-| ff_hot | 12.80 dB | 12.89 dB |
-
-The limit is 10.4 dB at every corner. The extracted MSG is higher than the schematic's because the 33 fF from the collector strap to the emitter metal, returned through the lumped 10 pH, partly cancels the collector-base feedback (about +0.5 dB at ss_hot). The wiring that couples collector and base (about 1.1 fF) costs about 0.2 dB. The pa60 benches still simulate pa_unit's schematic, which no longer carries estimated wire loads.
+The feed inductances of the unit (25 pH in base and collector, 10 pH in the emitter) are not extracted and stay lumped in `pa60_core`. pa60 simulates all three blocks from their layouts. Magic extracts every gate finger as a device of its own, over 3,000 in the DAC and the buffer, so `layout/merge_fingers.py` merges the parallel fingers of Magic's netlist into one device each, keeping every wire capacitance and the schematic's device names, and `signoff/pa60.toml` names those netlists. The planted layout fault (`tests/faults/ballast_shorted.patch`, one ballast resistor drawn shorted) fails the unit's LVS.
 
 ![pa_unit layout](doc/pa_unit_layout.png)
+![bias_buffer layout](doc/bias_buffer_layout.png)
+![trim_dac layout](doc/trim_dac_layout.png)
+
+The pictures are drawn by `doc/plot_layout.py` with `make layout-plots`.
 
 ## Running it
 
@@ -75,9 +75,9 @@ make typical
 make check
 ```
 
-The tools needed are ngspice (45), xschem, Magic, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off. The run now ends with `SIGNOFF OPEN`, because the items listed in `signoff/pending` (the layouts, the model, the trim procedure and the datasheet) are not built yet, and CI prints that list.
+The tools needed are ngspice (45), xschem, Magic, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off. The drawn blocks' configurations end with `SIGNOFF PASS`. The run of `signoff/pa60.toml` ends with `SIGNOFF OPEN`, because the items listed in `signoff/pending` (the model, the trim procedure, the datasheet, and the schematic S21 margin that was aimed for) are not built or not met yet, and CI prints that list.
 
-Longer runs are make targets outside CI: `make review-cases` (the design review's failing cases), `make trim-samples` (200 mismatch samples of the trim a corner), `make psrr-paths` (supply rejection path by path), `make unit-nx` (unit MSG against its size) and `make layout-plots` (a picture of each drawn block's layout in `doc/`).
+Longer runs are make targets outside CI: `make review-cases` (the design review's failing cases), `make trim-samples` (200 mismatch samples of the trim a corner), `make crossings` (each block's shortest bench at the crossings of the specified ranges), `make p1db-hold` (the level nearest P1dB held for 10 ns), `make psrr-paths` (supply rejection path by path), `make unit-nx` (unit MSG against its size) and `make layout-plots` (a picture of each drawn block's layout in `doc/`).
 
 ## Ports
 
@@ -88,9 +88,10 @@ Longer runs are make targets outside CI: `make review-cases` (the design review'
 | VDD | supply | 1.2 V +/-5 %, shared with the digital baseband |
 | VSS | ground | emitters, substrate and bias ground |
 | IREF | bias in | 10 uA PTAT, sunk by the chip's bias generator |
+| EN | static CMOS in | high runs the macro, low turns the bias off and leaves only leakage |
 | TRIM[4:0] | static CMOS in | trim code at VDD levels, code 16 is mid-scale |
 
-The SPICE order of the top is `pa60 rfin rfout vdd vss iref trim4 trim3 trim2 trim1 trim0`.
+The SPICE order of the top is `pa60 rfin rfout vdd vss iref en trim4 trim3 trim2 trim1 trim0`. With EN low the DAC's gate line is pulled to VDD and IREF is clamped to VSS, and the buffer output, and with it both bases, is pulled to VSS.
 
 ## Contents
 
@@ -100,7 +101,7 @@ The SPICE order of the top is `pa60 rfin rfout vdd vss iref trim4 trim3 trim2 tr
 | `spice/` | the lumped line model, `pa60_core` (the RF path) and the top `pa60` |
 | `benches/` | ngspice decks with their shared surroundings (`pa60_pins.spice`), and the P1dB and trim commands |
 | `pa60/` | measurement code of the command benches (tone power, compression, secant steady state, trim search) |
-| `layout/` | Magic scripts of the drawn blocks, the npn13G2 PCell script and the EXTBlock step |
+| `layout/` | Magic scripts of the drawn blocks, the npn13G2 PCell script, the EXTBlock step and the finger merge of extracted netlists |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, the planted faults and the review cases |
+| `tests/` | tests of the measurement code, the planted faults, the review cases and the crossing corners |
 | `doc/` | the design review table, the design notes, and the plots of the main curves and of the layouts with their scripts |
