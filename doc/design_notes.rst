@@ -223,3 +223,16 @@ The fault that returns the buffer's gate decoupling to VSS patched only the sche
 simulates the drawn buffer, such a patch no longer reaches the simulation and only LVS would notice
 it. The patch now makes the same slip in the layout script as well (the plates' strap and track on
 VSS), so LVS matches and the supply rejection row catches it, 8.96 dB at ss_hot against 30 dB.
+
+Crossings
+---------
+``make crossings`` runs the benches ``sparam``, ``loop``, ``dac`` and ``bias`` once, with the drawn
+blocks extracted, at four corners outside the specified set: ss at 1.26 V and -20 C, ff at 1.14 V
+and 85 C, ss at 1.14 V and 85 C with bcs passives, and ff at 1.26 V and -20 C with wcs passives.
+Every row holds there except S21 with slow transistors and fast passives, 6.98 dB against 7 dB,
+because the kit's MIM and rppd devices at bcs (the dc blocks, the ballast with its bypass, and
+the cold-end capacitors) shift the matches that were tuned with wcs passives at ss_hot. The lumped
+lines do not follow the corners. It stays listed in ``signoff/pending``. The lowest buffer phase margin
+at the crossings is 54.0 deg (ff at 1.14 V, 85 C), the lowest DC loop gain 47.3 dB, the largest
+follow error 0.58 mV and the smallest saturation margin of the buffer's output PMOS 107 mV (ss with
+bcs passives). The DAC's DNL stays below 0.03 LSB.
