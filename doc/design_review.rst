@@ -30,6 +30,8 @@ another run.
        collectors stays at least 0.203 ohm from 1 to 110 GHz, and a 1 ps kick into base_a alone
        decays to 2e-5 to 5e-5 of its early swing (``odd_decay``). Review case ``r1_no_odd_damp``:
        without the resistors the real part falls to -6.0 ohm at ff_cold and ``odd_decay`` is 0.31.
+       These are the first cut's figures. The sign test and ``odd_decay`` have since given way to
+       the opposite kicks of R11.
    * - R2
      - The stub and choke cold ends are no RF grounds on the chip, so S11 reads about -5.7 dB and
        S21 loses 1.4 dB, and the drawn unit's feeds extract with no inductance.
@@ -70,7 +72,9 @@ another run.
        span of 0.75 to 1.25 of target in 32 codes
      - bench ``trim``, 20 samples at tt, ss_cold and ff_cold in CI: untrimmed sigma 2.1 mA (6.0 %)
        at tt, no code pinned (codes 4 to 22), trimmed current 33.72 to 34.31 mA. The 200-sample run
-       (``make trim-samples``) has not been run yet.
+       (``make trim-samples``, 2026-12-22, extracted DAC and buffer): sigma 6.1 % at tt, 5.4 % at
+       ss_cold and 6.7 % at ff_cold, one sample of 600 pinned at code 0 (ff_cold, trimmed to
+       34.60 mA), trimmed currents 33.68 to 34.60 mA.
    * - R6
      - No unit size meets the gain, power and current budgets together.
      - medium
@@ -116,8 +120,14 @@ another run.
      - a finite-difference Jacobian of the filter voltage and the device temperature at the level
        nearest P1dB and at the last level, from runs long enough to resolve the drift; a level is
        accepted only when every eigenvalue is negative, and the slowest time constant is a row
-     - bench ``p1db``, row ``slow_tau`` at every corner: SLOWTAU. Review case ``r10_rf_2k``
-       (R_F = 2 kohm, ff_hot) R10CASE
+     - bench ``p1db``, row ``slow_tau`` at every corner (at most 125 ns, R_F C_F over 1 - 0.4):
+       43.9 ns (ss_hot) to 62.6 ns (ff_hot), every eigenvalue negative. The bench took 515 to 663 s of CPU
+       a corner when run two at a time and 782 to 1,141 s in a whole run beside other jobs, over
+       the 8 minutes that the fix allowed. ``tests/test_stability.py`` checks that an unstable Jacobian is refused. Review
+       case ``r10_rf_2k`` (R_F = 2 kohm, ff_hot) misses the row at 263 ns at the level nearest
+       P1dB (166 ns at the last level), with every eigenvalue still negative: in this design the
+       net base current at P1dB stays positive (22 uA a unit), so raising R_F slows the loop but
+       did not make it grow.
    * - R11
      - A positive real part of the odd-mode impedance does not prove odd-mode stability, since the
        probe sees the damping and the transistor branch in parallel, and a gear step of 1 ps damps
@@ -127,7 +137,8 @@ another run.
        v(coll_a) - v(coll_b) judged between the last two 250 ps windows, idle and at about P1dB
        drive, and the odd_damp routes as 75 um lines either side of each resistor
      - rows ``odd_growth`` at every corner and ``odd_growth_mismatch`` over 20 samples at ff_cold
-       (idle only): ODDGROWTH. The real part is still printed (0.21 ohm at the collectors,
+       (idle only): 0 everywhere, the kick having decayed below the floor before the last two
+       windows. The real part is still printed (0.21 ohm at the collectors,
        0.46 ohm at the bases). ``tests/test_odd.py`` runs the measurement on a 40 GHz resonator
        with negative resistance, which must read as growing.
    * - R12
@@ -138,7 +149,10 @@ another run.
        base current from the base feeds, and the residual of every slow state printed
      - bench ``p1db`` prints the filter, temperature, supply and buffer residuals at P1dB.
        ``make p1db-hold`` holds the level nearest P1dB for 10 ns at tt with the filter and the
-       temperatures pinned: P1DBHOLD
+       temperatures pinned: the DC power from the device currents at that level, 47.84 mW, is
+       within 0.39 % of the supply's own 48.03 mW at the end of the 10 ns, while the supply
+       reading of the 0.5 ns run (50.14 mW) is 4.7 % high. The supply and buffer residuals fall
+       to -0.9 and 7.6 mV/us.
    * - R13
      - The gain budget did not hold: 7.55 dB of S21 at ss_hot on the schematic left nothing for
        layout.
@@ -179,4 +193,12 @@ kept once, here.
 
 The review cases of R1, R3 and R10 are kept as patches in ``tests/cases`` and run with
 ``make review-cases``, outside CI. Each is a variant of the design that the review found at fault.
-REVIEWCASES
+Results of ``make review-cases`` of 2026-12-22, each case's bench at its corner with the drawn
+blocks extracted:
+
+- ``r1_no_odd_damp`` (oddmode, ff_cold): misses ``odd_growth`` at 0.93 under drive. The idle kick
+  still decays, and the real parts fall to -1.13 ohm (bases) and -0.29 ohm (collectors).
+- ``r3_bias_filter_1k`` (p1db, ff_hot): the bench did not finish within its 25 minutes, run beside
+  other jobs. In its log the level nearest P1dB has a slowest time constant of 136 ns, above the
+  125 ns of ``slow_tau``, and the sweep needed five to six runs a level past P1dB.
+- ``r10_rf_2k`` (p1db, ff_hot): misses ``slow_tau`` at 263 ns, as in the table.

@@ -19,34 +19,37 @@ Lines, stubs and chokes are lumped models with Q = 15 at 60 GHz, outside the dra
 
 ## Results
 
-Figures are from the schematic (every leaf cell as transistors, no layout yet), from the run `signoff run signoff/pa60.toml` of 2026-12-21. The typical column is at tt (1.2 V, 27 C), and the worst column is the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot. Quiescent currents are at 27 C and 1.2 V at tt, ss and ff, over 20 fixed-seed mismatch samples each.
+The extracted figures are from `signoff run signoff/pa60.toml` of 2026-12-22 at commit f77fe37, in which pa_unit, bias_buffer and trim_dac are simulated from their drawn layouts and every other block from its schematic. The schematic figures are from `signoff sim signoff/pa60.toml ... --schematic --samples 0` at the same commit, every block from its schematic. The typical column is at tt (1.2 V, 27 C), and a worst column is the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot. Quiescent currents are at 27 C and 1.2 V at tt, ss and ff, over 20 fixed-seed mismatch samples each, extracted.
 
-| figure | limit | typical | worst (corner) |
-|---|---|---|---|
-| S21 at 60 GHz | at least 7 dB | 9.11 dB | 7.55 dB (ss_hot) |
-| S11 at 60 GHz | at most -7 dB | -23.2 dB | -16.5 dB (ff_cold) |
-| Rollett K, lowest from 1 to 110 GHz | above 1 | 1.255 | 1.179 (ff_cold) |
-| gain of a -15 dBm tone, bias running | at least 7 dB | 9.10 dB | 7.53 dB (ss_hot) |
-| output P1dB | at least +4 dBm | +11.66 dBm | +10.70 dBm (ss_hot) |
-| DC power at P1dB drive | at most 90 mW | 55.4 mW | tt only |
-| peak collector-emitter voltage at P1dB | printed | 2.33 V | 2.56 V (ff_cold) |
-| Psat, largest output of the sweep (stretch) | at least +10 dBm | +12.83 dBm | +11.65 dBm (ss_hot) |
-| peak PAE (stretch) | at least 12 % | 24.6 % | 21.0 % (ss_hot) |
-| rejection from VDD to each base at 10 MHz | at least 30 dB | 44.9 dB | 42.9 dB (ss_hot) |
-| buffer follow error | at most 2 mV | 0.33 mV | 0.35 mV (ss_cold) |
-| buffer loop gain at DC | at least 40 dB | 54.0 dB | 47.2 dB (ss_hot) |
-| buffer phase margin | at least 45 deg | 54.8 deg | 48.7 deg (ff_cold) |
-| odd-mode real part, lowest from 1 to 110 GHz | above 0 ohm | 0.203 ohm | 0.203 ohm (ss_cold) |
-| settling after power-up | at most 10 us | 7.8 us | 9.0 us (ss_cold) |
-| quiescent current after trim | 34 mA +/-6 % | 33.77 to 34.29 mA | 33.72 to 34.31 mA (ff_cold) |
-| quiescent current at mid-scale, before trim | printed | 31.2 to 40.2 mA | 30.8 to 42.0 mA (ss_cold, ff_cold) |
-| trimmed current change from -20 C to 85 C | printed | 16.1 to 18.5 % | 18.5 % (ss_cold) |
+| figure | limit | schematic, worst (corner) | extracted, typical | extracted, worst (corner) |
+|---|---|---|---|---|
+| S21 at 60 GHz | at least 7 dB | 7.63 dB (ss_hot) | 8.30 dB | 7.06 dB (ss_hot) |
+| S11 at 60 GHz | at most -7 dB | -12.3 dB (ff_cold) | -23.5 dB | -18.7 dB (ff_cold) |
+| Rollett K, lowest from 1 to 110 GHz | above 1 | 1.062 (ff_cold) | 1.437 | 1.298 (ff_cold) |
+| mu, lowest from 1 to 110 GHz | above 1 | 1.0087 (ff_cold) | 1.0116 | 1.0086 (ff_cold) |
+| gain of a -15 dBm tone, bias running | at least 7 dB | 7.62 dB (ss_hot) | 8.30 dB | 7.06 dB (ss_hot) |
+| output P1dB | at least +4 dBm | +10.55 dBm (ss_cold) | +12.36 dBm | +11.36 dBm (ss_hot) |
+| DC power at P1dB drive | at most 90 mW | 58.8 mW (tt) | 47.9 mW | tt only |
+| peak collector-emitter voltage at P1dB | printed | 2.48 V (ff_cold) | 2.18 V | 2.38 V (ff_cold) |
+| Psat, largest output of the sweep (stretch) | at least +10 dBm | +11.81 dBm (ss_hot) | +13.45 dBm | +12.36 dBm (ss_hot) |
+| peak PAE (stretch) | at least 12 % | 19.6 % (ss_hot) | 31.6 % | 25.8 % (ss_hot) |
+| slowest time constant of the bias and temperature under drive | 0 to 125 ns | 58.1 ns (ss_cold) | 54.3 ns | 62.6 ns (ff_hot) |
+| odd-mode growth after opposite kicks, idle and driven | at most 0.9 | 0 (decayed, all) | 0 | 0 (decayed, all and 20 samples at ff_cold) |
+| rejection from VDD to each base at 10 MHz | at least 30 dB | 42.9 dB (ss_hot) | 45.5 dB | 41.1 dB (ss_hot), 40.5 dB over 20 samples |
+| buffer follow error | at most 2 mV | 0.51 mV (ss_cold) | 0.48 mV | 0.51 mV (ss_cold), 1.41 mV over 20 samples |
+| buffer loop gain at DC | at least 40 dB | 47.4 dB (ss_hot) | 53.9 dB | 47.4 dB (ss_hot) |
+| buffer phase margin | at least 45 deg | 54.9 deg (ff_hot) | 57.2 deg | 54.3 deg (ff_hot), 53.4 deg over 20 samples at ff_cold (row 50 deg) |
+| settling after power-up, slower of codes 16 and 31 | at most 10 us | 8.53 us (ss_hot) | 6.96 us | 8.89 us (ss_hot) |
+| supply current with EN low | at most 20 uA | 10.7 uA (ff_hot) | 1.31 uA | 10.7 uA (ff_hot) |
+| quiescent current after trim | 34 mA +/-6 % | not run | 33.72 to 34.27 mA | 33.72 mA (ff_cold) |
+| quiescent current at mid-scale, before trim | printed | not run | 32.4 to 41.9 mA | 41.9 mA (ff_cold) |
+| trimmed current change from -20 C to 85 C | printed | not run | 15.8 to 18.3 % | 18.3 % (ff_cold) |
 
-Without mismatch at tt, the quiescent current is 35.8 mA at mid-scale and 34.1 mA at the trimmed code 13 (`signoff sim signoff/pa60.toml trim --corner tt --samples 0`). The units run at a PTAT current, so the trimmed current rises by about 17 % from -20 C to 85 C, by design. The sweep of the P1dB bench stops at 3 dB of compression, where the output still rises slowly, so Psat is a lower bound. The model's P1dB has no figure yet, because the Python model is not built.
+The macro's MIM area is 33,000 um2 in 22 devices, the largest 7.35 pF (`python3 -m pa60.mim build/xschem/*.spice spice/pa60.spice spice/pa60_core.spice`). With the drawn unit, S21 at ss_hot has 0.06 dB of margin, and on the schematic it stays below the 8.5 dB that was aimed for, which `signoff/pending` lists with the attempts in the design notes. At the level nearest P1dB at tt, a run of 10 ns with the bias filter and the device temperatures held (`make p1db-hold`) gives the bench's DC power within 0.4 %. The 200-sample trim run (`make trim-samples`) (extracted, 2026-12-22) gives an untrimmed sigma of 2.15 mA (6.1 %) at tt, 1.86 mA (5.4 %) at ss_cold and 2.43 mA (6.7 %) at ff_cold, and trim codes 0 to 24. One sample of the 600 pins at code 0 (ff_cold, 46.1 mA untrimmed), where it still trims to 34.60 mA, and the trimmed currents of all samples lie from 33.68 to 34.60 mA. The units run at a PTAT current, so the trimmed current rises by about 17 % from -20 C to 85 C, by design. The sweep of the P1dB bench stops at 3 dB of compression, where the output still rises slowly, so Psat is a lower bound. The model's P1dB has no figure yet, because the Python model is not built.
 
 ![S-parameters and output power against drive at the five corners](doc/pa60_curves.png)
 
-The plot is drawn by `doc/plot_curves.py` (which needs matplotlib, outside CI) from the same run (schematic). Solid lines are S21 and dashed lines S11 from 1 to 110 GHz, and the right panel is the output power of the P1dB sweep, each point with the bias filter and the device temperature in steady state.
+The plot is drawn by `doc/plot_curves.py` (which needs matplotlib, outside CI) from the first cut's run of 2026-12-21 (schematic, before the lines were retuned for the drawn unit), and is not yet redrawn. Solid lines are S21 and dashed lines S11 from 1 to 110 GHz, and the right panel is the output power of the P1dB sweep, each point with the bias filter and the device temperature in steady state.
 
 ## Layout
 
