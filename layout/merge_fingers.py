@@ -14,7 +14,7 @@ name, so that a bench can probe it in either view.
 """
 import re
 import sys
-from collections import OrderedDict
+from collections import Counter, OrderedDict
 from pathlib import Path
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
@@ -85,8 +85,7 @@ def merge(lines, names=None):
         if len(nets) == 1:
             continue
         width = number(device["params"]["w"])
-        pair = tuple(sorted((device["drain"], device["source"])))
-        key = (device["model"], device["gate"], device["bulk"], pair, device["params"]["l"], f"{width:.4e}")
+        key = key_of(device) + (f"{width:.4e}",)
         if key not in groups:
             groups[key] = dict(first=device, count=0, width=0.0, area={}, perimeter={})
             output.append(key)
@@ -98,25 +97,22 @@ def merge(lines, names=None):
             group["area"][net] = group["area"].get(net, 0.0) + number(device["params"].get(area, "0"))
             group["perimeter"][net] = group["perimeter"].get(net, 0.0) + number(device["params"].get(perimeter, "0"))
     names = names or {}
-    wanted = [key_of(group["first"]) for group in groups.values()]
+    # a schematic name only where one merged device stands on its key
+    shared = Counter(key[:-1] for key in groups)
     merged = []
-    for index, entry in enumerate(output):
+    for entry in output:
         if not isinstance(entry, tuple):
             merged.append(entry)
             continue
         group = groups[entry]
         first = group["first"]
-        drain, source = first["drain"], first["source"]
+        name, drain, source = first["name"], first["drain"], first["source"]
+        if shared[entry[:-1]] == 1 and entry[:-1] in names:
+            name, drain, source = names[entry[:-1]]
         if drain == source:
             area_d = area_s = group["area"][drain] / 2
             perimeter_d = perimeter_s = group["perimeter"][drain] / 2
         else:
-            area_d, area_s = group["area"][drain], group["area"][source]
-            perimeter_d, perimeter_s = group["perimeter"][drain], group["perimeter"][source]
-        name = first["name"]
-        if wanted.count(key_of(first)) == 1 and key_of(first) in names:
-            name, drain, source = names[key_of(first)]
-        if drain != source:
             area_d, area_s = group["area"][drain], group["area"][source]
             perimeter_d, perimeter_s = group["perimeter"][drain], group["perimeter"][source]
         merged.append(f"{name} {drain} {first['gate']} {source} {first['bulk']} {first['model']} "
