@@ -65,26 +65,17 @@ let bottom = min(bottom, v(xdac.mid3)[62] - v(out)[62])
 let vsdbottom31 = min(bottom, v(xdac.mid4)[62] - v(out)[62])
 let iout31 = iout[31]
 let iout31more = isweep[63]
-setplot const
-let iout = dc1.iout
-let vrep16 = dc1.vrep16
-let ibuf16 = dc1.ibuf16
-let isupply16 = dc1.isupply16
-let vsd31 = dc1.vsd31
-let vsdbottom31 = dc1.vsdbottom31
-let iout31 = dc1.iout31
-let iout31more = dc1.iout31more
-let ripple_rep = 0
-let ripple_filtered = 0
 
 * supply ripple at mid-scale, on the replica node and behind its filter
 alter vcode dc = 16
 op
 ac lin 1 10meg 10meg
-let const.ripple_rep = vdb(rep)
-let const.ripple_filtered = vdb(filtered)
+let ripple_rep = vdb(rep)
+let ripple_filtered = vdb(filtered)
+setplot dc1
+let ripple_rep = ac1.ripple_rep
+let ripple_filtered = ac1.ripple_filtered
 
-setplot const
 let lsb = (iout[31] - iout[0])/31
 let dnl = (iout[1,31] - iout[0,30])/lsb - 1
 let dnl_max = vecmax(abs(dnl))
