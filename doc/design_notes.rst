@@ -236,3 +236,17 @@ lines do not follow the corners. It stays listed in ``signoff/pending``. The low
 at the crossings is 54.0 deg (ff at 1.14 V, 85 C), the lowest DC loop gain 47.3 dB, the largest
 follow error 0.58 mV and the smallest saturation margin of the buffer's output PMOS 107 mV (ss with
 bcs passives). The DAC's DNL stays below 0.03 LSB.
+
+Odd-mode records ended inside the last window
+---------------------------------------------
+The first whole run with the kick bench failed every odd-mode row: the measurement refused the
+records, because a 2.1 ns run at a step of 0.2315 ps ends at 2.0999999866 ns, just short of the
+eighth 250 ps window. The transients now run to 2.15 ns.
+
+P1dB bench over its time-out
+----------------------------
+In the same run four of the five p1db corners passed their 15-minute time-out. The stability
+check's six runs of 2 ns had doubled the sweep's cost. The runs are now 1 ns long, fitted from
+0.3 ns (eigenvalues within 10 % of the 2 ns runs at ss_hot), and the time-out is 25 minutes. A
+corner still takes 866 to 1,210 s of CPU in a whole CI run on 8 cores (run of 2026-12-22,
+extracted).
