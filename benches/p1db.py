@@ -10,15 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pa60 import bench, measure, spice, steady  # noqa: E402
-
-F0 = 60e9
-SAMPLES_PER_CYCLE = 80
-STEP = 1 / (F0 * SAMPLES_PER_CYCLE)
-RUN_NS = 0.5
-FIT_FROM = 0.2e-9
-CYCLES = 15
-CODE = 16
+from pa60 import measure, spice, steady  # noqa: E402
+from pa60.drive import DELTAS, MAX_STEP, TOLERANCE, Circuit, quiescent, run_level  # noqa: E402
 
 # coarse below compression, then 1 dB steps until the gain has fallen 3 dB
 FIRST_LEVELS = [-20.0, -10.0, -4.0, -1.0]
@@ -27,117 +20,12 @@ MAX_LEVELS = 16
 STOP_COMPRESSION_DB = 3.0
 MAX_RUNS = 6
 
-# 0.5 mV on the base bias is 2 % of collector current, well inside 0.1 dB of P1dB
-TOLERANCE = [0.5e-3, 0.25]
-MAX_STEP = [50e-3, 30.0]
-DELTAS = [2e-3, 1.0]
-
 # The stability check's Jacobian: 1 ns runs fitted from 0.3 ns, and larger steps than the
 # sweep's, so that each drift it differences is well above the simulator's tolerance (reltol 1e-4
 # of 0.9 V). Runs of 2 ns gave eigenvalues within 10 % of these at ss_hot for twice the CPU.
 STABILITY_RUN_NS = 1.0
 STABILITY_FIT_FROM = 0.3e-9
 STABILITY_DELTAS = [10e-3, 3.0]
-
-
-class Circuit:
-    """Probe names inside pa60, read from the netlists that signoff supplies."""
-
-    def __init__(self, netlist):
-        text = bench.read(netlist) + bench.read(spice.ROOT / "spice" / "pa60_core.spice")
-        unit = bench.subcircuit(text, "pa_unit")
-        devices = bench.instances(unit, "npn13G2")
-        if len(devices) < 4:
-            raise spice.SimulationError(f"pa_unit holds {len(devices)} npn13G2 instances")
-        core = bench.subcircuit(text, "pa60_core")
-        filters = bench.instances(core, "bias_filter")
-        if len(filters) != 2:
-            raise spice.SimulationError(f"pa60_core holds {len(filters)} bias_filter instances")
-        self.thermal = [f"xpa.xcore.{unit_name}.{device}.t" for unit_name in ("xunit_a", "xunit_b")
-                        for device in devices]
-        self.filter_nodes = ["xpa.xcore.bf_a", "xpa.xcore.bf_b"]
-
-
-def run_level(settings, circuit, folder, name, emf, state, run_ns=RUN_NS, fit_from=FIT_FROM, hold=False):
-    """One short transient from the slow states given; returns the drift and the figures.
-
-    With hold, sources pin the filter nodes and the device temperatures at the given state for
-    the whole run, so that only the supply network and the buffer move.
-
-    DC power and base current come from the devices' own currents (the collector and base feeds),
-    because the supply network and the buffer output are still settling within the run.
-    """
-    v_filter, rise = state
-    ic = " ".join([f"v({node})={v_filter:.6f}" for node in circuit.filter_nodes]
-                  + [f"v({node})={rise:.4f}" for node in circuit.thermal])
-    vectors = ["v(rfout)", "i(vsupply)", "v(xpa.xcore.bf_a)", "v(xpa.xcore.bf_b)", "v(xpa.vbias)",
-               "v(xpa.xcore.c_a)", "v(xpa.xcore.e_a)", "v(xpa.xcore.c_b)", "v(xpa.xcore.e_b)",
-               "i(l.xpa.xcore.lc_a)", "i(l.xpa.xcore.lc_b)", "i(l.xpa.xcore.lb_a)", "i(l.xpa.xcore.lb_b)",
-               "v(vdd)"]
-    vectors += [f"v({node})" for node in circuit.thermal]
-
-    holds = []
-    if hold:
-        holds = [f"vhold_filter_{n} {node} 0 dc {v_filter:.6f}" for n, node in enumerate(circuit.filter_nodes)]
-        holds += [f"vhold_rise_{n} {node} 0 dc {rise:.4f}" for n, node in enumerate(circuit.thermal)]
-
-    def body(start):
-        return "\n".join([
-            bench.pins(CODE, f"vsignal src 0 sin(0 {emf:.6g} {F0:g})", start),
-            *holds,
-            f".ic {ic}",
-            ".options method=gear reltol=1e-4 maxord=2",
-            ".control",
-            "op",
-            f"tran {STEP:.10g} {run_ns}n 0 {2 * STEP:.10g}",
-            f"linearize {' '.join(vectors)}",
-            f"wrdata {name}.txt {' '.join(vectors)}",
-            ".endc",
-        ])
-
-    texts = [spice.deck(f"pa60 p1db {name}", spice.header(settings["header"]), settings["netlist"], body(start))
-             for start in bench.STARTS]
-    spice.run_first(texts, folder, name)
-    data = spice.table(folder / f"{name}.txt", vectors)
-    t = data["time"]
-    filter_mean = (data["v(xpa.xcore.bf_a)"] + data["v(xpa.xcore.bf_b)"]) / 2
-    rise_mean = np.mean([data[f"v({node})"] for node in circuit.thermal], axis=0)
-    drift = [measure.slope(t, filter_mean, F0, fit_from), measure.slope(t, rise_mean, F0, fit_from)]
-    # the feed inductors run from the unit's pin outwards, so collector current reads negative
-    collectors = -sum(measure.late_mean(t, data[f"i(l.xpa.xcore.lc_{unit})"], F0, CYCLES) for unit in "ab")
-    figures = {
-        "pout_dbm": measure.dbm(measure.tone_power(t, data["v(rfout)"], F0, CYCLES)),
-        "collectors_a": collectors,
-        "pdc_w": settings["vdd"] * (collectors + settings["rest_a"]),
-        "supply_w": -settings["vdd"] * measure.late_mean(t, data["i(vsupply)"], F0, CYCLES),
-        "residual_supply_v_per_s": measure.slope(t, data["v(vdd)"], F0, fit_from),
-        "residual_buffer_v_per_s": measure.slope(t, data["v(xpa.vbias)"], F0, fit_from),
-        "vce_peak_v": measure.largest_peak(t, [data[f"v(xpa.xcore.c_{unit})"] - data[f"v(xpa.xcore.e_{unit})"]
-                                                for unit in "ab"], F0, CYCLES),
-        "ib_net_a": measure.lowest_mean(t, [data[f"i(l.xpa.xcore.lb_{unit})"] for unit in "ab"], F0, CYCLES),
-    }
-    return drift, figures
-
-
-def quiescent(settings, circuit, folder):
-    """Filter voltage and device temperature rise at the operating point, with no drive.
-
-    It also sets settings["rest_a"], the supply current beside the two collectors (bias chain and
-    leakage), which DC power under drive adds to the collectors' own currents.
-    """
-    currents = ["i(vsupply)", "i(l.xpa.xcore.lc_a)", "i(l.xpa.xcore.lc_b)"]
-    names = [f"v({node})" for node in circuit.filter_nodes + circuit.thermal] + currents
-    texts = [spice.deck("pa60 p1db quiescent", spice.header(settings["header"]), settings["netlist"],
-                        "\n".join([bench.pins(CODE, start=start), ".options method=gear reltol=1e-4", ".control",
-                                   "op", *[f"print {name}" for name in names], ".endc"]))
-             for start in bench.STARTS]
-    found = spice.values(spice.run_first(texts, folder, "quiescent")[0], names)
-    settings["rest_a"] = -found["i(vsupply)"] + found["i(l.xpa.xcore.lc_a)"] + found["i(l.xpa.xcore.lc_b)"]
-    if not 0 < settings["rest_a"] < 5e-3:
-        raise spice.SimulationError(f"bias chain current {settings['rest_a']:.4g} A is out of range")
-    filter_v = np.mean([found[f"v({node})"] for node in circuit.filter_nodes])
-    rise = np.mean([found[f"v({node})"] for node in circuit.thermal])
-    return np.array([filter_v, rise])
 
 
 def levels():

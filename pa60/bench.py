@@ -21,16 +21,17 @@ def nodeset(start=0.9):
     return ".nodeset " + " ".join(nodes) + "\n+ " + " ".join(rises)
 
 
-def pins(code, rf_source=None, start=0.9):
+def pins(code, rf_source=None, start=0.9, supply="{vdd}"):
     """pa60 with its supply, reference current, trim pins and 50 ohm ports.
 
     IREF is sunk by a PTAT source of 10 uA at 27 C beside 1 Mohm and a pin capacitance, and VDD comes
-    through a lumped supply impedance. rf_source is an element line driving node src, or None.
+    through a lumped supply impedance. rf_source is an element line driving node src, or None, and
+    supply is the supply source's value.
     """
     if not 0 <= code <= 31:
         raise ValueError(f"trim code {code} is outside 0 to 31")
     lines = [
-        "vsupply supply 0 {vdd}",
+        f"vsupply supply 0 {supply}",
         f"rsupply supply supply_l {SUPPLY_OHM}",
         f"lsupply supply_l vdd {SUPPLY_HENRY}",
         "biref iref 0 i=10u*(temper+273.15)/300.15",
