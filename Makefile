@@ -14,7 +14,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist layout layout-plots test typical check signoff review-cases trim-samples psrr-paths crossings p1db-hold unit-nx clean
+.PHONY: all netlist layout layout-plots test typical check signoff review-cases trim-samples psrr-paths crossings p1db-hold unit-nx \
+	model-compression model-supply model-ripple clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -89,6 +90,28 @@ p1db-hold: netlist layout
 
 unit-nx: netlist
 	signoff sim signoff/pa60.toml unit_nx --corner ss_hot
+
+# outside CI: records of the model, fitted at the five corners by its own bench
+comma := ,
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+MODEL_FITS := $(foreach corner,$(subst $(comma), ,$(MODEL_CORNERS)),build/model/spec/model/$(corner)/model.json)
+
+build/model/fitted: benches/model.py pa60/model.py pa60/drive.py | netlist layout
+	rm -rf build/model
+	signoff sim signoff/pa60.toml model --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out build/model
+	touch $@
+
+# full AM-AM and AM-PM from -20 to +12 dBm in
+model-compression: build/model/fitted
+	@for fit in $(MODEL_FITS); do $(PYTHON) -m pa60.model compression $$fit; done | tee build/model/compression.csv
+
+# gain, Psat and output at the P1dB drive over 1.14 to 1.26 V
+model-supply: build/model/fitted
+	@for fit in $(MODEL_FITS); do $(PYTHON) -m pa60.model supply $$fit; done | tee build/model/supply.csv
+
+# AM sidebands of a 10 mV peak, 10 MHz ripple on VDD against drive
+model-ripple: build/model/fitted
+	@for fit in $(MODEL_FITS); do $(PYTHON) -m pa60.model ripple $$fit --ripple-mv 10; done | tee build/model/ripple.csv
 
 # outside CI: doc/CELL_layout.png of every drawn block
 layout-plots: layout

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pa60 import bench, measure, spice, steady  # noqa: E402
 from pa60.drive import CODE, DELTAS, MAX_STEP, TOLERANCE, Circuit, quiescent, run_level  # noqa: E402
-from pa60.model import Model, fit_rapp, fit_saleh_phase, fit_saturation_slope, saturation_share  # noqa: E402
+from pa60.model import Model, fit_phase, fit_rapp, fit_saturation_slope, saturation_share  # noqa: E402
 
 SMALL_DBM = -20.0
 FIT_DBM = [2.0, 8.0]
@@ -130,7 +130,7 @@ def main():
     small = levels[SMALL_DBM].record
     gain_db = small["pout_dbm"] - SMALL_DBM
     psat_dbm, smoothness = fit_rapp(gain_db, [(pin, levels[pin].record["pout_dbm"]) for pin in FIT_DBM])
-    alpha, beta = fit_saleh_phase([(pin, levels[pin].record["phase_deg"] - small["phase_deg"]) for pin in FIT_DBM])
+    phase_linear, phase_square = fit_phase([(pin, levels[pin].record["phase_deg"] - small["phase_deg"]) for pin in FIT_DBM])
 
     # saturated output against VDD, from the last level held at VDD +/- one step
     held = {}
@@ -143,19 +143,21 @@ def main():
     output_per_v = (math.log(10) / 20 * (held["p"]["pout_dbm"] - held["m"]["pout_dbm"])
                     / (held["p"]["vdd_v"] - held["m"]["vdd_v"]))
     output_per_base_v = math.log(10) / 20 * (held["bp"]["pout_dbm"] - held["bm"]["pout_dbm"]) / (2 * SAT_BASE_STEP_V)
-    print(f"# held at +8 dBm: {output_per_v:.4f} per V of VDD, {output_per_base_v:.4f} per V of base")
     gain_vdd = sensitivity(found, "cp", "cm", "vdd")
     share = saturation_share(FIT_DBM[1], gain_db, psat_dbm, smoothness)
+    gain_base = sensitivity(found, "bp", "bm", "base")
     sat_vdd = fit_saturation_slope(share, gain_vdd, output_per_v)
+    sat_base = fit_saturation_slope(share, gain_base, output_per_base_v)
 
     worse = max("ab", key=lambda unit: abs(complex(found[f"h_{unit}_re"], found[f"h_{unit}_im"])))
     model = Model(
         vdd_v=found["vdd_0"], gain_db=gain_db, phase_deg=small["phase_deg"],
-        psat_dbm=psat_dbm, smoothness=smoothness, am_pm_alpha_deg_per_mw=alpha, am_pm_beta_per_mw=beta,
-        gain_vdd_per_v=gain_vdd, gain_base_per_v=sensitivity(found, "bp", "bm", "base"),
+        psat_dbm=psat_dbm, smoothness=smoothness, am_pm_deg_per_mw=phase_linear,
+        am_pm_deg_per_mw2=phase_square,
+        gain_vdd_per_v=gain_vdd, gain_base_per_v=gain_base,
         base_dc_per_v=(found["base_p"] - found["base_m"]) / (found["vdd_p"] - found["vdd_m"]),
         ripple_hz=RIPPLE_HZ, base_ripple_re=found[f"h_{worse}_re"], base_ripple_im=found[f"h_{worse}_im"],
-        sat_vdd_per_v=sat_vdd)
+        sat_vdd_per_v=sat_vdd, sat_base_per_v=sat_base)
     model.to_json(folder / "model.json", settings["corner"])
 
     pin_1db, p1db = model.p1db()
@@ -174,6 +176,7 @@ def main():
     print(f"base_ripple_db = {20 * math.log10(abs(complex(model.base_ripple_re, model.base_ripple_im))):.2f}")
     print(f"am_sideband_small_dbc = {model.sideband_dbc(SMALL_DBM, RIPPLE_PEAK_V):.2f}")
     print(f"am_sideband_dbc = {model.sideband_dbc(pin_1db, RIPPLE_PEAK_V):.2f}")
+    print(f"supply_am_rejection_db = {-model.sideband_dbc(pin_1db, RIPPLE_PEAK_V):.2f}")
     print("# the model against the transistors' own runs")
     print(f"check_error_db = {model.output(CHECK_DBM)[0] - check:.3f}")
     print(f"gain_minus_s21_db = {gain_db - s21_db:.3f}")

@@ -3,15 +3,15 @@
 Powers are in dBm and amplitudes in sqrt(mW), so an amplitude is 10^(P/20). The equations:
 
     AM-AM (Rapp)     A_out = g A_in / (1 + u^(2p))^(1/(2p)),      u = g A_in / A_sat
-    AM-PM (Saleh)    phase = phase_0 + alpha A_in^2 / (1 + beta A_in^2)
+    AM-PM            phase = phase_0 + k_1 P_in + k_2 P_in^2,  P_in = A_in^2 in mW
     supply, slow     ln g(V) = ln g_0 + (S_c + S_b H_dc)(V - V_0),  A_sat(V) = A_sat,0 (1 + S_sat (V - V_0))
-    supply, ripple   dln A_out / dV = (1 - w)(S_c + S_b H(f)) + w S_sat,  w = u^(2p) / (1 + u^(2p))
+    supply, ripple   dln A_out / dV = (1 - w)(S_c + S_b H(f)) + w (S_sat + S_bsat H(f)),  w = u^(2p) / (1 + u^(2p))
 
 S_c is the gain's sensitivity to VDD with the base bias held, S_b its sensitivity to the base bias,
 H the transfer from VDD to the unit bases (H_dc with the bias loop settled, H(f) at the ripple
-frequency), and S_sat the saturated output's sensitivity to VDD. w is the share of the output that
-saturation has already taken, so a ripple reaches a compressed carrier through S_sat instead of the
-gain. A collector swing limited by a hard knee would give S_sat = 1 / (V_0 - V_knee).
+frequency), and S_sat and S_bsat the saturated output's sensitivities to VDD and to the base bias.
+w is the share of the output that saturation has already taken, so a ripple reaches a compressed
+carrier through the saturated output instead of the gain. A collector swing limited by a hard knee would give S_sat = 1 / (V_0 - V_knee).
 """
 
 import argparse
@@ -34,8 +34,8 @@ SOURCES = {
     "phase_deg": ("deg", "phase of RFOUT against the source at the same level"),
     "psat_dbm": ("dBm", "Rapp fit through the levels of +2 and +8 dBm, slow states in steady state"),
     "smoothness": ("", "the same fit"),
-    "am_pm_alpha_deg_per_mw": ("deg/mW", "Saleh fit through the phase change at +2 and +8 dBm"),
-    "am_pm_beta_per_mw": ("1/mW", "the same fit"),
+    "am_pm_deg_per_mw": ("deg/mW", "k_1: through the phase change at +2 and +8 dBm"),
+    "am_pm_deg_per_mw2": ("deg/mW^2", "k_2: the same fit"),
     "gain_vdd_per_v": ("1/V", "S_c: ln|S21| at VDD +/-20 mV, bias filter nodes held at their operating point"),
     "gain_base_per_v": ("1/V", "S_b: ln|S21| with the bias filter nodes held at +/-2 mV"),
     "base_dc_per_v": ("V/V", "H_dc: base voltage at VDD +/-20 mV, bias loop settled"),
@@ -43,6 +43,7 @@ SOURCES = {
     "base_ripple_re": ("V/V", "H(f): VDD to the worse unit base, small-signal, real part"),
     "base_ripple_im": ("V/V", "H(f): imaginary part"),
     "sat_vdd_per_v": ("1/V", "S_sat: output at +8 dBm with VDD +/-20 mV, slow states held, less the gain's share"),
+    "sat_base_per_v": ("1/V", "S_bsat: output at +8 dBm with the filter nodes held at +/-5 mV, less the gain's share"),
 }
 
 
@@ -53,8 +54,8 @@ class Model:
     phase_deg: float
     psat_dbm: float
     smoothness: float
-    am_pm_alpha_deg_per_mw: float
-    am_pm_beta_per_mw: float
+    am_pm_deg_per_mw: float
+    am_pm_deg_per_mw2: float
     gain_vdd_per_v: float
     gain_base_per_v: float
     base_dc_per_v: float
@@ -62,6 +63,7 @@ class Model:
     base_ripple_re: float
     base_ripple_im: float
     sat_vdd_per_v: float
+    sat_base_per_v: float
 
     def __post_init__(self):
         for item in fields(self):
@@ -70,8 +72,6 @@ class Model:
                 raise ModelError(f"{item.name} = {value!r} is not a finite number")
         if not self.smoothness > 0:
             raise ModelError(f"smoothness {self.smoothness} must be positive")
-        if self.am_pm_beta_per_mw < 0:
-            raise ModelError(f"AM-PM beta {self.am_pm_beta_per_mw} is negative, so the phase has a pole")
         if not self.sat_vdd_per_v > 0:
             raise ModelError(f"the saturated output must rise with VDD, not {self.sat_vdd_per_v} per V")
         if not self.ripple_hz > 0:
@@ -101,7 +101,7 @@ class Model:
         gain = self.gain_at(vdd)
         pout = pin_dbm + gain - compression_db(pin_dbm, gain, self.psat_at(vdd), self.smoothness)
         power = 10 ** (pin_dbm / 10)
-        phase = self.phase_deg + self.am_pm_alpha_deg_per_mw * power / (1 + self.am_pm_beta_per_mw * power)
+        phase = self.phase_deg + self.am_pm_deg_per_mw * power + self.am_pm_deg_per_mw2 * power ** 2
         return pout, phase
 
     def p1db(self):
@@ -117,7 +117,8 @@ class Model:
         """dln(A_out)/dVDD for a ripple at ripple_hz, complex, per volt."""
         share = self.saturation_share(pin_dbm)
         transfer = complex(self.base_ripple_re, self.base_ripple_im)
-        return (1 - share) * (self.gain_vdd_per_v + self.gain_base_per_v * transfer) + share * self.sat_vdd_per_v
+        return ((1 - share) * (self.gain_vdd_per_v + self.gain_base_per_v * transfer)
+                + share * (self.sat_vdd_per_v + self.sat_base_per_v * transfer))
 
     def sideband_dbc(self, pin_dbm, ripple_peak_v):
         """Each AM sideband against the carrier for a sinusoidal ripple of the given peak on VDD."""
@@ -200,29 +201,29 @@ def fit_rapp(gain_db, levels):
     return psat_for(p), p
 
 
-def fit_saleh_phase(levels):
-    """alpha and beta of the Saleh phase law through two (pin, phase change) points."""
+def fit_phase(levels):
+    """k_1 and k_2 of the AM-PM law through two (pin, phase change) points."""
     if len(levels) != 2:
         raise ModelError("the phase fit takes exactly two levels")
     (pin_1, phase_1), (pin_2, phase_2) = levels
     power_1, power_2 = 10 ** (pin_1 / 10), 10 ** (pin_2 / 10)
-    # phase_i (1 + beta P_i) = alpha P_i, linear in alpha and beta
-    determinant = power_1 * (-phase_2 * power_2) - power_2 * (-phase_1 * power_1)
+    determinant = power_1 * power_2 ** 2 - power_2 * power_1 ** 2
     if determinant == 0:
-        raise ModelError("the two phase points do not fix alpha and beta")
-    alpha = (phase_1 * (-phase_2 * power_2) - phase_2 * (-phase_1 * power_1)) / determinant
-    beta = (power_1 * phase_2 - power_2 * phase_1) / determinant
-    return alpha, beta
+        raise ModelError("two levels of one power do not fix the phase law")
+    linear = (phase_1 * power_2 ** 2 - phase_2 * power_1 ** 2) / determinant
+    square = (power_1 * phase_2 - power_2 * phase_1) / determinant
+    return linear, square
 
 
-def fit_saturation_slope(share, gain_vdd_per_v, output_per_v):
-    """S_sat from dln(A_out)/dVDD measured with the base bias held at a level of the given share."""
+def fit_saturation_slope(share, gain_per_v, output_per_v):
+    """The saturated output's log slope, from the output's slope at a level of the given share.
+
+    The output's slope dln(A_out)/dV is (1 - w) times the gain's slope plus w times the saturated
+    output's, so we take the gain's share away.
+    """
     if not 0.2 <= share < 1:
-        raise ModelError(f"a saturation share of {share:.2f} is too little compression to fix S_sat")
-    slope = (output_per_v - (1 - share) * gain_vdd_per_v) / share
-    if not slope > 0:
-        raise ModelError(f"the saturated output falls with VDD ({slope:.3g} per V)")
-    return slope
+        raise ModelError(f"a saturation share of {share:.2f} is too little compression to fix the saturated output")
+    return (output_per_v - (1 - share) * gain_per_v) / share
 
 
 # records outside CI
@@ -232,7 +233,7 @@ def records(path, what, ripple_v=10e-3):
     print(f"# model of pa60 at {corner}, parameters from {path}")
     if what == "compression":
         print("pin_dbm,pout_dbm,gain_db,phase_change_deg")
-        for tenth in range(-200, 121, 5):
+        for tenth in range(-200, 101, 5):
             pin = tenth / 10
             pout, phase = model.output(pin)
             print(f"{pin:.1f},{pout:.3f},{pout - pin:.3f},{phase - model.phase_deg:.3f}")

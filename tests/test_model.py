@@ -9,8 +9,8 @@ from pa60.model import Model, ModelError
 
 def make(**changes):
     values = dict(vdd_v=1.2, gain_db=10.0, phase_deg=-110.0, psat_dbm=15.0, smoothness=1.0,
-                  am_pm_alpha_deg_per_mw=0.0, am_pm_beta_per_mw=0.0, gain_vdd_per_v=0.0, gain_base_per_v=0.0,
-                  base_dc_per_v=0.0, ripple_hz=10e6, base_ripple_re=0.0, base_ripple_im=0.0, sat_vdd_per_v=1.25)
+                  am_pm_deg_per_mw=0.0, am_pm_deg_per_mw2=0.0, gain_vdd_per_v=0.0, gain_base_per_v=0.0,
+                  base_dc_per_v=0.0, ripple_hz=10e6, base_ripple_re=0.0, base_ripple_im=0.0, sat_vdd_per_v=1.25, sat_base_per_v=0.0)
     values.update(changes)
     return Model(**values)
 
@@ -61,17 +61,22 @@ def test_rapp_fit_refuses_levels_that_do_not_compress():
 
 # AM-PM
 
-def test_saleh_phase_fit_recovers_alpha_and_beta():
-    for alpha, beta in ((0.7, 0.12), (-1.5, 0.3)):
-        law = make(am_pm_alpha_deg_per_mw=alpha, am_pm_beta_per_mw=beta)
+def test_phase_fit_recovers_both_coefficients_in_either_order():
+    for linear, square in ((0.59, -0.031), (0.50, 0.16), (-1.5, 0.3)):
+        law = make(am_pm_deg_per_mw=linear, am_pm_deg_per_mw2=square)
         points = [(pin, law.output(pin)[1] - law.phase_deg) for pin in (2.0, 8.0)]
-        assert pa_model.fit_saleh_phase(points) == pytest.approx((alpha, beta), abs=1e-9)
+        assert pa_model.fit_phase(points) == pytest.approx((linear, square), abs=1e-9)
+        assert pa_model.fit_phase(points[::-1]) == pytest.approx((linear, square), abs=1e-9)
+    with pytest.raises(ModelError):
+        pa_model.fit_phase([(2.0, 1.0), (2.0, 2.0)])
+    with pytest.raises(ModelError):
+        pa_model.fit_phase([(2.0, 1.0)])
 
 
-def test_phase_change_follows_saleh():
-    law = make(am_pm_alpha_deg_per_mw=0.5, am_pm_beta_per_mw=0.25)
-    # 6.0206 dBm is 4 mW: 0.5 * 4 / (1 + 0.25 * 4) = 1 degree
-    assert law.output(6.0206)[1] - law.phase_deg == pytest.approx(1.0, abs=1e-4)
+def test_phase_change_of_a_known_law():
+    law = make(am_pm_deg_per_mw=0.5, am_pm_deg_per_mw2=-0.25)
+    # 6.0206 dBm is 4 mW: 0.5 * 4 - 0.25 * 16 = -2 degrees
+    assert law.output(6.0206)[1] - law.phase_deg == pytest.approx(-2.0, abs=1e-4)
 
 
 # supply
@@ -83,8 +88,6 @@ def test_saturation_slope_fit_recovers_a_known_slope():
     assert pa_model.fit_saturation_slope(0.5, 0.06, measured) == pytest.approx(1.964, abs=1e-9)
     with pytest.raises(ModelError):
         pa_model.fit_saturation_slope(0.05, 0.06, measured)
-    with pytest.raises(ModelError):
-        pa_model.fit_saturation_slope(0.8, 0.06, -measured)
 
 
 def test_psat_and_gain_against_vdd():
@@ -123,6 +126,11 @@ def test_sideband_of_a_saturated_carrier_comes_from_the_knee():
     share = amplifier.saturation_share(5.0)
     expected = 20 * math.log10(((1 - share) * 0.1 + share * 1.25) * 5e-3)
     assert amplifier.sideband_dbc(5.0, 10e-3) == pytest.approx(expected, abs=1e-9)
+    # the base path of a saturated carrier adds through S_bsat, and takes away with it negative
+    adding = make(gain_vdd_per_v=0.1, smoothness=3.0, sat_base_per_v=50.0, base_ripple_re=0.005)
+    taking = make(gain_vdd_per_v=0.1, smoothness=3.0, sat_base_per_v=-50.0, base_ripple_re=0.005)
+    assert adding.sideband_dbc(30.0, 10e-3) == pytest.approx(20 * math.log10(1.5 * 5e-3), abs=0.01)
+    assert taking.sideband_dbc(30.0, 10e-3) == pytest.approx(20 * math.log10(1.0 * 5e-3), abs=0.01)
 
 
 def test_sideband_needs_a_ripple():
@@ -135,7 +143,7 @@ def test_sideband_needs_a_ripple():
 # parameters
 
 def test_parameters_round_trip(tmp_path):
-    amplifier = make(smoothness=2.6, am_pm_alpha_deg_per_mw=0.7, am_pm_beta_per_mw=0.1)
+    amplifier = make(smoothness=2.6, am_pm_deg_per_mw=0.7, am_pm_deg_per_mw2=-0.1)
     amplifier.to_json(tmp_path / "model.json", "tt")
     again, corner = Model.from_json(tmp_path / "model.json")
     assert again == amplifier
@@ -169,7 +177,7 @@ def test_damaged_parameters_fail(tmp_path, damage):
         Model.from_json(path)
 
 
-@pytest.mark.parametrize("changes", [dict(smoothness=0.0), dict(smoothness=-1.0), dict(am_pm_beta_per_mw=-0.1),
+@pytest.mark.parametrize("changes", [dict(smoothness=0.0), dict(smoothness=-1.0), dict(am_pm_deg_per_mw=float("nan")),
                                      dict(sat_vdd_per_v=0.0), dict(sat_vdd_per_v=-1.0), dict(ripple_hz=0.0),
                                      dict(gain_db=float("inf")), dict(psat_dbm=True)])
 def test_impossible_parameters_fail(changes):
