@@ -12,6 +12,7 @@ let rejection_a = vdb(vdd) - vdb(xpa.xcore.base_a)
 let rejection_b = vdb(vdd) - vdb(xpa.xcore.base_b)
 let rejection_vbias = vdb(vdd) - vdb(xpa.vbias)
 let rejection_rep = vdb(vdd) - vdb(xpa.rep_f)
+wrdata psrr.txt rejection_a rejection_b
 meas ac psrr_a_db find rejection_a at=10meg
 meas ac psrr_b_db find rejection_b at=10meg
 meas ac psrr_vbias_db find rejection_vbias at=10meg
