@@ -14,7 +14,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist layout layout-plots test typical check signoff review-cases trim-samples psrr-paths crossings p1db-hold unit-nx clean
+.PHONY: all netlist layout layout-plots curves test typical check signoff review-cases trim-samples psrr-paths crossings p1db-hold unit-nx clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -93,6 +93,14 @@ unit-nx: netlist
 # outside CI: doc/CELL_layout.png of every drawn block
 layout-plots: layout
 	@for gds in $(LAYOUTS); do klayout -b -r doc/plot_layout.py -rd cell=$$(basename $$gds .gds); done
+
+# outside CI: quiescent current against code at 27 C and 1.2 V, then the datasheet's
+# doc/pa60_*.png from a sign-off run (CURVES_PSRR names another run of psrr if need be)
+CURVES_RUN ?= build/signoff/pa60/spec
+curves: netlist layout
+	signoff sim signoff/pa60.toml iq_code --corner tt,ss_cold,ff_cold --at temp=27 --at vdd=1.2 --samples 0 \
+		--out build/curves/iq_code
+	$(PYTHON) doc/plot_curves.py $(CURVES_RUN) --iq-code build/curves/iq_code/spec $(if $(CURVES_PSRR),--psrr $(CURVES_PSRR))
 
 clean:
 	rm -rf build
