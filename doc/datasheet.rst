@@ -1,0 +1,511 @@
+pa60 datasheet
+==============
+
+pa60 is a two-way 60 GHz power amplifier hard macro on IHP SG13G2 for the transmit path of a 60 GHz
+radio. At typical it gives 8.3 dB of gain and +12.4 dBm of output P1dB into 50 ohm at 60 GHz from a
+1.2 V supply. Two identical common-emitter npn13G2 units share one input node and one output node.
+Each unit's series line transforms twice the port impedance (100 ohm) to the unit's own optimum
+source or load, so the lines split and combine the power while they match, and there is no separate
+combiner. A diode-connected replica sets the quiescent current. It is fed by a 5-bit PMOS current
+DAC whose code is trimmed in production to 34 mA at 27 C and 1.2 V. A two-stage op-amp buffers the
+replica's voltage into both bases through RC low-pass filters, which also keep the noise of a supply
+shared with the digital baseband away from the bases. With EN low the bias is off and the macro
+draws only leakage.
+
+Block diagram
+-------------
+
+::
+
+           VDD ──┬── supply_decap ──┬── choke a ──┐                      ┌── choke b ──┐
+                 │                  │             │                      │             │
+   RFIN ─ dc_block ─ n_in ─┬─ line_in_a ─ base_a ─[pa_unit a]─ coll_a ─ line_out_a ─┬─ n_out ─ dc_block ─ RFOUT
+                           │              │   odd_damp           odd_damp           │
+                           └─ line_in_b ─ base_b ─[pa_unit b]─ coll_b ─ line_out_b ─┘
+                                          │
+                            base stubs, cold ends bf_a and bf_b
+                                          │
+    IREF ─> trim_dac ─> bias_replica ─> replica_filter ─> bias_buffer ─┬─> bias_filter a ─> bf_a
+            TRIM[4:0], EN                                       EN     └─> bias_filter b ─> bf_b
+
+Lines, stubs and chokes are lumped models with Q = 15 at 60 GHz, outside the drawn core. The
+odd_damp resistors carry no current in the even mode that the ports drive, and they damp the odd
+mode that the ports cannot see. pa_unit, bias_buffer and trim_dac are drawn. Every other block is a
+schematic.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 70
+
+   * - pin
+     - type
+     - description
+   * - RFIN
+     - RF in
+     - 50 ohm, DC-blocked inside
+   * - RFOUT
+     - RF out
+     - 50 ohm, DC-blocked inside
+   * - VDD
+     - supply
+     - 1.2 V +/-5 %, may be shared with the digital baseband
+   * - VSS
+     - ground
+     - emitters, substrate and bias ground
+   * - IREF
+     - bias in
+     - 10 uA PTAT, sunk from the pin by the chip's bias generator
+   * - EN
+     - static CMOS in
+     - high runs the macro, low turns the bias off and leaves only leakage
+   * - TRIM[4:0]
+     - static CMOS in
+     - trim code at VDD levels, binary, code 16 is mid-scale
+
+The SPICE order of the macro is ``pa60 rfin rfout vdd vss iref en trim4 trim3 trim2 trim1 trim0``.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 22 12 20
+
+   * - parameter
+     - min
+     - typical
+     - max
+     - note
+   * - VDD at the macro's pins
+     - 1.14 V
+     - 1.20 V
+     - 1.26 V
+     - IR drop included
+   * - temperature
+     - -20 C
+     - 27 C
+     - 85 C
+     - device self-heating on top
+   * - IREF, sunk from the pin
+     - 8.43 uA
+     - 10 uA at 27 C
+     - 11.93 uA
+     - proportional to absolute temperature
+   * - IREF source
+     -
+     - 1 Mohm beside 0.5 pF
+     -
+     - as in the testbenches
+   * - EN and TRIM[4:0] levels
+     - VSS
+     -
+     - VDD
+     - static CMOS
+   * - RF source and load
+     -
+     - 50 ohm
+     -
+     -
+   * - available input power
+     -
+     -
+     - +8 to +9 dBm
+     - characterised up to 3 dB of gain compression
+
+The figures below are held at five corners. The passives and the npn13G2 follow the slow or fast
+corner of the kit together with the MOS devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - corner
+     - process
+     - VDD
+     - temperature
+     - res, cap, hbt
+   * - tt
+     - tt
+     - 1.20 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.14 V
+     - -20 C
+     - wcs
+   * - ss_hot
+     - ss
+     - 1.14 V
+     - 85 C
+     - wcs
+   * - ff_cold
+     - ff
+     - 1.26 V
+     - -20 C
+     - bcs
+   * - ff_hot
+     - ff
+     - 1.26 V
+     - 85 C
+     - bcs
+
+Electrical characteristics
+--------------------------
+
+Every figure is simulated in ngspice with pa_unit, bias_buffer and trim_dac from their extracted
+layouts and every other block from its schematic (extracted below). A limit marked project is the
+project's own row, and every other limit is the specification's. Typical is tt, and worst is the
+worst of the five corners unless the condition says otherwise. The runs are named by letter:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - run
+     - command
+     - sources, date
+   * - A
+     - ``signoff run signoff/pa60.toml``
+     - commit f77fe37, 2026-12-22
+   * - B
+     - ``signoff run signoff/pa60.toml``, the same figures as run A
+     - commit f48a24b, 2026-12-22
+   * - C
+     - ``make trim-samples``, 200 mismatch samples at tt, ss_cold and ff_cold
+     - 2026-12-22
+   * - D
+     - ``signoff sim signoff/pa60.toml psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``,
+       the same printed figures as run B
+     - commit f48a24b with the psrr bench writing its curve, 2026-12-22
+   * - E
+     - ``make curves``, bench ``iq_code`` at tt, ss_cold and ff_cold, 27 C and 1.2 V
+     - circuit of commit f48a24b, 2026-12-22
+
+RF at 60 GHz, 50 ohm ports, bias running at mid-scale code 16, not trimmed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 14 12 18 10
+
+   * - parameter
+     - condition
+     - limit
+     - typical
+     - worst (corner)
+     - from
+   * - S21
+     - 60 GHz
+     - at least 7 dB
+     - 8.30 dB
+     - 7.06 dB (ss_hot)
+     - extracted, A
+   * - S11
+     - 60 GHz
+     - at most -7 dB
+     - -23.5 dB
+     - -18.7 dB (ff_cold)
+     - extracted, A
+   * - Rollett K, lowest
+     - 1 to 110 GHz
+     - above 1
+     - 1.437
+     - 1.298 (ff_cold)
+     - extracted, A
+   * - mu, lowest
+     - 1 to 110 GHz
+     - above 1 (project)
+     - 1.0116
+     - 1.0086 (ff_cold)
+     - extracted, A
+   * - gain
+     - -15 dBm tone, transient
+     - at least 7 dB
+     - 8.30 dB
+     - 7.06 dB (ss_hot)
+     - extracted, A
+   * - output P1dB
+     - power sweep
+     - at least +4 dBm
+     - +12.36 dBm
+     - +11.36 dBm (ss_hot)
+     - extracted, A
+   * - DC power at P1dB drive
+     - tt only
+     - at most 90 mW
+     - 47.9 mW
+     - tt only
+     - extracted, A
+   * - Psat, largest output of the sweep
+     - sweep ends at 3 dB of compression, so a lower bound
+     - at least +10 dBm (stretch)
+     - +13.45 dBm
+     - +12.36 dBm (ss_hot)
+     - extracted, A
+   * - peak PAE
+     - power sweep
+     - at least 12 % (stretch)
+     - 31.6 %
+     - 25.8 % (ss_hot)
+     - extracted, A
+   * - peak collector-emitter voltage
+     - at P1dB
+     - printed
+     - 2.18 V
+     - 2.38 V (ff_cold)
+     - extracted, A
+   * - slowest time constant of bias and device temperature
+     - under drive, at P1dB and at the last level
+     - 0 to 125 ns (project)
+     - 54.3 ns
+     - 62.6 ns (ff_hot)
+     - extracted, A
+   * - odd-mode growth after opposite kicks into the bases
+     - idle and at P1dB drive, and 20 mismatch samples idle at ff_cold
+     - at most 0.9 (project)
+     - 0 (decayed)
+     - 0 (decayed everywhere)
+     - extracted, A
+
+Bias and supply:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 14 12 18 10
+
+   * - parameter
+     - condition
+     - limit
+     - typical
+     - worst (corner)
+     - from
+   * - quiescent current after trim
+     - 27 C, 1.2 V, tt, ss and ff process, 20 mismatch samples each
+     - 34 mA +/-6 %
+     - 33.72 to 34.27 mA
+     - 33.72 mA (ff_cold)
+     - extracted, A
+   * - quiescent current after trim
+     - as above, 200 samples each
+     - 34 mA +/-6 %
+     - 33.68 to 34.60 mA
+     - 34.60 mA (ff_cold, trim pinned at code 0)
+     - extracted, C
+   * - quiescent current before trim
+     - code 16, 27 C, 1.2 V, 20 samples
+     - printed
+     - 32.4 to 41.9 mA
+     - 41.9 mA (ff_cold)
+     - extracted, A
+   * - sigma of the untrimmed current
+     - code 16, 27 C, 1.2 V, 200 samples
+     - printed
+     - 2.15 mA (6.1 %)
+     - 2.43 mA, 6.7 % (ff_cold)
+     - extracted, C
+   * - change of the trimmed current
+     - from -20 C to 85 C
+     - printed
+     - 15.8 to 18.3 %
+     - 18.3 % (ff_cold)
+     - extracted, A
+   * - rejection from VDD to each base
+     - 10 MHz
+     - at least 30 dB
+     - 45.5 dB
+     - 41.1 dB (ss_hot), 40.5 dB over 20 samples
+     - extracted, A
+   * - supply current with EN low
+     - IREF still sunk
+     - at most 20 uA (project)
+     - 1.31 uA
+     - 10.7 uA (ff_hot)
+     - extracted, A
+   * - settling after power-up
+     - VDD and IREF ramp from zero over 1 us, slower of codes 16 and 31
+     - at most 10 us (project)
+     - 6.96 us
+     - 8.89 us (ss_hot)
+     - extracted, A
+   * - settling after EN rises
+     - code 16, supply current within 1 % and buffer output within 2 mV
+     - printed
+     - 5.35 us
+     - 6.48 us (ss_hot)
+     - extracted, B
+
+Bias buffer, inside the macro:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 14 12 18 10
+
+   * - parameter
+     - condition
+     - limit
+     - typical
+     - worst (corner)
+     - from
+   * - output against the replica node
+     - DC
+     - at most 2 mV
+     - 0.48 mV
+     - 0.51 mV (ss_cold), 1.41 mV over 20 samples
+     - extracted, A
+   * - loop gain at DC
+     - real load
+     - at least 40 dB
+     - 53.9 dB
+     - 47.4 dB (ss_hot)
+     - extracted, A
+   * - phase margin
+     - real load
+     - at least 45 deg, 50 deg over 20 samples at ff_cold (project)
+     - 57.2 deg
+     - 54.3 deg (ff_hot), 53.4 deg over 20 samples at ff_cold
+     - extracted, A
+
+Curves
+------
+
+.. figure:: pa60_sparam.png
+
+   S21 (solid) and S11 (dashed) from 1 to 110 GHz at the five corners, with the limits at 60 GHz.
+   Extracted, run B.
+
+.. figure:: pa60_rollett_k.png
+
+   Rollett K from 1 to 110 GHz at the five corners. Extracted, run B.
+
+.. figure:: pa60_power.png
+
+   Output power, gain and PAE against available input power at 60 GHz at the five corners, code 16.
+   Each level has the bias filter and the device temperatures in steady state. A diamond marks P1dB,
+   and a cross the one level whose slow states did not settle within the bench's runs (tt, +9 dBm).
+   The sweep's small-signal gain lies 0.12 to 0.14 dB below S21 at every corner (6.92 dB at ss_hot
+   against 7.06 dB), so it is not the figure that the gain limit is held to. Extracted, run B.
+
+.. figure:: pa60_psrr.png
+
+   Rejection from VDD to the unit bases, the worse of the two, from 1 to 100 MHz at the five corners.
+   Extracted, run D.
+
+.. figure:: pa60_iq_code.png
+
+   Quiescent current against trim code at 27 C and 1.2 V at tt, ss and ff process, without mismatch,
+   with the window that the trimmed current must meet. Extracted, run E.
+
+The curves are drawn by ``doc/plot_curves.py`` with ``make curves``.
+
+Bias trim
+---------
+
+The units run at a PTAT current, which holds their gm, and with it the gain, over temperature. The
+trim sets that current once, at 27 C and 1.2 V, and the trimmed current then rises by about 17 %
+from -20 C to 85 C by design. The DAC spans about 0.75 to 1.23 of its mid-scale current in 32 binary
+steps, and the macro's current rises monotonically with the code (run E):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - process
+     - code 0
+     - code 16
+     - code 31
+     - step
+   * - tt
+     - 26.64 mA
+     - 35.64 mA
+     - 43.95 mA
+     - 0.550 to 0.567 mA
+   * - ss
+     - 26.05 mA
+     - 34.73 mA
+     - 42.74 mA
+     - 0.530 to 0.548 mA
+   * - ff
+     - 26.89 mA
+     - 36.19 mA
+     - 44.82 mA
+     - 0.571 to 0.584 mA
+
+One step is about 1.6 % of 34 mA. In the 200-sample run (run C) the chosen codes span 0 to 24, and
+the trimmed currents lie from 33.68 to 34.60 mA. One ff_cold sample of the 600 reaches code 0 at
+46.1 mA untrimmed and still trims to 34.60 mA, inside the limit. The figures of the tables come
+from the trim bench, which searches the code on the supply current of the macro alone.
+
+Production trim procedure
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+DRAFT: the production trim procedure, which reads the supply current with EN high minus that with EN low beside an unknown load on a shared VDD, with its code search, its tests and its figures.
+
+Supply, reference and control
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - item
+     - requirement
+   * - VDD
+     - The characteristics assume VDD fed through 0.1 ohm and 1 nH. The 1.14 V minimum applies at
+       the macro's pins. At ss_hot the buffer has only about 30 mV of supply margin, so the chip's
+       supply drop must be counted into it. The supply current reaches about 49 mA under drive
+       (62.3 mW at ff_hot, +4 dBm in, run B).
+   * - decoupling
+     - The macro holds its own decoupling (supply_decap, a damped MOS capacitor with a 26 x 26 um
+       cap_rfcmim, and a 44 x 44 um cap_rfcmim at each choke's cold end). No external capacitor is
+       assumed.
+   * - supply noise
+     - The rejection to the bases is at least 30 dB at 10 MHz, but it falls below 30 dB under
+       about 2.8 MHz and reaches 20.7 dB at 1 MHz at ss_hot (run D). Baseband supply noise in that
+       band must be kept low enough on its own.
+   * - IREF
+     - 10 uA at 27 C, proportional to absolute temperature, sunk from the pin. The characteristics
+       assume a source of 1 Mohm beside 0.5 pF. With EN low the pin is clamped to VSS, and the
+       generator may keep sinking.
+   * - EN
+     - High runs the macro. Low pulls the DAC's gate line to VDD and the buffer output, and with it
+       both bases, to VSS, so the macro draws only leakage (at most 20 uA). The supply current
+       settles within 7 us after EN rises.
+   * - TRIM[4:0]
+     - Static, at VSS or VDD levels, held from the chip's fuse or register bank. The response to a
+       code change while the macro runs is not characterised.
+   * - power-up
+     - VDD and IREF may rise together, with EN and TRIM[4:0] following VDD. The supply current
+       settles within 10 us of a 1 us ramp from zero.
+   * - MIM area
+     - 33,000 um2 in 22 devices, the largest 7.35 pF, which counts against the kit's recommended
+       MIM total for the whole chip.
+
+Behavioural model
+-----------------
+
+DRAFT: the Python model of gain, compression and supply-induced AM, its parameters from the block simulations, and its P1dB against the transistors' at typical (limit 1 dB).
+
+Not yet characterised
+---------------------
+
+The following are not covered by any bench or run, or are open:
+
+- noise figure
+- harmonics and the output spectrum beyond the 60 GHz tone, and AM-PM
+- load-pull and source-pull away from 50 ohm, and large-signal operation into a mismatched load
+- ESD (the ports carry no protection of their own)
+- reliability of the units at a peak collector-emitter voltage of up to 2.38 V, above the 1.6 V
+  open-base breakdown of npn13G2 (each base sees a low DC impedance by design)
+- the drawn layout of bias_replica, replica_filter, bias_filter, odd_damp, dc_block and
+  supply_decap, and of the macro as a whole, so its outline and pin placement are not given
+- inductance of the units' feeds, which stays lumped (25 pH in base and collector, 10 pH in the
+  emitter) because the extraction gives capacitance only
+- the behavioural model and the production trim procedure (see above)
+- S21 on the schematic reaches 7.63 dB at ss_hot, short of the 8.5 dB aimed for so that layout
+  may take 1 dB, and extracted S21 at ss_hot has 0.06 dB of margin
+- at the crossing of slow transistors with fast passives (ss, bcs passives, 1.14 V, 85 C, outside
+  the five corners) S21 is 6.98 dB extracted, below the 7 dB limit (``make crossings``)
+- Psat above the end of the sweep at 3 dB of compression
