@@ -7,6 +7,8 @@ import sys
 import time as clock
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pa60 import bench, measure, spice, steady  # noqa: E402
@@ -16,7 +18,7 @@ from pa60.model import Model, fit_phase, fit_rapp, fit_saturation_slope, saturat
 SMALL_DBM = -20.0
 FIT_DBM = [2.0, 8.0]
 CHECK_DBM = 5.0
-MAX_RUNS = 6
+MAX_RUNS = 8
 
 SUPPLY_STEP_V = 20e-3
 BASE_STEP_V = 2e-3
@@ -89,6 +91,17 @@ def sensitivity(found, high, low, over):
                                                                                 - found[f"{over}_{low}"])
 
 
+def extrapolate(known, pin_dbm):
+    """Slow states at a new level from a parabola in input power through three solved levels.
+
+    The filter's drop follows the base current, which grows about as the drive power and faster
+    near saturation, so a straight line in dBm lands tens of mV short of the next level.
+    """
+    powers = np.array([10 ** (level / 10) for level, _ in known])
+    states = np.array([state for _, state in known])
+    return np.array([np.polyval(np.polyfit(powers, column, 2), 10 ** (pin_dbm / 10)) for column in states.T])
+
+
 def main():
     started = clock.process_time()
     settings = spice.environment()
@@ -105,9 +118,8 @@ def main():
     for pin in [SMALL_DBM, FIT_DBM[0], CHECK_DBM, FIT_DBM[1]]:
         emf = measure.emf_for(pin)
         guess = previous[-1][1]
-        if len(previous) >= 3:
-            (pin_a, state_a), (pin_b, state_b) = previous[-2:]
-            guess = state_b + (state_b - state_a) * (pin - pin_b) / (pin_b - pin_a)
+        if len(previous) >= 4:
+            guess = extrapolate(previous[-3:], pin)
         runs = itertools.count(1)
 
         def drift(x):
