@@ -21,11 +21,13 @@ def nodeset(start=0.9):
     return ".nodeset " + " ".join(nodes) + "\n+ " + " ".join(rises)
 
 
-def pins(code, rf_source=None, start=0.9):
+def pins(code, rf_source=None, start=0.9, baseband_ohm=None):
     """pa60 with its supply, reference current, trim pins and 50 ohm ports.
 
     IREF is sunk by a PTAT source of 10 uA at 27 C beside 1 Mohm and a pin capacitance, and VDD comes
     through a lumped supply impedance. rf_source is an element line driving node src, or None.
+    baseband_ohm puts a resistor beside pa60 on the VDD pin, and pa60's own supply current is then
+    read from source vmacro.
     """
     if not 0 <= code <= 31:
         raise ValueError(f"trim code {code} is outside 0 to 31")
@@ -41,7 +43,11 @@ def pins(code, rf_source=None, start=0.9):
         level = "{vdd}" if code >> bit & 1 else "0"
         lines.append(f"vtrim{bit} trim{bit} 0 {level}")
     lines.append("ven en 0 {vdd}")
-    lines.append("xpa rfin rfout vdd 0 iref en trim4 trim3 trim2 trim1 trim0 pa60")
+    supply_pin = "vdd"
+    if baseband_ohm is not None:
+        lines += [f"rbaseband vdd 0 {baseband_ohm:g}", "vmacro vdd vdd_macro 0"]
+        supply_pin = "vdd_macro"
+    lines.append(f"xpa rfin rfout {supply_pin} 0 iref en trim4 trim3 trim2 trim1 trim0 pa60")
     lines.append(nodeset(start))
     lines.append("rload rfout 0 50")
     if rf_source:
