@@ -78,9 +78,8 @@ def main():
             decks[code] = measure(settings, folder, code)
         return decks[code]["high_ma" if enable else "low_ma"]
 
+    # the search always reads mid-scale first
     result = trim.trim(read, noise_ma=NOISE_MA)
-    if trim.MID_SCALE not in decks:
-        decks[trim.MID_SCALE] = measure(settings, folder, trim.MID_SCALE)
 
     print(f"trim_code = {result.code}")
     print(f"rejected = {int(not result.accepted)}")
