@@ -250,3 +250,39 @@ check's six runs of 2 ns had doubled the sweep's cost. The runs are now 1 ns lon
 0.3 ns (eigenvalues within 10 % of the 2 ns runs at ss_hot), and the time-out is 25 minutes. A
 corner still takes 866 to 1,210 s of CPU in a whole CI run on 8 cores (run of 2026-12-22,
 extracted).
+
+A hard knee does not describe the saturated output
+--------------------------------------------------
+The model first scaled its saturated output as VDD less a knee voltage, with the knee taken from the
+output at +8 dBm in, VDD moved by 20 mV and the slow states held. At tt the output there rose only
+0.70 per volt of VDD after the gain's share was taken away, which puts the knee at -0.24 V, and the
+model refused it. The collector swing at saturation does not follow the supply one for one, because
+part of the compression comes from the current that the units can swing. The model now keeps the
+measured log slope of the saturated output against VDD itself (S_sat, about 6 dB/V at every
+corner, ``signoff sim signoff/pa60.toml model`` of 2026-12-22, extracted).
+
+A Saleh phase law fails where AM-PM accelerates
+-----------------------------------------------
+The model's first AM-PM law was Saleh's, alpha P / (1 + beta P), fitted through the phase changes at
++2 and +8 dBm. It fits the design (beta about 0.1 per mW at tt), but with the output line of one unit
+entered at 4.3 ohm the phase turned faster at +8 dBm than at +2 dBm, beta came out negative and the
+law has a pole near +10 dBm. The law is now a power series in input power, k_1 P + k_2 P^2, which
+takes either shape and is only used up to +10 dBm in, a little past the fitted levels.
+
+The gain hardly follows the base bias
+-------------------------------------
+At tt, 60 GHz, |S21| moves by only 1.25 per volt of base bias (0.04 dB for 4 mV, bias filter held),
+against about 38 per volt that gm alone would give, because the units run near the current of their
+peak fT, where the gain depends little on the current. Under drive the output moves 1.08 per volt.
+So the supply ripple that reaches the bases (-41 to -48 dB at 10 MHz) puts AM sidebands at about
+-66 to -72 dBc for 10 mV of ripple, and at P1dB drive the sidebands (about -55 dBc) come from the
+collectors, through the saturated output's dependence on VDD. For that reason a bias-path slip
+such as a filter returned to the wrong rail barely moves the model's AM figure, and the model's
+planted fault is a slip in the output network, which the model's P1dB row catches instead.
+
+The P1dB sweep reads its gain 0.13 dB below S21
+-----------------------------------------------
+The small-signal gain of the P1dB sweep (0.5 ns transients, 80 samples a cycle, gear of order 2)
+lies 0.12 to 0.14 dB below S21 and below the tone bench at every corner. The model takes its
+small-signal gain from the same kind of transient at -20 dBm, so its P1dB is compared with the
+sweep's like for like, and it prints the difference to S21 (``gain_minus_s21_db``).
