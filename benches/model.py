@@ -1,6 +1,5 @@
 """pa60's behavioural model fitted at one corner from short runs of the transistors, and its figures."""
 
-import itertools
 import math
 import resource
 import sys
@@ -12,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pa60 import bench, measure, spice, steady  # noqa: E402
-from pa60.drive import CODE, DELTAS, MAX_STEP, TOLERANCE, Circuit, quiescent, run_level  # noqa: E402
+from pa60.drive import CODE, Circuit, quiescent, run_level, settle  # noqa: E402
 from pa60.model import Model, fit_phase, fit_rapp, fit_saturation_slope, saturation_share  # noqa: E402
 
 SMALL_DBM = -20.0
@@ -116,19 +115,10 @@ def main():
     jacobian = None
     previous = [(None, state)]
     for pin in [SMALL_DBM, FIT_DBM[0], CHECK_DBM, FIT_DBM[1]]:
-        emf = measure.emf_for(pin)
         guess = previous[-1][1]
         if len(previous) >= 4:
             guess = extrapolate(previous[-3:], pin)
-        runs = itertools.count(1)
-
-        def drift(x):
-            return run_level(settings, circuit, folder, f"level{pin:+03.0f}_run{next(runs)}", emf, x)
-
-        first = None
-        if jacobian is None:
-            jacobian, *first = steady.finite_difference(drift, guess, DELTAS)
-        result = steady.solve(drift, guess, jacobian, TOLERANCE, MAX_RUNS, MAX_STEP, first)
+        result = settle(settings, circuit, folder, f"level{pin:+03.0f}", pin, guess, jacobian, MAX_RUNS)
         if not result.converged:
             raise steady.SteadyStateError(f"the level of {pin:+.1f} dBm did not reach its steady state")
         jacobian = result.jacobian

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pa60 import measure, spice, steady  # noqa: E402
-from pa60.drive import DELTAS, MAX_STEP, TOLERANCE, Circuit, quiescent, run_level  # noqa: E402
+from pa60.drive import Circuit, quiescent, run_level, settle  # noqa: E402
 
 # coarse below compression, then 1 dB steps until the gain has fallen 3 dB
 FIRST_LEVELS = [-20.0, -10.0, -4.0, -1.0]
@@ -54,17 +54,8 @@ def main(arguments):
     for index, pin in enumerate(levels()):
         if index >= MAX_LEVELS:
             break
-        emf = measure.emf_for(pin)
         guess = states[-1] if len(states) < 3 else states[-1] + (states[-1] - states[-3]) / 2
-        runs = itertools.count(1)
-
-        def drift(x):
-            return run_level(settings, circuit, folder, f"level{index:02d}_run{next(runs)}", emf, x)
-
-        first = None
-        if jacobian is None:
-            jacobian, *first = steady.finite_difference(drift, guess, DELTAS)
-        result = steady.solve(drift, guess, jacobian, TOLERANCE, MAX_RUNS, MAX_STEP, first)
+        result = settle(settings, circuit, folder, f"level{index:02d}", pin, guess, jacobian, MAX_RUNS)
         state, jacobian = result.x, result.jacobian
         states.append(state)
         figures = result.record

@@ -441,7 +441,44 @@ from the trim bench, which searches the code on the supply current of the macro 
 Production trim procedure
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-DRAFT: the production trim procedure, which reads the supply current with EN high minus that with EN low beside an unknown load on a shared VDD, with its code search, its tests and its figures.
+The tester trims each part at 27 C and 1.2 V with ``pa60.trim.trim(read, noise_ma)``. It takes
+its readings through a function ``read(code, enable)`` that sets TRIM[4:0] and EN, waits for the
+supply to settle and returns the VDD current in mA, so the same procedure runs on a tester and on
+the transistors. Because VDD is shared with the baseband, no single reading is the macro's current.
+The macro's current at a code is the reading with EN high less the reading with EN low taken right
+after it at the same code, with the baseband held static. A baseband load that drifts slowly then
+adds only its drift over one pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - step
+     - what the procedure does
+   * - search
+     - starts at code 16 and keeps the nearest codes read below and at or above 34 mA. Each next
+       code is estimated from the reading nearest the target, with the current taken as
+       proportional to 48 + code, and is held where both sides can still be finished with the
+       pairs left.
+   * - count
+     - at most 6 pairs (12 readings), because five comparisons cannot tell apart the 33 places
+       where the target can fall among 32 codes. A part near the nominal DAC gain takes 3 pairs.
+   * - choice
+     - the nearer of the two adjacent codes whose currents straddle 34 mA, the lower one on a tie
+   * - acceptance
+     - the chosen code's current must lie within 34 mA +/- 6 % less a guard of 4 sigma of a pair
+       (4 x 1.41 x the rms noise of one reading, which may be 0 to 0.25 mA)
+   * - rejection
+     - a part whose code 0 already reads above the window, whose code 31 reads below it, or whose
+       DAC leaves no code in it (a gap or a non-monotonic step at the target) is rejected with the
+       reason. No local search is made around a non-monotonic step.
+   * - bad reading
+     - a missing, non-numeric or non-finite reading stops the trim with an error
+
+The trim bench runs this procedure on the transistors with a 230 ohm resistor (about 5.2 mA) beside
+the macro on the VDD pin, which the procedure is not told. Each reading pair is one simulation: an
+operating point and a 40 ns transient with EN high, then EN low and a second operating point. The
+bench's row is the macro's own pin current at the chosen code, measured apart from the reading.
 
 Supply, reference and control
 -----------------------------
@@ -486,7 +523,135 @@ Supply, reference and control
 Behavioural model
 -----------------
 
-DRAFT: the Python model of gain, compression and supply-induced AM, its parameters from the block simulations, and its P1dB against the transistors' at typical (limit 1 dB).
+``pa60/model.py`` predicts the macro in a system simulation: gain, AM-AM and AM-PM compression of a
+60 GHz carrier, and the AM that the supply puts on it, slowly (over the supply range) or as a
+ripple. Powers are in dBm and amplitudes in sqrt(mW)::
+
+    A_out = g A_in / (1 + u^(2p))^(1/(2p)),   u = g A_in / A_sat                 (Rapp)
+    phase = phase_0 + k_1 P_in + k_2 P_in^2                                      (P_in in mW)
+    ln g(V) = ln g_0 + (S_c + S_b H_dc)(V - V_0),   A_sat(V) = A_sat,0 (1 + S_sat (V - V_0))
+    dln A_out / dV = (1 - w)(S_c + S_b H(f)) + w (S_sat + S_bsat H(f)),   w = u^(2p) / (1 + u^(2p))
+
+A ripple reaches a carrier in compression through the saturated output rather than the gain, which
+the share w carries. Each sideband of a sinusoidal ripple of peak v lies at
+20 log10(|dln A_out / dV| v / 2) against the carrier.
+
+The bench ``model`` fits every parameter at its corner from short runs of the transistors through
+the same netlists as every other bench, and writes them with their sources to ``model.json`` in its
+run folder. The drive levels are 0.5 ns transients at 60 GHz with the bias filter voltage and the
+die temperature in steady state, as in the P1dB sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 62
+
+   * - parameter
+     - symbol
+     - taken from
+   * - gain_db, phase_deg
+     - g_0, phase_0
+     - a -20 dBm tone
+   * - psat_dbm, smoothness
+     - A_sat,0, p
+     - the Rapp law through the levels of +2 and +8 dBm
+   * - am_pm_deg_per_mw, am_pm_deg_per_mw2
+     - k_1, k_2
+     - the phase change at the same two levels
+   * - gain_vdd_per_v
+     - S_c
+     - S21 at VDD +/- 20 mV with the bias filter nodes held through 1 uH
+   * - gain_base_per_v
+     - S_b
+     - S21 with the filter nodes held 2 mV above and below their operating point
+   * - base_dc_per_v
+     - H_dc
+     - the bases' operating point at VDD +/- 20 mV, bias loop running
+   * - base_ripple_re, base_ripple_im
+     - H(f)
+     - small-signal transfer from VDD to the worse base at 10 MHz
+   * - sat_vdd_per_v, sat_base_per_v
+     - S_sat, S_bsat
+     - the +8 dBm level with its slow states held, VDD +/- 20 mV and filter +/- 5 mV, less the
+       gain's share
+
+The model's figures at the five corners, each fitted at its corner (model, run A), beside the
+transistors' P1dB from the P1dB sweep of the same run (extracted):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 8 12 14 10 12 14
+
+   * - corner
+     - gain
+     - Psat
+     - p
+     - P1dB, model
+     - P1dB, transistors
+     - AM-PM at P1dB
+     - S_sat
+     - sidebands at P1dB, 10 mV at 10 MHz
+   * - tt
+     - 8.17 dB
+     - 13.60 dBm
+     - 2.62
+     - +12.29 dBm
+     - +12.36 dBm
+     - 1.6 deg
+     - 6.0 dB/V
+     - -55.1 dBc
+   * - ss_cold
+     - 7.49 dB
+     - 12.80 dBm
+     - 2.49
+     - +11.35 dBm
+     - +11.54 dBm
+     - 2.1 deg
+     - 6.3 dB/V
+     - -54.8 dBc
+   * - ss_hot
+     - 6.92 dB
+     - 12.85 dBm
+     - 2.18
+     - +11.00 dBm
+     - +11.36 dBm
+     - 0.8 deg
+     - 6.5 dB/V
+     - -55.0 dBc
+   * - ff_cold
+     - 9.23 dB
+     - 14.58 dBm
+     - 2.81
+     - +13.43 dBm
+     - +13.27 dBm
+     - 1.8 deg
+     - 5.9 dB/V
+     - -55.1 dBc
+   * - ff_hot
+     - 8.81 dB
+     - 14.47 dBm
+     - 2.62
+     - +13.15 dBm
+     - +13.16 dBm
+     - 0.3 deg
+     - 5.8 dB/V
+     - -55.4 dBc
+
+The gain is that of the transient at -20 dBm, which lies 0.12 to 0.14 dB below S21, as in the P1dB
+sweep. The supply reaches the bases 41 to 48 dB down at 10 MHz, and the gain moves only 0.9 to 1.7
+per volt of base bias, so at P1dB drive the sidebands come from the collectors through S_sat. In small
+signal they lie at -66 to -72 dBc. Over the supply range, with the bias loop settled, the gain moves
+0.50 to 0.84 dB/V.
+
+The model's P1dB agrees with the transistors' within 0.07 dB at tt (+12.29 dBm against +12.36 dBm) (goal at most 1 dB). The
+model is fitted through the levels of +2 and +8 dBm and checked at +5 dBm, where it lies within
+0.16 dB of the transistors at every corner. Over the five corners the model's P1dB
+lies from 0.37 dB below to 0.15 dB above the transistors'. The AM-PM law is fitted up to +8 dBm, and the
+records stop at +10 dBm.
+
+The records too long for a CI run come from the model (``make model-compression``,
+``make model-supply`` and ``make model-ripple``, run MODEL_RUN, model):
+
+MODEL_RECORDS
 
 Not yet characterised
 ---------------------

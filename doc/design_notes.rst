@@ -264,9 +264,9 @@ corner, ``signoff sim signoff/pa60.toml model`` of 2026-12-22, extracted).
 A Saleh phase law fails where AM-PM accelerates
 -----------------------------------------------
 The model's first AM-PM law was Saleh's, alpha P / (1 + beta P), fitted through the phase changes at
-+2 and +8 dBm. It fits the design (beta about 0.1 per mW at tt), but with the output line of one unit
-entered at 4.3 ohm the phase turned faster at +8 dBm than at +2 dBm, beta came out negative and the
-law has a pole near +10 dBm. The law is now a power series in input power, k_1 P + k_2 P^2, which
++2 and +8 dBm. It fits tt (beta about 0.1 per mW), but at ss_hot and ff_hot, and with the output
+line of one unit entered at 4.3 ohm, the phase turns faster between +2 and +8 dBm than below, so
+beta comes out negative and the law has a pole (near +10 dBm in for the faulty line). The law is now a power series in input power, k_1 P + k_2 P^2, which
 takes either shape and is only used up to +10 dBm in, a little past the fitted levels.
 
 The gain hardly follows the base bias

@@ -1,8 +1,10 @@
 """pa60 driven by a 60 GHz tone from given slow states, for the P1dB and model benches."""
 
+import itertools
+
 import numpy as np
 
-from . import bench, measure, spice
+from . import bench, measure, spice, steady
 
 F0 = 60e9
 SAMPLES_PER_CYCLE = 80
@@ -125,3 +127,20 @@ def quiescent(settings, circuit, folder):
     filter_v = np.mean([found[f"v({node})"] for node in circuit.filter_nodes])
     rise = np.mean([found[f"v({node})"] for node in circuit.thermal])
     return np.array([filter_v, rise])
+
+
+def settle(settings, circuit, folder, name, pin_dbm, guess, jacobian, max_runs):
+    """Steady state of the slow states at one drive level, by the secant iteration from a guess.
+
+    With no Jacobian yet, a finite-difference one is taken at the guess first.
+    """
+    emf = measure.emf_for(pin_dbm)
+    runs = itertools.count(1)
+
+    def drift(x):
+        return run_level(settings, circuit, folder, f"{name}_run{next(runs)}", emf, x)
+
+    first = None
+    if jacobian is None:
+        jacobian, *first = steady.finite_difference(drift, guess, DELTAS)
+    return steady.solve(drift, guess, jacobian, TOLERANCE, max_runs, MAX_STEP, first)

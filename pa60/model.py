@@ -229,11 +229,12 @@ def fit_saturation_slope(share, gain_per_v, output_per_v):
 # records outside CI
 
 def records(path, what, ripple_v=10e-3):
+    """The model's long records, from -20 dBm in up to +8 dBm, the highest level that it is fitted at."""
     model, corner = Model.from_json(path)
     print(f"# model of pa60 at {corner}, parameters from {path}")
     if what == "compression":
         print("pin_dbm,pout_dbm,gain_db,phase_change_deg")
-        for tenth in range(-200, 101, 5):
+        for tenth in range(-200, 81, 5):
             pin = tenth / 10
             pout, phase = model.output(pin)
             print(f"{pin:.1f},{pout:.3f},{pout - pin:.3f},{phase - model.phase_deg:.3f}")
@@ -246,7 +247,7 @@ def records(path, what, ripple_v=10e-3):
     elif what == "ripple":
         print(f"ripple of {ripple_v * 1e3:g} mV peak at {model.ripple_hz / 1e6:g} MHz on VDD")
         print("pin_dbm,pout_dbm,sideband_dbc")
-        for pin in range(-20, 11):
+        for pin in range(-20, 9):
             print(f"{pin},{model.output(pin)[0]:.3f},{model.sideband_dbc(pin, ripple_v):.2f}")
     else:
         raise ModelError(f"no record named {what}")

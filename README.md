@@ -19,7 +19,7 @@ Lines, stubs and chokes are lumped models with Q = 15 at 60 GHz, outside the dra
 
 ## Results
 
-The extracted figures are from `signoff run signoff/pa60.toml` of 2026-12-22 at commit f77fe37, in which pa_unit, bias_buffer and trim_dac are simulated from their drawn layouts and every other block from its schematic. The schematic figures are from `signoff sim signoff/pa60.toml ... --schematic --samples 0` at the same commit, every block from its schematic. The typical column is at tt (1.2 V, 27 C), and a worst column is the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot. Quiescent currents are at 27 C and 1.2 V at tt, ss and ff, over 20 fixed-seed mismatch samples each, extracted.
+The extracted figures are from `signoff run signoff/pa60.toml` of 2026-12-22 at commit b9086ef, in which pa_unit, bias_buffer and trim_dac are simulated from their drawn layouts and every other block from its schematic. The schematic figures are from `signoff sim signoff/pa60.toml ... --schematic --samples 0` at commit f77fe37, every block from its schematic, on the same circuits. The model's figures come from the model bench of the same sign-off run, fitted at each corner from its own short runs of the extracted circuit. The typical column is at tt (1.2 V, 27 C), and a worst column is the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot. Quiescent currents are at 27 C and 1.2 V at tt, ss and ff, over 20 fixed-seed mismatch samples each, extracted.
 
 | figure | limit | schematic, worst (corner) | extracted, typical | extracted, worst (corner) |
 |---|---|---|---|---|
@@ -41,9 +41,11 @@ The extracted figures are from `signoff run signoff/pa60.toml` of 2026-12-22 at 
 | buffer phase margin | at least 45 deg | 54.9 deg (ff_hot) | 57.2 deg | 54.3 deg (ff_hot), 53.4 deg over 20 samples at ff_cold (row 50 deg) |
 | settling after power-up, slower of codes 16 and 31 | at most 10 us | 8.53 us (ss_hot) | 6.96 us | 8.89 us (ss_hot) |
 | supply current with EN low | at most 20 uA | 10.7 uA (ff_hot) | 1.31 uA | 10.7 uA (ff_hot) |
-| quiescent current after trim | 34 mA +/-6 % | not run | 33.72 to 34.27 mA | 33.72 mA (ff_cold) |
-| quiescent current at mid-scale, before trim | printed | not run | 32.4 to 41.9 mA | 41.9 mA (ff_cold) |
-| trimmed current change from -20 C to 85 C | printed | not run | 15.8 to 18.3 % | 18.3 % (ff_cold) |
+| quiescent current after the production trim, read through EN beside a 5.2 mA load | 34 mA +/-6 % | not run | 33.76 to 34.26 mA | 34.29 mA (ss_cold) |
+| quiescent current at mid-scale, before trim | printed | not run | 33.1 to 40.7 mA | 32.4 to 41.9 mA (ss_cold, ff_cold) |
+| trimmed current change from -20 C to 85 C | printed | not run | 16.1 to 18.0 % | 15.8 to 18.3 % (ss_cold, ff_cold) |
+| output P1dB of the model | goal: within 1 dB of the transistors at tt | not run | +12.29 dBm, 0.07 dB below the transistors | +11.00 dBm (ss_hot), 0.37 dB below the transistors |
+| carrier over each AM sideband, 10 mV peak at 10 MHz on VDD, P1dB drive (model) | at least 40 dB (project) | not run | 55.1 dB | 54.8 dB (ss_cold) |
 
 The macro's MIM area is 33,000 um2 in 22 devices, the largest 7.35 pF (`python3 -m pa60.mim build/xschem/*.spice spice/pa60.spice spice/pa60_core.spice`). With the drawn unit, S21 at ss_hot has 0.06 dB of margin, and on the schematic it stays below the 8.5 dB that was aimed for, which `signoff/pending` lists with the attempts in the design notes. At the level nearest P1dB at tt, a run of 10 ns with the bias filter and the device temperatures held (`make p1db-hold`) gives the bench's DC power within 0.4 %. The 200-sample trim run (`make trim-samples`) (extracted, 2026-12-22) gives an untrimmed sigma of 2.15 mA (6.1 %) at tt, 1.86 mA (5.4 %) at ss_cold and 2.43 mA (6.7 %) at ff_cold, and trim codes 0 to 24. One sample of the 600 pins at code 0 (ff_cold, 46.1 mA untrimmed), where it still trims to 34.60 mA, and the trimmed currents of all samples lie from 33.68 to 34.60 mA. The units run at a PTAT current, so the trimmed current rises by about 17 % from -20 C to 85 C, by design. The sweep of the P1dB bench stops at 3 dB of compression, where the output still rises slowly, so Psat is a lower bound. The model's P1dB has no figure yet, because the Python model is not built.
 
