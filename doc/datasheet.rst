@@ -169,21 +169,17 @@ worst of the five corners unless the condition says otherwise. The runs are name
      - command
      - sources, date
    * - A
-     - ``signoff run signoff/pa60.toml``
-     - commit f77fe37, 2026-12-22
+     - ``signoff run signoff/pa60.toml``, every row at the five corners, and the model fitted at each
+     - commit b9086ef, 2026-12-22
    * - B
-     - ``signoff run signoff/pa60.toml``, the same figures as run A
-     - commit f48a24b, 2026-12-22
+     - ``make trim-samples``, the production trim on 200 mismatch samples at tt, ss_cold and ff_cold
+     - commit 21b997b, 2026-12-22
    * - C
-     - ``make trim-samples``, 200 mismatch samples at tt, ss_cold and ff_cold
-     - 2026-12-22
-   * - D
-     - ``signoff sim signoff/pa60.toml psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``,
-       the same printed figures as run B
-     - commit f48a24b with the psrr bench writing its curve, 2026-12-22
-   * - E
      - ``make curves``, bench ``iq_code`` at tt, ss_cold and ff_cold, 27 C and 1.2 V
-     - circuit of commit f48a24b, 2026-12-22
+     - commit 21b997b, 2026-12-22
+   * - D
+     - ``make model-compression model-supply model-ripple``, the model fitted anew at the five corners
+     - commit 21b997b, 2026-12-22
 
 RF at 60 GHz, 50 ohm ports, bias running at mid-scale code 16, not trimmed:
 
@@ -283,33 +279,34 @@ Bias and supply:
      - worst (corner)
      - from
    * - quiescent current after trim
-     - 27 C, 1.2 V, tt, ss and ff process, 20 mismatch samples each
+     - production trim read through EN beside a 5.2 mA load, 27 C, 1.2 V, tt, ss and ff process,
+       20 mismatch samples each
      - 34 mA +/-6 %
-     - 33.72 to 34.27 mA
-     - 33.72 mA (ff_cold)
+     - 33.76 to 34.26 mA
+     - 34.29 mA (ss_cold)
      - extracted, A
    * - quiescent current after trim
      - as above, 200 samples each
      - 34 mA +/-6 %
-     - 33.68 to 34.60 mA
-     - 34.60 mA (ff_cold, trim pinned at code 0)
-     - extracted, C
+     - 33.73 to 34.31 mA
+     - 34.59 mA (ff_cold, trim pinned at code 0)
+     - extracted, B
    * - quiescent current before trim
      - code 16, 27 C, 1.2 V, 20 samples
      - printed
-     - 32.4 to 41.9 mA
-     - 41.9 mA (ff_cold)
+     - 33.1 to 40.7 mA
+     - 32.4 mA (ss_cold) to 41.9 mA (ff_cold)
      - extracted, A
    * - sigma of the untrimmed current
      - code 16, 27 C, 1.2 V, 200 samples
      - printed
-     - 2.15 mA (6.1 %)
-     - 2.43 mA, 6.7 % (ff_cold)
-     - extracted, C
+     - 2.15 mA (6.0 %)
+     - 2.42 mA, 6.7 % (ff_cold)
+     - extracted, B
    * - change of the trimmed current
      - from -20 C to 85 C
      - printed
-     - 15.8 to 18.3 %
+     - 16.1 to 18.0 %
      - 18.3 % (ff_cold)
      - extracted, A
    * - rejection from VDD to each base
@@ -335,7 +332,7 @@ Bias and supply:
      - printed
      - 5.35 us
      - 6.48 us (ss_hot)
-     - extracted, B
+     - extracted, A
 
 Bias buffer, inside the macro:
 
@@ -374,11 +371,11 @@ Curves
 .. figure:: pa60_sparam.png
 
    S21 (solid) and S11 (dashed) from 1 to 110 GHz at the five corners, with the limits at 60 GHz.
-   Extracted, run B.
+   Extracted, run A.
 
 .. figure:: pa60_rollett_k.png
 
-   Rollett K from 1 to 110 GHz at the five corners. Extracted, run B.
+   Rollett K from 1 to 110 GHz at the five corners. Extracted, run A.
 
 .. figure:: pa60_power.png
 
@@ -386,17 +383,17 @@ Curves
    Each level has the bias filter and the device temperatures in steady state. A diamond marks P1dB,
    and a cross the one level whose slow states did not settle within the bench's runs (tt, +9 dBm).
    The sweep's small-signal gain lies 0.12 to 0.14 dB below S21 at every corner (6.92 dB at ss_hot
-   against 7.06 dB), so it is not the figure that the gain limit is held to. Extracted, run B.
+   against 7.06 dB), so it is not the figure that the gain limit is held to. Extracted, run A.
 
 .. figure:: pa60_psrr.png
 
    Rejection from VDD to the unit bases, the worse of the two, from 1 to 100 MHz at the five corners.
-   Extracted, run D.
+   Extracted, run A.
 
 .. figure:: pa60_iq_code.png
 
    Quiescent current against trim code at 27 C and 1.2 V at tt, ss and ff process, without mismatch,
-   with the window that the trimmed current must meet. Extracted, run E.
+   with the window that the trimmed current must meet. Extracted, run C.
 
 The curves are drawn by ``doc/plot_curves.py`` with ``make curves``.
 
@@ -406,7 +403,7 @@ Bias trim
 The units run at a PTAT current, which holds their gm, and with it the gain, over temperature. The
 trim sets that current once, at 27 C and 1.2 V, and the trimmed current then rises by about 17 %
 from -20 C to 85 C by design. The DAC spans about 0.75 to 1.23 of its mid-scale current in 32 binary
-steps, and the macro's current rises monotonically with the code (run E):
+steps, and the macro's current rises monotonically with the code (run C):
 
 .. list-table::
    :header-rows: 1
@@ -433,10 +430,10 @@ steps, and the macro's current rises monotonically with the code (run E):
      - 44.82 mA
      - 0.571 to 0.584 mA
 
-One step is about 1.6 % of 34 mA. In the 200-sample run (run C) the chosen codes span 0 to 24, and
-the trimmed currents lie from 33.68 to 34.60 mA. One ff_cold sample of the 600 reaches code 0 at
-46.1 mA untrimmed and still trims to 34.60 mA, inside the limit. The figures of the tables come
-from the trim bench, which searches the code on the supply current of the macro alone.
+One step is about 1.6 % of 34 mA. In the 200-sample run (run B) the production procedure rejected
+no part, the chosen codes span 0 to 24, and the trimmed currents lie from 33.70 to 34.59 mA. One
+ff_cold sample of the 600 reaches code 0 at 46.1 mA untrimmed and still trims to 34.59 mA, inside
+the limit. 561 samples took 2 or 3 reading pairs, 38 took 4 or 5, and one took all 6.
 
 Production trim procedure
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -462,7 +459,7 @@ adds only its drift over one pair.
        pairs left.
    * - count
      - at most 6 pairs (12 readings), because five comparisons cannot tell apart the 33 places
-       where the target can fall among 32 codes. A part near the nominal DAC gain takes 3 pairs.
+       where the target can fall among 32 codes. In run A every sample took 2 to 4 pairs.
    * - choice
      - the nearer of the two adjacent codes whose currents straddle 34 mA, the lower one on a tie
    * - acceptance
@@ -493,14 +490,14 @@ Supply, reference and control
      - The characteristics assume VDD fed through 0.1 ohm and 1 nH. The 1.14 V minimum applies at
        the macro's pins. At ss_hot the buffer has only about 30 mV of supply margin, so the chip's
        supply drop must be counted into it. The supply current reaches about 49 mA under drive
-       (62.3 mW at ff_hot, +4 dBm in, run B).
+       (62.3 mW at ff_hot, +4 dBm in, run A).
    * - decoupling
      - The macro holds its own decoupling (supply_decap, a damped MOS capacitor with a 26 x 26 um
        cap_rfcmim, and a 44 x 44 um cap_rfcmim at each choke's cold end). No external capacitor is
        assumed.
    * - supply noise
      - The rejection to the bases is at least 30 dB at 10 MHz, but it falls below 30 dB under
-       about 2.8 MHz and reaches 20.7 dB at 1 MHz at ss_hot (run D). Baseband supply noise in that
+       about 2.8 MHz and reaches 20.7 dB at 1 MHz at ss_hot (run A). Baseband supply noise in that
        band must be kept low enough on its own.
    * - IREF
      - 10 uA at 27 C, proportional to absolute temperature, sunk from the pin. The characteristics
@@ -534,7 +531,7 @@ ripple. Powers are in dBm and amplitudes in sqrt(mW)::
 
 A ripple reaches a carrier in compression through the saturated output rather than the gain, which
 the share w carries. Each sideband of a sinusoidal ripple of peak v lies at
-20 log10(|dln A_out / dV| v / 2) against the carrier.
+20 log10(v / 2) plus 20 log10 of the magnitude of dln A_out / dV, against the carrier.
 
 The bench ``model`` fits every parameter at its corner from short runs of the transistors through
 the same netlists as every other bench, and writes them with their sources to ``model.json`` in its
@@ -645,13 +642,126 @@ signal they lie at -66 to -72 dBc. Over the supply range, with the bias loop set
 The model's P1dB agrees with the transistors' within 0.07 dB at tt (+12.29 dBm against +12.36 dBm) (goal at most 1 dB). The
 model is fitted through the levels of +2 and +8 dBm and checked at +5 dBm, where it lies within
 0.16 dB of the transistors at every corner. Over the five corners the model's P1dB
-lies from 0.37 dB below to 0.15 dB above the transistors'. The AM-PM law is fitted up to +8 dBm, and the
-records stop at +10 dBm.
+lies from 0.37 dB below to 0.15 dB above the transistors'. The laws are fitted up to +8 dBm, and the records
+stop there: beyond it the AM-PM series is an extrapolation that turns sharply at ff_cold and ss_hot.
 
 The records too long for a CI run come from the model (``make model-compression``,
-``make model-supply`` and ``make model-ripple``, run MODEL_RUN, model):
+``make model-supply`` and ``make model-ripple``, run D, model):
 
-MODEL_RECORDS
+AM-AM and AM-PM against available input power (``make model-compression``), output power with the
+phase change from small signal in brackets:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 17 17 17 17 16
+
+   * - corner
+     - -10 dBm
+     - 0 dBm
+     - +4 dBm
+     - +6 dBm
+     - +8 dBm
+   * - tt
+     - -1.83 dBm (0.1 deg)
+     - +8.11 dBm (0.6 deg)
+     - +11.59 dBm (1.3 deg)
+     - +12.72 dBm (1.8 deg)
+     - +13.29 dBm (2.4 deg)
+   * - ss_cold
+     - -2.51 dBm (0.1 deg)
+     - +7.41 dBm (0.9 deg)
+     - +10.82 dBm (1.8 deg)
+     - +11.90 dBm (2.4 deg)
+     - +12.46 dBm (2.4 deg)
+   * - ss_hot
+     - -3.08 dBm (0.0 deg)
+     - +6.82 dBm (0.0 deg)
+     - +10.28 dBm (0.4 deg)
+     - +11.50 dBm (1.4 deg)
+     - +12.25 dBm (4.0 deg)
+   * - ff_cold
+     - -0.77 dBm (0.2 deg)
+     - +9.19 dBm (1.3 deg)
+     - +12.69 dBm (2.0 deg)
+     - +13.80 dBm (1.3 deg)
+     - +14.32 dBm (-2.5 deg)
+   * - ff_hot
+     - -1.19 dBm (0.0 deg)
+     - +8.75 dBm (-0.1 deg)
+     - +12.29 dBm (0.1 deg)
+     - +13.48 dBm (0.5 deg)
+     - +14.10 dBm (1.7 deg)
+
+Gain, Psat and the output at each corner's P1dB drive against VDD, with the bias loop settled
+(``make model-supply``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - corner
+     - VDD 1.14 V
+     - VDD 1.20 V
+     - VDD 1.26 V
+   * - tt
+     - 8.14 dB, 13.26 dBm, 12.11 dBm
+     - 8.17 dB, 13.63 dBm, 12.31 dBm
+     - 8.21 dB, 13.98 dBm, 12.48 dBm
+   * - ss_hot
+     - 6.92 dB, 12.88 dBm, 11.01 dBm
+     - 6.97 dB, 13.26 dBm, 11.18 dBm
+     - 7.03 dB, 13.62 dBm, 11.34 dBm
+   * - ff_cold
+     - 9.18 dB, 13.86 dBm, 13.02 dBm
+     - 9.21 dB, 14.23 dBm, 13.24 dBm
+     - 9.24 dB, 14.60 dBm, 13.44 dBm
+
+Each AM sideband of a 10 mV peak ripple at 10 MHz on VDD against the carrier
+(``make model-ripple``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 17 17 17 17 16
+
+   * - corner
+     - -20 dBm in
+     - 0 dBm in
+     - +4 dBm in
+     - +6 dBm in
+     - +8 dBm in
+   * - tt
+     - -69.5 dBc
+     - -67.0 dBc
+     - -57.9 dBc
+     - -53.2 dBc
+     - -50.6 dBc
+   * - ss_cold
+     - -68.5 dBc
+     - -65.6 dBc
+     - -56.9 dBc
+     - -52.6 dBc
+     - -50.2 dBc
+   * - ss_hot
+     - -66.3 dBc
+     - -63.9 dBc
+     - -57.2 dBc
+     - -53.4 dBc
+     - -50.7 dBc
+   * - ff_cold
+     - -71.8 dBc
+     - -69.0 dBc
+     - -58.5 dBc
+     - -53.3 dBc
+     - -50.6 dBc
+   * - ff_hot
+     - -70.4 dBc
+     - -68.0 dBc
+     - -59.0 dBc
+     - -54.0 dBc
+     - -51.1 dBc
+
+The sidebands scale with the ripple, 6 dB for each doubling. Every record ran to its end, with no
+failure.
 
 Not yet characterised
 ---------------------
@@ -659,7 +769,8 @@ Not yet characterised
 The following are not covered by any bench or run, or are open:
 
 - noise figure
-- harmonics and the output spectrum beyond the 60 GHz tone, and AM-PM
+- harmonics and the output spectrum beyond the 60 GHz tone; AM-PM only through the model, fitted
+  up to +8 dBm in
 - load-pull and source-pull away from 50 ohm, and large-signal operation into a mismatched load
 - ESD (the ports carry no protection of their own)
 - reliability of the units at a peak collector-emitter voltage of up to 2.38 V, above the 1.6 V
@@ -668,7 +779,6 @@ The following are not covered by any bench or run, or are open:
   supply_decap, and of the macro as a whole, so its outline and pin placement are not given
 - inductance of the units' feeds, which stays lumped (25 pH in base and collector, 10 pH in the
   emitter) because the extraction gives capacitance only
-- the behavioural model and the production trim procedure (see above)
 - S21 on the schematic reaches 7.63 dB at ss_hot, short of the 8.5 dB aimed for so that layout
   may take 1 dB, and extracted S21 at ss_hot has 0.06 dB of margin
 - at the crossing of slow transistors with fast passives (ss, bcs passives, 1.14 V, 85 C, outside

@@ -267,11 +267,12 @@ The model's first AM-PM law was Saleh's, alpha P / (1 + beta P), fitted through 
 +2 and +8 dBm. It fits tt (beta about 0.1 per mW), but at ss_hot and ff_hot, and with the output
 line of one unit entered at 4.3 ohm, the phase turns faster between +2 and +8 dBm than below, so
 beta comes out negative and the law has a pole (near +10 dBm in for the faulty line). The law is now a power series in input power, k_1 P + k_2 P^2, which
-takes either shape and is only used up to +10 dBm in, a little past the fitted levels.
+takes either shape. Past the fitted levels it turns sharply (at ff_cold and ss_hot), so the model's
+records stop at +8 dBm in.
 
 The gain hardly follows the base bias
 -------------------------------------
-At tt, 60 GHz, |S21| moves by only 1.25 per volt of base bias (0.04 dB for 4 mV, bias filter held),
+At tt, 60 GHz, the log of the magnitude of S21 moves by only 1.25 per volt of base bias (0.04 dB for 4 mV, bias filter held),
 against about 38 per volt that gm alone would give, because the units run near the current of their
 peak fT, where the gain depends little on the current. Under drive the output moves 1.08 per volt.
 So the supply ripple that reaches the bases (-41 to -48 dB at 10 MHz) puts AM sidebands at about

@@ -72,9 +72,9 @@ another run.
        span of 0.75 to 1.25 of target in 32 codes
      - bench ``trim``, 20 samples at tt, ss_cold and ff_cold in CI: untrimmed sigma 2.1 mA (6.0 %)
        at tt, no code pinned (codes 4 to 22), trimmed current 33.72 to 34.31 mA. The 200-sample run
-       (``make trim-samples``, 2026-12-22, extracted DAC and buffer): sigma 6.1 % at tt, 5.4 % at
-       ss_cold and 6.7 % at ff_cold, one sample of 600 pinned at code 0 (ff_cold, trimmed to
-       34.60 mA), trimmed currents 33.68 to 34.60 mA.
+       of the production procedure (``make trim-samples``, 2026-12-22 at 21b997b, extracted DAC and
+       buffer): sigma 6.0 % at tt, 5.4 % at ss_cold and 6.7 % at ff_cold, one sample of 600 pinned
+       at code 0 (ff_cold, trimmed to 34.59 mA), none rejected, trimmed currents 33.70 to 34.59 mA.
    * - R6
      - No unit size meets the gain, power and current budgets together.
      - medium
@@ -111,8 +111,11 @@ another run.
        to VSS. The trim reading becomes VDD current with EN high minus with EN low.
      - bench ``enable`` at every corner with the generator's 1 Mohm in place: the off current is
        0.18 uA (ss_cold) to 10.7 uA (ff_hot, MOS decap gate leakage) against the 20 uA row, and the
-       supply current settles 2.6 to 6.5 us after EN rises. The trim procedure that reads through
-       EN is not built yet (``signoff/pending``).
+       supply current settles 2.6 to 6.5 us after EN rises. Bench ``trim`` runs the production
+       procedure (``pa60/trim.py``) on the transistors with a 230 ohm load (5.2 mA) beside the
+       macro on VDD, reading EN high less EN low at each code: 33.72 to 34.29 mA over 20 samples
+       each at tt, ss_cold and ff_cold (run of 2026-12-22 at b9086ef, extracted), and
+       ``tests/test_trim.py`` holds it against synthetic parts.
    * - R10
      - The P1dB solver finds an equilibrium whether or not it is stable, and a short run started
        there barely drifts, so a bias that would run away in silicon passes.

@@ -47,11 +47,13 @@ The extracted figures are from `signoff run signoff/pa60.toml` of 2026-12-22 at 
 | output P1dB of the model | goal: within 1 dB of the transistors at tt | not run | +12.29 dBm, 0.07 dB below the transistors | +11.00 dBm (ss_hot), 0.37 dB below the transistors |
 | carrier over each AM sideband, 10 mV peak at 10 MHz on VDD, P1dB drive (model) | at least 40 dB (project) | not run | 55.1 dB | 54.8 dB (ss_cold) |
 
-The macro's MIM area is 33,000 um2 in 22 devices, the largest 7.35 pF (`python3 -m pa60.mim build/xschem/*.spice spice/pa60.spice spice/pa60_core.spice`). With the drawn unit, S21 at ss_hot has 0.06 dB of margin, and on the schematic it stays below the 8.5 dB that was aimed for, which `signoff/pending` lists with the attempts in the design notes. At the level nearest P1dB at tt, a run of 10 ns with the bias filter and the device temperatures held (`make p1db-hold`) gives the bench's DC power within 0.4 %. The 200-sample trim run (`make trim-samples`) (extracted, 2026-12-22) gives an untrimmed sigma of 2.15 mA (6.1 %) at tt, 1.86 mA (5.4 %) at ss_cold and 2.43 mA (6.7 %) at ff_cold, and trim codes 0 to 24. One sample of the 600 pins at code 0 (ff_cold, 46.1 mA untrimmed), where it still trims to 34.60 mA, and the trimmed currents of all samples lie from 33.68 to 34.60 mA. The units run at a PTAT current, so the trimmed current rises by about 17 % from -20 C to 85 C, by design. The sweep of the P1dB bench stops at 3 dB of compression, where the output still rises slowly, so Psat is a lower bound. The model's P1dB has no figure yet, because the Python model is not built.
+The macro's MIM area is 33,000 um2 in 22 devices, the largest 7.35 pF (`python3 -m pa60.mim build/xschem/*.spice spice/pa60.spice spice/pa60_core.spice`). With the drawn unit, S21 at ss_hot has 0.06 dB of margin, and on the schematic it stays below the 8.5 dB that was aimed for, which `signoff/pending` lists with the attempts in the design notes. At the level nearest P1dB at tt, a run of 10 ns with the bias filter and the device temperatures held (`make p1db-hold`) gives the bench's DC power within 0.4 %. The units run at a PTAT current, so the trimmed current rises by about 17 % from -20 C to 85 C, by design. The sweep of the P1dB bench stops at 3 dB of compression, where the output still rises slowly, so Psat is a lower bound.
 
-![S-parameters and output power against drive at the five corners](doc/pa60_curves.png)
+The production trim (`pa60/trim.py`) reads the macro's current as the VDD current with EN high less that with EN low at the same code, so the baseband on the shared supply drops out, and searches the code from mid-scale in at most 6 such pairs (12 readings). In the sign-off run it trimmed every sample with 2 to 4 pairs, beside a 5.2 mA load that it is not told. In 200 fixed-seed mismatch samples at each of tt, ss_cold and ff_cold (`make trim-samples`, 2026-12-22 at commit 21b997b, extracted) no part was rejected, the trimmed currents lie from 33.70 to 34.59 mA, and the codes span 0 to 24. One sample pins at code 0 (ff_cold, 46.1 mA untrimmed) and still trims to 34.59 mA. 561 parts took 2 or 3 pairs, 38 took 4 or 5, and one took all 6. The untrimmed sigma is 6.0 % at tt, 5.4 % at ss_cold and 6.7 % at ff_cold.
 
-The plot is drawn by `doc/plot_curves.py` (which needs matplotlib, outside CI) from the first cut's run of 2026-12-21 (schematic, before the lines were retuned for the drawn unit), and is not yet redrawn. Solid lines are S21 and dashed lines S11 from 1 to 110 GHz, and the right panel is the output power of the P1dB sweep, each point with the bias filter and the device temperature in steady state.
+The behavioural model (`pa60/model.py`) gives gain, AM-AM (a Rapp law), AM-PM and the AM that the supply puts on the carrier, with every parameter fitted by the bench `model` from short runs of the transistors at the same corner. Its P1dB lies 0.07 dB below the transistors' at tt, and from 0.37 dB below to 0.15 dB above at the other corners. A 10 mV ripple at 10 MHz on VDD puts sidebands at about -55 dBc on a carrier at P1dB, and these come from the collectors, because the gain hardly follows the base bias.
+
+The datasheet, `doc/datasheet.rst`, gives the figures by condition with their runs, the curves (S-parameters and Rollett K, output power, gain and PAE against drive, supply rejection, quiescent current against code, each at its corners), the trim procedure, the model with its records, and what is not yet characterised.
 
 ## Layout
 
@@ -80,9 +82,9 @@ make typical
 make check
 ```
 
-The tools needed are ngspice (45), xschem, Magic, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off. The drawn blocks' configurations end with `SIGNOFF PASS`. The run of `signoff/pa60.toml` ends with `SIGNOFF OPEN`, because the items listed in `signoff/pending` (the model, the trim procedure, the datasheet, and the schematic S21 margin that was aimed for) are not built or not met yet, and CI prints that list.
+The tools needed are ngspice (45), xschem, Magic, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off. Every configuration ends with `SIGNOFF PASS`: the drawn blocks' own, and `signoff/pa60.toml` with every row, the model's goal and both planted circuit faults (a buffer decoupling returned to VSS, caught by the supply rejection row, and an output line entered at 4.3 ohm instead of 43 ohm, caught by the model's P1dB row). `signoff/pending`, which CI prints, keeps two aims of the project that are not limits: the schematic S21 margin and the S21 miss at one crossing of the ranges.
 
-Longer runs are make targets outside CI: `make review-cases` (the design review's failing cases), `make trim-samples` (200 mismatch samples of the trim a corner), `make crossings` (each block's shortest bench at the crossings of the specified ranges), `make p1db-hold` (the level nearest P1dB held for 10 ns), `make psrr-paths` (supply rejection path by path), `make unit-nx` (unit MSG against its size) and `make layout-plots` (a picture of each drawn block's layout in `doc/`).
+Longer runs are make targets outside CI: `make review-cases` (the design review's failing cases), `make trim-samples` (200 mismatch samples of the trim a corner), `make crossings` (each block's shortest bench at the crossings of the specified ranges), `make p1db-hold` (the level nearest P1dB held for 10 ns), `make psrr-paths` (supply rejection path by path), `make unit-nx` (unit MSG against its size), `make model-compression`, `make model-supply` and `make model-ripple` (the model's AM-AM and AM-PM, gain and Psat over the supply range, and the sidebands of a supply ripple, fitted anew at the five corners), `make curves` (the datasheet's plots from the last sign-off run) and `make layout-plots` (a picture of each drawn block's layout in `doc/`).
 
 ## Ports
 
@@ -104,9 +106,9 @@ The SPICE order of the top is `pa60 rfin rfout vdd vss iref en trim4 trim3 trim2
 |---|---|
 | `xschem/` | leaf cells as xschem schematics with symbols |
 | `spice/` | the lumped line model, `pa60_core` (the RF path) and the top `pa60` |
-| `benches/` | ngspice decks with their shared surroundings (`pa60_pins.spice`), and the P1dB and trim commands |
-| `pa60/` | measurement code of the command benches (tone power, compression, secant steady state, trim search) |
+| `benches/` | ngspice decks with their shared surroundings (`pa60_pins.spice`), and the P1dB, model and trim commands |
+| `pa60/` | the behavioural model, the production trim procedure, and the measurement code of the command benches (tone power, compression, driven runs and their secant steady state) |
 | `layout/` | Magic scripts of the drawn blocks, the npn13G2 PCell script, the EXTBlock step and the finger merge of extracted netlists |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, the planted faults, the review cases and the crossing corners |
-| `doc/` | the design review table, the design notes, and the plots of the main curves and of the layouts with their scripts |
+| `tests/` | tests of the model, the trim procedure and the measurement code, the planted faults, the review cases and the crossing corners |
+| `doc/` | the datasheet, the design review table, the design notes, and the plots of the main curves and of the layouts with their scripts |
