@@ -173,8 +173,7 @@ def main():
     print(f"smoothness = {smoothness:.3f}")
     print(f"am_pm_p1db_deg = {model.output(pin_1db)[1] - model.phase_deg:.3f}")
     print(f"psat_vdd_db_per_v = {20 * math.log10(math.e) * sat_vdd:.3f}")
-    slow_slope = model.gain_vdd_per_v + model.gain_base_per_v * model.base_dc_per_v
-    print(f"gain_vdd_db_per_v = {20 * math.log10(math.e) * slow_slope:.3f}")
+    print(f"gain_vdd_db_per_v = {20 * math.log10(math.e) * model.slow_gain_per_v:.3f}")
     print(f"base_ripple_db = {20 * math.log10(abs(complex(model.base_ripple_re, model.base_ripple_im))):.2f}")
     print(f"am_sideband_small_dbc = {model.sideband_dbc(SMALL_DBM, RIPPLE_PEAK_V):.2f}")
     print(f"am_sideband_dbc = {model.sideband_dbc(pin_1db, RIPPLE_PEAK_V):.2f}")

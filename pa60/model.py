@@ -87,11 +87,15 @@ class Model:
             raise ModelError(f"VDD {vdd} V lies below where the model saturates at zero")
         return self.psat_dbm + 20 * math.log10(scale)
 
+    @property
+    def slow_gain_per_v(self):
+        """dln g/dVDD with the bias loop settled: S_c + S_b H_dc."""
+        return self.gain_vdd_per_v + self.gain_base_per_v * self.base_dc_per_v
+
     def gain_at(self, vdd=None):
         if vdd is None:
             return self.gain_db
-        slope = self.gain_vdd_per_v + self.gain_base_per_v * self.base_dc_per_v
-        return self.gain_db + 20 * math.log10(math.e) * slope * (vdd - self.vdd_v)
+        return self.gain_db + 20 * math.log10(math.e) * self.slow_gain_per_v * (vdd - self.vdd_v)
 
     def saturation_share(self, pin_dbm, vdd=None):
         return saturation_share(pin_dbm, self.gain_at(vdd), self.psat_at(vdd), self.smoothness)
