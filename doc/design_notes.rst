@@ -287,3 +287,14 @@ The small-signal gain of the P1dB sweep (0.5 ns transients, 80 samples a cycle, 
 lies 0.12 to 0.14 dB below S21 and below the tone bench at every corner. The model takes its
 small-signal gain from the same kind of transient at -20 dBm, so its P1dB is compared with the
 sweep's like for like, and it prints the difference to S21 (``gain_minus_s21_db``).
+
+Model bench's last level did not settle
+---------------------------------------
+The model bench first guessed the slow states of its +8 dBm level by a straight line in dBm from
+the two levels before it. Under the planted output-line fault at ff_cold the secant iteration then
+used its six runs without settling and the bench stopped, and at ss_cold the unfaulted design also
+needed all six. The filter's drop follows the base current, which grows about as the drive power,
+so the line in dBm landed about 30 mV short. The guess is now a parabola in input power through
+the three solved levels (8 mV from the solution at tt instead of 30 mV), and the bench allows eight
+runs a level. The faulted bench then settled at every corner (``signoff sim`` of 2026-12-22,
+extracted), and the designed one took at most six runs in the sign-off run.
