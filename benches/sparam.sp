@@ -25,5 +25,23 @@ wrdata sparam.txt s21db s11db k_real
 let k_min = vecmin(k_real)
 let mu_min = vecmin(real(mu))
 print k_min mu_min
+
+* where mu is lowest, and its lowest above 10 GHz, clear of the DC blocks
+let mu_real = real(mu)
+let mu_high = mu_real
+let mu_index = 0
+let point = 0
+while point < length(mu_real)
+  if mu_real[point] < mu_real[mu_index]
+    let mu_index = point
+  end
+  if real(frequency[point]) < 10e9
+    let mu_high[point] = 1e3
+  end
+  let point = point + 1
+end
+let mu_min_ghz = real(frequency[mu_index])/1e9
+let mu_min_above_10ghz = vecmin(mu_high)
+print mu_min_ghz mu_min_above_10ghz
 .endc
 .end
