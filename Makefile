@@ -8,7 +8,8 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
-MERGED := build/extracted/trim_dac.merged.spice build/extracted/bias_buffer.merged.spice
+MERGED := build/extracted/trim_dac.merged.spice build/extracted/bias_buffer.merged.spice \
+	build/extracted/supply_decap.merged.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc \
@@ -49,6 +50,12 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py build/layout/npn13g2_nx4.gds
 build/extracted/%.merged.spice: build/layout/%.gds layout/merge_fingers.py signoff/%.toml build/xschem/%.spice
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice build/xschem/$*.spice $@
+
+# the supply decap is signed off with the DC blocks, in signoff/rf_passives.toml
+build/extracted/supply_decap.merged.spice: build/layout/supply_decap.gds layout/merge_fingers.py \
+		signoff/rf_passives.toml build/xschem/supply_decap.spice
+	signoff extract signoff/rf_passives.toml supply_decap
+	$(PYTHON) layout/merge_fingers.py build/extracted/supply_decap.spice build/xschem/supply_decap.spice $@
 
 test:
 	$(PYTHON) -m pytest -q tests
