@@ -217,6 +217,22 @@ emitter metal was stacked up to Metal5 between the collector and base wiring, wh
 gate stub's Metal2 0.1 um lower. Magic's gencell in batch leaves the generated instance placed, so
 the scripts delete it and place the cell with getcell.
 
+Extraction counts the RF MIM plates twice
+-----------------------------------------
+Drawn, the DC block loses 0.174 to 0.187 dB at 60 GHz between 50 ohm ports over the five corners,
+against 0.064 to 0.067 dB on the schematic, and its S11 there rises from -26 dB to -15.6 dB
+(``signoff run signoff/rf_passives.toml`` and ``signoff sim signoff/rf_passives.toml dc_block
+--schematic``, 2026-12-22). Magic gives the kit's cap_rfcmim cell its plates' capacitance to the
+guard ring as wiring, 5.9 fF from the Metal5 plate and 3.2 fF from the TopMetal1 plate for the 20 x
+20 um cell extracted alone. The kit's model already holds the bottom plate's path to the substrate
+(7.2 fF), and the top plate is screened by the bottom one. The kit's PCell marks its area to be left
+out of parasitic extraction (noqrc layers), and Magic has no such mark. Our feeds and pads add about
+4 fF more. We keep Magic's netlist, which errs towards more loss, because a netlist of our own would
+have to keep at least half of Magic's capacitance. With both DC blocks and the supply decap drawn,
+S21 of pa60 at ss_hot falls from 7.064 dB to 7.024 dB (``signoff sim signoff/pa60.toml sparam
+--corner ss_hot``, same day, extracted). In the same way Magic counts the decap's gate area again as
+poly over the substrate, about 0.35 pF from VDD to VSS beside 41 pF, which does no harm.
+
 Planted circuit fault after the buffer was drawn
 ------------------------------------------------
 The fault that returns the buffer's gate decoupling to VSS patched only the schematic. Once pa60

@@ -57,19 +57,23 @@ The datasheet, `doc/datasheet.rst`, gives the figures by condition with their ru
 
 ## Layout
 
-The three blocks that matter most to the figures are drawn, each by one Magic script in `layout/`, and each is signed off on its own configuration with zero DRC errors, an LVS match and one row on the block alone.
+Five blocks are drawn, each by one Magic script in `layout/`, and each is signed off on its own configuration with zero DRC errors, an LVS match and one row on the block alone. The two RF passives share one configuration.
 
 | block | configuration | drawn as | row on the block alone |
 |---|---|---|---|
 | pa_unit | `signoff/pa_unit.toml` | four npn13G2 of Nx 4 in a row from the kit's KLayout PCell, TopMetal1 collector strap and base manifold fed from the centre, each emitter strap dropping into a Metal1 plane beside its device | MSG at 60 GHz of at least 10.4 dB: 11.64 dB at ss_hot extracted |
 | bias_buffer | `signoff/bias_buffer.toml` | rows of kit devices on a Metal4 channel, input pair and mirror common-centroid with dummies, four 70 x 70 um gate-decoupling MIMs | phase margin of at least 50 deg over 20 samples at ff_cold: 58.3 deg extracted |
 | trim_dac | `signoff/trim_dac.toml` | 77 PMOS unit sources in an 11 x 7 common-centroid array, each binary group centred, a row of dummy units above and below | worst step against one LSB over the 32 codes at most 0.5 LSB: 0.035 LSB at ss_hot extracted, without mismatch |
+| dc_block | `signoff/rf_passives.toml` | one 20 x 20 um cap_rfcmim, both plates out through the guard ring on 5 um feeds to TopMetal2 pads | insertion loss at 60 GHz between 50 ohm ports of at most 0.2 dB: 0.187 dB at ff_cold extracted |
+| supply_decap | `signoff/rf_passives.toml` | a 26 x 26 um cap_rfcmim beside four rows of eight 10/10 um NMOS gate fingers, the 33 x 0.5 um rppd upright at the end of the rows | peak impedance at VDD from 10 MHz to 10 GHz behind 0.1 ohm and 1 nH of at most 10 ohm: 9.23 ohm at ss_hot extracted |
 
-The feed inductances of the unit (25 pH in base and collector, 10 pH in the emitter) are not extracted and stay lumped in `pa60_core`. pa60 simulates all three blocks from their layouts. Magic extracts every gate finger as a device of its own, over 3,000 in the DAC and the buffer, so `layout/merge_fingers.py` merges the parallel fingers of Magic's netlist into one device each, keeping every wire capacitance and the schematic's device names, and `signoff/pa60.toml` names those netlists. The planted layout fault (`tests/faults/ballast_shorted.patch`, one ballast resistor drawn shorted) fails the unit's LVS.
+The feed inductances of the unit (25 pH in base and collector, 10 pH in the emitter) are not extracted and stay lumped in `pa60_core`. pa60 simulates all five blocks from their layouts. The figures of the two RF passives are from `signoff run signoff/rf_passives.toml` of 2026-12-22. Magic counts the DC block's MIM plates against the substrate on top of the kit's model, which costs the drawn block about 0.11 dB of loss (see the design notes). Magic extracts every gate finger as a device of its own, over 3,000 in the DAC and the buffer, so `layout/merge_fingers.py` merges the parallel fingers of Magic's netlist into one device each, keeping every wire capacitance and the schematic's device names, and `signoff/pa60.toml` names those netlists, as it does for the 32 fingers of the supply decap. The planted layout fault (`tests/faults/ballast_shorted.patch`, one ballast resistor drawn shorted) fails the unit's LVS.
 
 ![pa_unit layout](doc/pa_unit_layout.png)
 ![bias_buffer layout](doc/bias_buffer_layout.png)
 ![trim_dac layout](doc/trim_dac_layout.png)
+![dc_block layout](doc/dc_block_layout.png)
+![supply_decap layout](doc/supply_decap_layout.png)
 
 The pictures are drawn by `doc/plot_layout.py` with `make layout-plots`.
 
