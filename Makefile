@@ -8,7 +8,8 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
-MERGED := build/extracted/trim_dac.merged.spice build/extracted/bias_buffer.merged.spice
+MERGED := build/extracted/trim_dac.merged.spice build/extracted/bias_buffer.merged.spice \
+	build/extracted/bias_filter.merged.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc \
@@ -49,6 +50,12 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py build/layout/npn13g2_nx4.gds
 build/extracted/%.merged.spice: build/layout/%.gds layout/merge_fingers.py signoff/%.toml build/xschem/%.spice
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice build/xschem/$*.spice $@
+
+# bias_filter is signed off in signoff/filters.toml together with odd_damp
+build/extracted/bias_filter.merged.spice: build/layout/bias_filter.gds layout/merge_fingers.py signoff/filters.toml \
+		build/xschem/bias_filter.spice
+	signoff extract signoff/filters.toml bias_filter
+	$(PYTHON) layout/merge_fingers.py build/extracted/bias_filter.spice build/xschem/bias_filter.spice $@
 
 test:
 	$(PYTHON) -m pytest -q tests
