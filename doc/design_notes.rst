@@ -217,6 +217,21 @@ emitter metal was stacked up to Metal5 between the collector and base wiring, wh
 gate stub's Metal2 0.1 um lower. Magic's gencell in batch leaves the generated instance placed, so
 the scripts delete it and place the cell with getcell.
 
+Drawing the bias filter and the odd-mode resistor
+-------------------------------------------------
+The first extraction of bias_filter found each row of C_F on a gate net of its own. Magic needs a
+Via1 area of at least 0.2 um for one 0.19 um cut, and the gate straps' vias had been drawn 0.19 um
+wide, so Magic wrote them without cuts ("no room for contacts"). They are now 0.2 um. Magic's rppd
+already carries Via1 and Metal2 on its terminals, and our own Via1 over them put cuts 0.205 um apart
+(V1.b, 48 errors in the two blocks), so both scripts start their stacks at Via2 there.
+
+Two figures of the drawn blocks differ from their schematics' notes (``signoff run
+signoff/filters.toml`` of 2026-12-22, extracted). R_F reads 545 to 551 ohm at the wcs corners and
+500 ohm at tt, against the 500 ohm that the base may see at DC, and the schematic gives 551 ohm at
+ss_hot as well. The odd_damp rppd of 4 x 0.5 um reads 49.8 ohm at 60 GHz at tt, with the kit's end
+resistance, rather than the 41 ohm in its schematic (49.9 ohm on the schematic). Neither value was
+changed.
+
 Planted circuit fault after the buffer was drawn
 ------------------------------------------------
 The fault that returns the buffer's gate decoupling to VSS patched only the schematic. Once pa60

@@ -57,19 +57,23 @@ The datasheet, `doc/datasheet.rst`, gives the figures by condition with their ru
 
 ## Layout
 
-The three blocks that matter most to the figures are drawn, each by one Magic script in `layout/`, and each is signed off on its own configuration with zero DRC errors, an LVS match and one row on the block alone.
+Five blocks are drawn, each by one Magic script in `layout/`, and each is signed off on its own configuration with zero DRC errors, an LVS match and one row on the block alone. The bias filter and the odd-mode resistor share one configuration.
 
 | block | configuration | drawn as | row on the block alone |
 |---|---|---|---|
 | pa_unit | `signoff/pa_unit.toml` | four npn13G2 of Nx 4 in a row from the kit's KLayout PCell, TopMetal1 collector strap and base manifold fed from the centre, each emitter strap dropping into a Metal1 plane beside its device | MSG at 60 GHz of at least 10.4 dB: 11.64 dB at ss_hot extracted |
 | bias_buffer | `signoff/bias_buffer.toml` | rows of kit devices on a Metal4 channel, input pair and mirror common-centroid with dummies, four 70 x 70 um gate-decoupling MIMs | phase margin of at least 50 deg over 20 samples at ff_cold: 58.3 deg extracted |
 | trim_dac | `signoff/trim_dac.toml` | 77 PMOS unit sources in an 11 x 7 common-centroid array, each binary group centred, a row of dummy units above and below | worst step against one LSB over the 32 codes at most 0.5 LSB: 0.035 LSB at ss_hot extracted, without mismatch |
+| bias_filter | `signoff/filters.toml` | six 20-finger NMOS gate capacitors in rows between substrate tap rails, the stub's rfcmim in the corner with its bottom plate stacked down onto its guard ring, the out port on its TopMetal1 plate | rejection from in to out at 10 MHz of at least 10.8 dB: 13.17 dB at ff_hot extracted |
+| odd_damp | `signoff/filters.toml` | one rppd, each end stacked straight up to Metal5 and over to a TopMetal1 pad | real part of the impedance between a and b at 60 GHz from 37.5 to 62.5 ohm: 45.96 ohm (ff_hot) to 53.56 ohm (ss_cold) extracted |
 
-The feed inductances of the unit (25 pH in base and collector, 10 pH in the emitter) are not extracted and stay lumped in `pa60_core`. pa60 simulates all three blocks from their layouts. Magic extracts every gate finger as a device of its own, over 3,000 in the DAC and the buffer, so `layout/merge_fingers.py` merges the parallel fingers of Magic's netlist into one device each, keeping every wire capacitance and the schematic's device names, and `signoff/pa60.toml` names those netlists. The planted layout fault (`tests/faults/ballast_shorted.patch`, one ballast resistor drawn shorted) fails the unit's LVS.
+The feed inductances of the unit (25 pH in base and collector, 10 pH in the emitter) are not extracted and stay lumped in `pa60_core`. pa60 simulates all five blocks from their layouts. Magic extracts every gate finger as a device of its own, over 3,000 in the DAC and the buffer and 120 in the bias filter, so `layout/merge_fingers.py` merges the parallel fingers of Magic's netlist into one device each, keeping every wire capacitance and the schematic's device names, and `signoff/pa60.toml` names those netlists. The planted layout fault (`tests/faults/ballast_shorted.patch`, one ballast resistor drawn shorted) fails the unit's LVS.
 
 ![pa_unit layout](doc/pa_unit_layout.png)
 ![bias_buffer layout](doc/bias_buffer_layout.png)
 ![trim_dac layout](doc/trim_dac_layout.png)
+![bias_filter layout](doc/bias_filter_layout.png)
+![odd_damp layout](doc/odd_damp_layout.png)
 
 The pictures are drawn by `doc/plot_layout.py` with `make layout-plots`.
 
