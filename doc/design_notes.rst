@@ -232,6 +232,10 @@ ss_hot as well. The odd_damp rppd of 4 x 0.5 um reads 49.8 ohm at 60 GHz at tt, 
 resistance, rather than the 41 ohm in its schematic (49.9 ohm on the schematic). Neither value was
 changed.
 
+Since pa60 simulates the drawn filter, the review cases ``r3_bias_filter_1k`` and ``r10_rf_2k``
+lengthen R_F in ``layout/bias_filter.tcl`` as well as in the schematic. Both patched layouts pass DRC
+and LVS. The cases themselves were not rerun.
+
 Planted circuit fault after the buffer was drawn
 ------------------------------------------------
 The fault that returns the buffer's gate decoupling to VSS patched only the schematic. Once pa60
