@@ -222,7 +222,7 @@ Drawing the bias filter and the odd-mode resistor
 The first extraction of bias_filter found each row of C_F on a gate net of its own. Magic needs a
 Via1 area of at least 0.2 um for one 0.19 um cut, and the gate straps' vias had been drawn 0.19 um
 wide, so Magic wrote them without cuts ("no room for contacts"). They are now 0.2 um. Magic's rppd
-already carries Via1 and Metal2 on its terminals, and our own Via1 over them put cuts 0.205 um apart
+already carries Via1 and Metal2 on its terminals, and our own Via1 over them put cuts 0.015 um apart
 (V1.b, 48 errors in the two blocks), so both scripts start their stacks at Via2 there.
 
 Two figures of the drawn blocks differ from their schematics' notes (``signoff run
