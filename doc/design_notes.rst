@@ -233,6 +233,25 @@ S21 of pa60 at ss_hot falls from 7.064 dB to 7.024 dB (``signoff sim signoff/pa6
 --corner ss_hot``, same day, extracted). In the same way Magic counts the decap's gate area again as
 poly over the substrate, about 0.35 pF from VDD to VSS beside 41 pF, which does no harm.
 
+Drawing the bias filter and the odd-mode resistor
+-------------------------------------------------
+The first extraction of bias_filter found each row of C_F on a gate net of its own. Magic needs a
+Via1 area of at least 0.2 um for one 0.19 um cut, and the gate straps' vias had been drawn 0.19 um
+wide, so Magic wrote them without cuts ("no room for contacts"). They are now 0.2 um. Magic's rppd
+already carries Via1 and Metal2 on its terminals, and our own Via1 over them put cuts 0.015 um apart
+(V1.b, 48 errors in the two blocks), so both scripts start their stacks at Via2 there.
+
+Two figures of the drawn blocks differ from their schematics' notes (``signoff run
+signoff/filters.toml`` of 2026-12-22, extracted). R_F reads 545 to 551 ohm at the wcs corners and
+500 ohm at tt, against the 500 ohm that the base may see at DC, and the schematic gives 551 ohm at
+ss_hot as well. The odd_damp rppd of 4 x 0.5 um reads 49.8 ohm at 60 GHz at tt, with the kit's end
+resistance, rather than the 41 ohm in its schematic (49.9 ohm on the schematic). Neither value was
+changed.
+
+Since pa60 simulates the drawn filter, the review cases ``r3_bias_filter_1k`` and ``r10_rf_2k``
+lengthen R_F in ``layout/bias_filter.tcl`` as well as in the schematic. Both patched layouts pass DRC
+and LVS. The cases themselves were not rerun.
+
 Planted circuit fault after the buffer was drawn
 ------------------------------------------------
 The fault that returns the buffer's gate decoupling to VSS patched only the schematic. Once pa60
