@@ -368,5 +368,6 @@ foreach port {inp inn out ibias en vdd vss} {
 }
 
 select top cell
+lef write build/layout/$cell.lef -hide
 gds write build/layout/$cell.gds
 quit -noprompt

@@ -143,5 +143,6 @@ pin e m1 0 0 3
 pin vss m1 0 [expr {$ring_bottom + 1.0}] 4
 
 select clear
+lef write build/layout/pa_unit.lef -hide
 gds write build/layout/pa_unit.gds
 quit -noprompt

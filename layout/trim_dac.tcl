@@ -360,5 +360,6 @@ foreach port {iout ibuf iref en trim4 trim3 trim2 trim1 trim0 vdd vss} {
 
 select top cell
 puts "trim_dac bounding box (um): [box values]"
+lef write build/layout/trim_dac.lef -hide
 gds write build/layout/trim_dac.gds
 quit -noprompt
