@@ -8,7 +8,8 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
-MERGED := build/extracted/trim_dac.merged.spice build/extracted/bias_buffer.merged.spice
+MERGED := build/extracted/trim_dac.merged.spice build/extracted/bias_buffer.merged.spice \
+	build/extracted/bias_replica.merged.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc \
@@ -34,8 +35,10 @@ build/xschem build/layout:
 
 layout: $(LAYOUTS) $(MERGED)
 
-build/layout/npn13g2_nx4.gds: layout/npn13g2.py | build/layout
-	klayout -b -r $<
+build/layout/npn13g2_nx%.gds: layout/npn13g2.py | build/layout
+	klayout -b -r $< -rd nx=$*
+
+build/layout/bias_replica.gds: build/layout/npn13g2_nx1.gds
 
 # One Magic script a block. Magic writes rppd without EXTBlock, which LVS
 # needs to see the resistor, so a KLayout step adds it.
@@ -49,6 +52,14 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py build/layout/npn13g2_nx4.gds
 build/extracted/%.merged.spice: build/layout/%.gds layout/merge_fingers.py signoff/%.toml build/xschem/%.spice
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice build/xschem/$*.spice $@
+
+# The replica's two npn13G2 share every net, so only this step gives them the
+# schematic's names that the benches probe (xrep.xq1.t). Its configuration
+# holds the replica filter as well.
+build/extracted/bias_replica.merged.spice: build/layout/bias_replica.gds layout/merge_fingers.py signoff/replica.toml \
+		build/xschem/bias_replica.spice
+	signoff extract signoff/replica.toml bias_replica
+	$(PYTHON) layout/merge_fingers.py build/extracted/bias_replica.spice build/xschem/bias_replica.spice $@
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -62,6 +62,23 @@ def test_a_device_alone_on_its_nets_takes_the_schematic_name_and_orientation():
     assert other.split()[0] == "X4"
 
 
+def test_parallel_npn_devices_take_the_schematic_names_in_order():
+    schematic = ["XQ1 rep base vss vss npn13G2 Nx=1",
+                 "XQ2 rep base vss vss npn13G2 Nx=1",
+                 "XRB rep base vss rppd w=1e-6 l=15.3e-6 m=1 b=0"]
+    drawn = ["X0 rep base vss rppd l=15.3u w=1u",
+             "X1 rep base vss vss npn13g2 nx=1",
+             "X2 rep base vss vss npn13g2 nx=1",
+             "X3 rep base vss vss npn13g2 nx=4"]
+    named, count = merge_fingers.name_bipolars(drawn, schematic)
+    assert count == 2
+    assert [line.split()[0] for line in named] == ["X0", "XQ1", "XQ2", "X3"]
+    assert named[1] == "XQ1 rep base vss vss npn13g2 nx=1"
+    # a count that differs from the schematic's leaves the drawn names
+    named, count = merge_fingers.name_bipolars(drawn[:2], schematic)
+    assert count == 0 and named[1].startswith("X1 ")
+
+
 def test_garbled_values_and_a_netlist_without_a_cell_fail(tmp_path):
     with pytest.raises(merge_fingers.NetlistError):
         merge_fingers.merge(["X0 a g b vdd sg13_lv_pmos w=16q l=1u"])
