@@ -30,8 +30,8 @@ Block diagram
 
 Lines, stubs and chokes are lumped models with Q = 15 at 60 GHz, outside the drawn core. The
 odd_damp resistors carry no current in the even mode that the ports drive, and they damp the odd
-mode that the ports cannot see. pa_unit, bias_buffer and trim_dac are drawn. Every other block is a
-schematic.
+mode that the ports cannot see. pa_unit, bias_buffer, trim_dac, bias_replica and replica_filter
+are drawn. Every other block is a schematic.
 
 Ports
 -----
@@ -775,8 +775,8 @@ The following are not covered by any bench or run, or are open:
 - ESD (the ports carry no protection of their own)
 - reliability of the units at a peak collector-emitter voltage of up to 2.38 V, above the 1.6 V
   open-base breakdown of npn13G2 (each base sees a low DC impedance by design)
-- the drawn layout of bias_replica, replica_filter, bias_filter, odd_damp, dc_block and
-  supply_decap, and of the macro as a whole, so its outline and pin placement are not given
+- the drawn layout of bias_filter, odd_damp, dc_block and supply_decap, and of the macro as a
+  whole, so its outline and pin placement are not given
 - inductance of the units' feeds, which stays lumped (25 pH in base and collector, 10 pH in the
   emitter) because the extraction gives capacitance only
 - S21 on the schematic reaches 7.63 dB at ss_hot, short of the 8.5 dB aimed for so that layout

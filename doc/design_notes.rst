@@ -217,6 +217,31 @@ emitter metal was stacked up to Metal5 between the collector and base wiring, wh
 gate stub's Metal2 0.1 um lower. Magic's gencell in batch leaves the generated instance placed, so
 the scripts delete it and place the cell with getcell.
 
+Replica devices lost their names when drawn
+-------------------------------------------
+The replica's two npn13G2 share all four nets, so the LVS match cannot tell them apart, and Magic's
+netlist called them X1 and X2. The decks start the replica's thermal nodes by name
+(``xpa.xrep.xq1.t``), and those starts would have landed nowhere. ``layout/merge_fingers.py`` now
+also gives npn devices that share their nets the schematic's names in order, and pa60 simulates
+that netlist (``build/extracted/bias_replica.merged.spice``), where ``xpa.xrep.xq1.t`` is found
+again. In the block's own configuration signoff rewrites ``xrep.xq1.t`` to ``xrep.xq1_t`` for the
+flat extracted block, which misses the kit device's inner node, so the replica bench starts only
+the replica node, and its operating point takes gmin steps at 85 C.
+
+Filter capacitor drawn at 30 um
+-------------------------------
+Magic's cap_cmim generator caps w and l at 30 um unless told otherwise, and in batch it drew a
+30 x 30 um device for the filter's 57.7 um with nothing more than a "problems occurred" line. The
+filter script passes wmax and lmax of 60 um, as the buffer's does with 75 um for its decoupling.
+
+The replica row misses a shorted resistor
+-----------------------------------------
+The replica's row holds the headroom left to the DAC at its full-scale current to 0.16 V. In
+schematic runs of bench ``bias_replica`` at ss_cold (2026-12-22) an open beta-compensation resistor
+takes the headroom to 0 V and a lost device to 0.136 V, so both fail the row, but a shorted
+resistor gives 0.210 V against 0.193 V as designed. The slip of the earlier entry on the missing
+resistor still passes every row, and LVS is what catches it in the layout.
+
 Planted circuit fault after the buffer was drawn
 ------------------------------------------------
 The fault that returns the buffer's gate decoupling to VSS patched only the schematic. Once pa60

@@ -57,19 +57,23 @@ The datasheet, `doc/datasheet.rst`, gives the figures by condition with their ru
 
 ## Layout
 
-The three blocks that matter most to the figures are drawn, each by one Magic script in `layout/`, and each is signed off on its own configuration with zero DRC errors, an LVS match and one row on the block alone.
+The blocks below are drawn, each by one Magic script in `layout/`, and each is signed off on its own configuration with zero DRC errors, an LVS match and one row on the block alone.
 
 | block | configuration | drawn as | row on the block alone |
 |---|---|---|---|
 | pa_unit | `signoff/pa_unit.toml` | four npn13G2 of Nx 4 in a row from the kit's KLayout PCell, TopMetal1 collector strap and base manifold fed from the centre, each emitter strap dropping into a Metal1 plane beside its device | MSG at 60 GHz of at least 10.4 dB: 11.64 dB at ss_hot extracted |
 | bias_buffer | `signoff/bias_buffer.toml` | rows of kit devices on a Metal4 channel, input pair and mirror common-centroid with dummies, four 70 x 70 um gate-decoupling MIMs | phase margin of at least 50 deg over 20 samples at ff_cold: 58.3 deg extracted |
 | trim_dac | `signoff/trim_dac.toml` | 77 PMOS unit sources in an 11 x 7 common-centroid array, each binary group centred, a row of dummy units above and below | worst step against one LSB over the 32 codes at most 0.5 LSB: 0.035 LSB at ss_hot extracted, without mismatch |
+| bias_replica | `signoff/replica.toml` | two npn13G2 of Nx 1 from the same PCell as the unit's and in its orientation, side by side on shared collector, base and emitter straps, the beta-compensation rppd beside them | headroom left to the DAC at its full-scale current of at least 0.16 V: 0.193 V at ss_cold extracted |
+| replica_filter | `signoff/replica.toml` | one 57.7 x 57.7 um cap_cmim with the 20 kohm rppd upright beside it | rejection from the replica node to the buffer input at 10 MHz of at least 13 dB: 14.28 dB at ff_cold extracted |
 
-The feed inductances of the unit (25 pH in base and collector, 10 pH in the emitter) are not extracted and stay lumped in `pa60_core`. pa60 simulates all three blocks from their layouts. Magic extracts every gate finger as a device of its own, over 3,000 in the DAC and the buffer, so `layout/merge_fingers.py` merges the parallel fingers of Magic's netlist into one device each, keeping every wire capacitance and the schematic's device names, and `signoff/pa60.toml` names those netlists. The planted layout fault (`tests/faults/ballast_shorted.patch`, one ballast resistor drawn shorted) fails the unit's LVS.
+The feed inductances of the unit (25 pH in base and collector, 10 pH in the emitter) are not extracted and stay lumped in `pa60_core`. pa60 simulates every block in the table from its layout. Magic extracts every gate finger as a device of its own, over 3,000 in the DAC and the buffer, so `layout/merge_fingers.py` merges the parallel fingers of Magic's netlist into one device each, keeping every wire capacitance and the schematic's device names, and `signoff/pa60.toml` names those netlists. The same step gives the replica's two npn13G2, which share all their nets, the schematic's names, so that the decks' starts on their thermal nodes still land. The planted layout fault (`tests/faults/ballast_shorted.patch`, one ballast resistor drawn shorted) fails the unit's LVS.
 
 ![pa_unit layout](doc/pa_unit_layout.png)
 ![bias_buffer layout](doc/bias_buffer_layout.png)
 ![trim_dac layout](doc/trim_dac_layout.png)
+![bias_replica layout](doc/bias_replica_layout.png)
+![replica_filter layout](doc/replica_filter_layout.png)
 
 The pictures are drawn by `doc/plot_layout.py` with `make layout-plots`.
 
