@@ -9,7 +9,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MERGED := build/extracted/trim_dac.merged.spice build/extracted/bias_buffer.merged.spice \
-	build/extracted/supply_decap.merged.spice build/extracted/bias_filter.merged.spice
+	build/extracted/supply_decap.merged.spice build/extracted/bias_filter.merged.spice \
+	build/extracted/bias_replica.merged.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc \
@@ -35,8 +36,10 @@ build/xschem build/layout:
 
 layout: $(LAYOUTS) $(MERGED)
 
-build/layout/npn13g2_nx4.gds: layout/npn13g2.py | build/layout
-	klayout -b -r $<
+build/layout/npn13g2_nx%.gds: layout/npn13g2.py | build/layout
+	klayout -b -r $< -rd nx=$*
+
+build/layout/bias_replica.gds: build/layout/npn13g2_nx1.gds
 
 # One Magic script a block. Magic writes rppd without EXTBlock, which LVS
 # needs to see the resistor, so a KLayout step adds it.
@@ -47,9 +50,12 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py build/layout/npn13g2_nx4.gds
 	klayout -b -r layout/extblock.py -rd gds=$@
 
 # Magic's netlist from the block's own configuration, its MOS fingers merged
-# The small leaves are signed off together, so their configuration is named apart.
+# and its devices given the schematic's names (the replica's two npn13G2 share
+# every net, and the benches probe xrep.xq1.t). The small leaves are signed
+# off together, so their configuration is named apart.
 CONFIG_supply_decap := rf_passives
 CONFIG_bias_filter := filters
+CONFIG_bias_replica := replica
 config = $(or $(CONFIG_$1),$1)
 
 .SECONDEXPANSION:

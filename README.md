@@ -68,8 +68,10 @@ All nine leaf blocks are drawn, each by one Magic script in `layout/`, and each 
 | supply_decap | `signoff/rf_passives.toml` | a 26 x 26 um cap_rfcmim beside four rows of eight 10/10 um NMOS gate fingers, the 33 x 0.5 um rppd upright at the end of the rows | peak impedance at VDD from 10 MHz to 10 GHz behind 0.1 ohm and 1 nH of at most 10 ohm: 9.23 ohm at ss_hot extracted |
 | bias_filter | `signoff/filters.toml` | six 20-finger NMOS gate capacitors in rows between substrate tap rails, the stub's rfcmim in the corner with its bottom plate stacked down onto its guard ring, the out port on its TopMetal1 plate | rejection from in to out at 10 MHz of at least 10.8 dB: 13.17 dB at ff_hot extracted |
 | odd_damp | `signoff/filters.toml` | one rppd, each end stacked straight up to Metal5 and over to a TopMetal1 pad | real part of the impedance between a and b at 60 GHz from 37.5 to 62.5 ohm: 45.96 ohm (ff_hot) to 53.56 ohm (ss_cold) extracted |
+| bias_replica | `signoff/replica.toml` | two npn13G2 of Nx 1 from the same PCell as the unit's and in its orientation, side by side on shared collector, base and emitter straps, the beta-compensation rppd beside them | headroom left to the DAC at its full-scale current of at least 0.16 V: 0.193 V at ss_cold extracted |
+| replica_filter | `signoff/replica.toml` | one 57.7 x 57.7 um cap_cmim with the 20 kohm rppd upright beside it | rejection from the replica node to the buffer input at 10 MHz of at least 13 dB: 14.28 dB at ff_cold extracted |
 
-The feed inductances of the unit are not extracted and stay lumped in `pa60_core`. pa60 simulates every block from its layout. Magic counts the DC block's MIM plates against the substrate on top of the kit's model, which costs the drawn block about 0.11 dB of loss (see the design notes). Magic extracts every gate finger as a device of its own, over 3,000 in the DAC and the buffer, 120 in the bias filter and 32 in the supply decap, so `layout/merge_fingers.py` merges the parallel fingers of Magic's netlist into one device each, keeping every wire capacitance and the schematic's device names, and `signoff/pa60.toml` names those netlists. The planted layout fault (`tests/faults/ballast_shorted.patch`, one ballast resistor drawn shorted) fails the unit's LVS.
+The feed inductances of the unit are not extracted and stay lumped in `pa60_core`. pa60 simulates every block from its layout. Magic counts the DC block's MIM plates against the substrate on top of the kit's model, which costs the drawn block about 0.11 dB of loss (see the design notes). Magic extracts every gate finger as a device of its own, over 3,000 in the DAC and the buffer, 120 in the bias filter and 32 in the supply decap, so `layout/merge_fingers.py` merges the parallel fingers of Magic's netlist into one device each, keeping every wire capacitance and the schematic's device names, and `signoff/pa60.toml` names those netlists. The same step gives the replica's two npn13G2, which share all their nets, the schematic's names, so that the decks' starts on their thermal nodes still land. The planted layout fault (`tests/faults/ballast_shorted.patch`, one ballast resistor drawn shorted) fails the unit's LVS.
 
 ![pa_unit layout](doc/pa_unit_layout.png)
 ![bias_buffer layout](doc/bias_buffer_layout.png)
@@ -78,6 +80,8 @@ The feed inductances of the unit are not extracted and stay lumped in `pa60_core
 ![supply_decap layout](doc/supply_decap_layout.png)
 ![bias_filter layout](doc/bias_filter_layout.png)
 ![odd_damp layout](doc/odd_damp_layout.png)
+![bias_replica layout](doc/bias_replica_layout.png)
+![replica_filter layout](doc/replica_filter_layout.png)
 
 The pictures are drawn by `doc/plot_layout.py` with `make layout-plots`.
 
