@@ -358,3 +358,60 @@ so the line in dBm landed about 30 mV short. The guess is now a parabola in inpu
 the three solved levels (8 mV from the solution at tt instead of 30 mV), and the bench allows eight
 runs a level. The faulted bench then settled at every corner (``signoff sim`` of 2026-12-22,
 extracted), and the designed one took at most six runs in the sign-off run.
+
+A decibel of S21 margin
+-----------------------
+With every block drawn, S21 was 7.06 dB at ss_hot against the 7 dB row and 6.98 dB at the crossing
+of slow transistors with fast passives. Each lever below was weighed at ss_hot, extracted, on copies
+of the decks of ``signoff sim signoff/pa60.toml sparam`` (2026-12-22) in which only the named part
+was changed. "Retuned" means a Nelder-Mead search over the eight line parameters and the cold-end
+capacitor at the five corners and the four crossings of ``make crossings``, which maximised the
+smallest S21 margin (8 dB at the corners, 7.5 dB at the crossings) under K, S11 and mu floors. The
+search script was a scratch tool and is not kept in the project.
+
+1. Lines retuned alone, with K above 1.1 and S11 below -12 dB: 7.09 dB. The lines were already at
+   their optimum for this unit, and the output match already sits where the search for gain put it.
+2. Ballast bypass of 20 x 20 um instead of 14 x 14 um (less base stabilisation), lines as they
+   were: 7.11 dB, with K at ff_cold down from 1.30 to 1.03 and mu above 10 GHz at 1.04. Not taken.
+3. Ballast rppd twice as wide (16 ohm): 7.03 dB. Not taken.
+4. Collector-emitter wiring capacitance of the drawn unit (33 fF, mostly the emitter wall beside
+   the collector stacks) set to zero, as a bound on what a redrawn unit could win: 7.28 dB.
+5. Unit of Nx 12 (four npn13G2 of Nx 3) at the same current, with the replica scaled to keep the
+   mirror ratio: 7.50 dB before any retuning, with S11 at -14 dB. Not taken, because the replica
+   cannot be scaled by 3/4 in whole devices, so the DAC's full scale would have to rise by a third,
+   and the gain alone stays short of 8 dB.
+6. Emitter feed inductance. The 10 pH of the first cut was a budget set before the unit was drawn.
+   The drawn emitter path is a strap stacked from Metal2 to Metal5 (1.56 um wide, about 3.6 um
+   high) that runs about 6 um from the emitters to a Via1 field into the Metal1 plane on each side
+   of every device. Grover's formula for a rectangular bar, L = 0.2 l [ln(2l/(w+t)) + 0.5 +
+   (w+t)/(3l)] pH with l, w and t in um, gives 2.0 pH a side, 1.0 pH a device and about 0.25 pH for
+   the four devices in parallel. The return of the base and collector currents through the Metal1
+   plane is not computed, because no field solver is on this machine, so the feed is now taken as
+   6 pH, which leaves more than 5 pH for that return. Before retuning, 7 pH gave 7.77 dB at ss_hot
+   with K at ff_cold falling to 0.99.
+7. 6 pH with the lines retuned and K held above 1.1: 8.27 dB at ss_hot, but S11 at ff_cold rose
+   from -18.7 dB to -15.1 dB and K at ff_cold fell to 1.17.
+8. 6 pH with K held above 1.30 at every corner, the earlier worst figure: no solution, 7.71 dB at
+   best with K still at 1.22.
+9. 6 pH with K above 1.20 at the corners (1.12 at the crossings) and S11 below -18.8 dB: 8.13 dB,
+   and 8.04 dB once the DC blocks and the supply decap were drawn, since their extraction adds plate
+   capacitance.
+10. The same with the drawn blocks in the decks and K above 1.18: 8.26 dB at ss_hot and 8.15 dB at
+    the worst crossing. This is the design now.
+
+In the design now the input lines are 20.8 ohm and 664 um, the stubs 105 ohm and 1,138 um, the
+chokes 34.7 ohm and 190 um with a 56.8 um cold-end rfcmim, and the output lines 40.9 ohm and 563 um.
+The gain rises at every corner, so K at ff_cold falls from 1.30 to 1.18, and mu above 10 GHz from
+1.066 to 1.055 (``signoff sim signoff/pa60.toml sparam``, five corners, 2026-12-22, extracted). S11
+is at most -19.0 dB, against -18.7 dB before. The lowest mu of each corner still falls at 1 GHz,
+where the DC blocks make both ports reflective (S11 of about -0.02 dB), and the bench prints its
+frequency.
+
+The gain now rests on the emitter estimate. With the same lines, 8 pH gives 7.56 dB at ss_hot and
+10 pH 6.90 dB, below the row. The feed inductances need a field solver, or a drawn test structure,
+before the macro is taped out, and ``signoff/pending`` lists that.
+
+On the schematic, without the drawn unit's wiring capacitance, S21 is 8.67 dB at ss_hot, so the
+8.5 dB aimed for there is met at every corner (``signoff sim ... sparam --schematic``). The schematic
+unit is less damped than the drawn one, and at ff_cold its K falls to 0.98 and mu to 0.95 at
+57.5 GHz. Only the drawn unit is signed off, and it holds K above 1.18.

@@ -2,7 +2,7 @@
 #
 # Collector strap above the row, base manifold below it, both fed from the
 # centre. Extraction gives capacitance only, so the feed inductances stay
-# lumped in pa60_core: 25 pH in the base and in the collector, 10 pH in the
+# lumped in pa60_core: 25 pH in the base and in the collector, 6 pH in the
 # emitter. The emitter value assumes what is drawn here, each emitter strap
 # dropping through Via1 into the Metal1 plane right beside its device.
 

@@ -10,20 +10,21 @@ xdc_out n_out rfout vss dc_block
 * input lines, 100 ohm at n_in to the unit source at the base
 * Line widths are those of TopMetal2 microstrip over Metal1 at each z0 and
 * set only the DC resistance.
-xline_in_a n_in base_a vss line z0=19.3 len=672u w=65u
-xline_in_b n_in base_b vss line z0=19.3 len=672u w=65u
+xline_in_a n_in base_a vss line z0=20.8 len=664u w=61u
+xline_in_b n_in base_b vss line z0=20.8 len=664u w=61u
 
 * base stubs, cold ends grounded and biased by the filters
 * The stubs are longer than a quarter wave, so at 60 GHz they add the shunt
 * capacitance that the input match needs, and still short the base at DC.
-xstub_a base_a bf_a vss line z0=107.5 len=1128u w=4u
-xstub_b base_b bf_b vss line z0=107.5 len=1128u w=4u
+xstub_a base_a bf_a vss line z0=105 len=1138u w=4u
+xstub_b base_b bf_b vss line z0=105 len=1138u w=4u
 xbf_a vbias bf_a vss bias_filter
 xbf_b vbias bf_b vss bias_filter
 
 * feed inductances of the drawn units
-* Extraction gives none, so they stay here after layout. The emitter value
-* assumes the emitter strap drops straight to the ground plane through vias.
+* Extraction gives none, so they stay here after layout. The emitter value is
+* an estimate: the drawn strap stack gives about 0.3 pH, and the rest allows
+* for the return through the Metal1 plane, which nothing here extracts.
 lb_a base_a b_a 25p
 lb_b base_b b_b 25p
 le_a e_a vss 6p
@@ -36,15 +37,15 @@ xunit_a c_a b_a e_a vss pa_unit
 xunit_b c_b b_b e_b vss pa_unit
 
 * collector chokes to VDD, each with a local RF ground at its cold end
-xchoke_a coll_a vdd vss line z0=40.7 len=175u w=28u
-xchoke_b coll_b vdd vss line z0=40.7 len=175u w=28u
-xcold_a vdd vss vss cap_rfcmim w=53.4u l=53.4u wfeed=5u
-xcold_b vdd vss vss cap_rfcmim w=53.4u l=53.4u wfeed=5u
+xchoke_a coll_a vdd vss line z0=34.7 len=190u w=36u
+xchoke_b coll_b vdd vss line z0=34.7 len=190u w=36u
+xcold_a vdd vss vss cap_rfcmim w=56.8u l=56.8u wfeed=5u
+xcold_b vdd vss vss cap_rfcmim w=56.8u l=56.8u wfeed=5u
 xdecap vdd vss supply_decap
 
 * output lines, unit load at the collector to 100 ohm at n_out
-xline_out_a coll_a n_out vss line z0=39.5 len=616u w=30u
-xline_out_b coll_b n_out vss line z0=39.5 len=616u w=30u
+xline_out_a coll_a n_out vss line z0=40.9 len=563u w=28u
+xline_out_b coll_b n_out vss line z0=40.9 len=563u w=28u
 
 * odd-mode damping, no current in the even mode
 * Each resistor sits midway on a thin route between the two units, which
