@@ -38,7 +38,7 @@ xwe e 0 cparasitic C=5f
 * feeds as in pa60_core
 lb b_port b 25p
 lc ci c 25p
-le e 0 10p
+le e 0 6p
 
 * ports
 cblock1 p1 b_port 100p
