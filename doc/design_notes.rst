@@ -156,7 +156,8 @@ reached. The attempts, all at ss_hot:
 
 The best schematic figure is 7.79 dB. The unit's MAG of 9.78 dB less the networks' loss sets the
 ceiling, so more gain needs a unit of higher MAG, for example less emitter and base feed inductance
-than the drawn unit's, which is left for a later revision.
+than the drawn unit's.
+The section "A decibel of S21 margin" below takes that route, and the aim is now met.
 
 Extracted DAC and buffer slow every bench
 -----------------------------------------
@@ -286,16 +287,18 @@ VSS), so LVS matches and the supply rejection row catches it, 8.96 dB at ss_hot 
 
 Crossings
 ---------
-``make crossings`` runs the benches ``sparam``, ``loop``, ``dac`` and ``bias`` once, with the drawn
-blocks extracted, at four corners outside the specified set: ss at 1.26 V and -20 C, ff at 1.14 V
-and 85 C, ss at 1.14 V and 85 C with bcs passives, and ff at 1.26 V and -20 C with wcs passives.
-Every row holds there except S21 with slow transistors and fast passives, 6.98 dB against 7 dB,
-because the kit's MIM and rppd devices at bcs (the dc blocks, the ballast with its bypass, and
-the cold-end capacitors) shift the matches that were tuned with wcs passives at ss_hot. The lumped
-lines do not follow the corners. It stays listed in ``signoff/pending``. The lowest buffer phase margin
-at the crossings is 54.0 deg (ff at 1.14 V, 85 C), the lowest DC loop gain 47.3 dB, the largest
-follow error 0.58 mV and the smallest saturation margin of the buffer's output PMOS 107 mV (ss with
-bcs passives). The DAC's DNL stays below 0.03 LSB.
+``make crossings`` runs the benches ``sparam``, ``loop``, ``dac`` and ``bias`` once, with every
+drawn block extracted, at four corners outside the specified set: ss at 1.26 V and -20 C, ff at
+1.14 V and 85 C, ss at 1.14 V and 85 C with bcs passives, and ff at 1.26 V and -20 C with wcs
+passives. In the run of 2026-12-22 at 3540195 every row holds at all four. Before the lines were
+retuned, S21 with slow transistors and fast passives was 6.98 dB against 7 dB, because the kit's
+MIM and rppd devices at bcs (the DC blocks, the ballast with its bypass, and the cold-end
+capacitors) shift the matches, and the lumped lines do not follow the corners. The retuning of the
+section below held the crossings too, and S21 there is now 8.15 dB, the lowest of the four. The
+lowest K is 1.13 (ff with wcs passives), the lowest mu above 10 GHz 1.055. The lowest buffer phase
+margin is 54.2 deg (ff at 1.14 V, 85 C), the lowest DC loop gain 47.3 dB, the largest follow error
+0.58 mV and the smallest saturation margin of the buffer's output PMOS 107 mV (ss with bcs
+passives). The DAC's DNL stays below 0.03 LSB.
 
 Odd-mode records ended inside the last window
 ---------------------------------------------

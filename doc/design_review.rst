@@ -9,7 +9,8 @@ run's present result. Results of R1 to R8 are from the schematic of the first cu
 ``signoff run signoff/pa60.toml`` of 2026-12-21. Results of R9 to R16 are from the run of
 2026-12-22 in which pa_unit, bias_buffer and trim_dac are simulated from their extracted layouts
 and every other block from its schematic (called extracted below), unless the last column names
-another run.
+another run. R17 to R19 came from reading the whole circuit once every leaf was drawn, and their
+results are from the run of 2026-12-22 at 783e017, in which all nine leaves are extracted.
 
 .. list-table::
    :header-rows: 1
@@ -162,9 +163,9 @@ another run.
      - high
      - gain budget measured network by network (design notes), a larger RF ground at the choke's
        cold end and the lines retuned on the extracted unit
-     - bench ``sparam``, extracted: S21 7.06 dB at ss_hot, 9.35 dB at ff_cold. On the schematic
-       (``signoff sim ... --schematic``) 7.63 dB at ss_hot. The 8.5 dB aimed for on the schematic
-       is not reached (``signoff/pending``, four recorded attempts in the design notes).
+     - bench ``sparam``, extracted, before R17: S21 7.06 dB at ss_hot, 9.35 dB at ff_cold. After
+       R17 the schematic gives 8.67 dB at ss_hot (``signoff sim ... --schematic``), so the 8.5 dB
+       aimed for there is met at every corner.
    * - R14
      - Power-up at code 31 and ss_cold settled in 10.8 us, over the 10 us row, because the 10 uA
        reference slews the gate line of all 77 unit sources.
@@ -189,6 +190,33 @@ another run.
        voltage; mu_min is a row
      - bench ``bias`` at ss_cold: 101 to 118 mV of margin over 20 samples; row ``mu_min`` at every
        corner, 1.0086 worst (ff_cold)
+   * - R17
+     - S21 at ss_hot had 0.06 dB of margin extracted (7.06 dB against 7 dB), and 6.98 dB at the
+       crossing of slow transistors with fast passives, so a part at the edge of the process fails
+       in production.
+     - high
+     - the emitter feed taken as 6 pH from the drawn strap instead of the 10 pH budget, and the
+       lines and the chokes' cold-end capacitors retuned with all nine leaves drawn, holding K above
+       1.18 and S11 below -18.8 dB (ten recorded attempts in the design notes)
+     - ``signoff run signoff/pa60.toml`` of 2026-12-22 at 783e017, every leaf extracted: S21
+       8.26 dB at ss_hot, 8.11 dB worst over 20 mismatch samples there (row ``s21_mismatch``).
+       P1dB gave up 0.88 dB at ss_hot, to +10.48 dBm. With the same lines, 10 pH of emitter feed
+       gives 6.90 dB, so the estimate is listed in ``signoff/pending``.
+   * - R18
+     - The same S21 at the crossings of ``make crossings``, where the lumped lines do not follow the
+       passives' corner.
+     - medium
+     - the retuning above, which held the four crossings as well as the five corners
+     - ``make crossings`` of 2026-12-22 at 3540195: S21 8.15 dB at ss with bcs passives, the
+       lowest of the four crossings, K at least 1.13
+   * - R19
+     - mu_min was near 1 (1.0086 at ff_cold) with no frequency given, so a mode close to
+       oscillation in band could not be told from a port that reflects by design.
+     - medium
+     - bench ``sparam`` prints the frequency of mu_min and the lowest mu above 10 GHz
+     - same sign-off run: mu_min falls at 1 GHz at every corner, where the DC blocks make both ports
+       reflective (S11 about -0.02 dB), 1.0086 at ff_cold. Above 10 GHz mu is at least 1.055
+       (ff_cold), against the 1.05 held for a mode in band.
 
 R9, R10 and R11 were also raised by a later reading of the plan, as the trim reading on a shared
 supply, the P1dB equilibrium accepted without a stability test, and the odd-mode sign test. They are

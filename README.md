@@ -19,39 +19,41 @@ Lines, stubs and chokes are lumped models with Q = 15 at 60 GHz, outside the dra
 
 ## Results
 
-The extracted figures are from `signoff run signoff/pa60.toml` of 2026-12-22 at commit b9086ef, in which pa_unit, bias_buffer and trim_dac are simulated from their drawn layouts and every other block from its schematic. The schematic figures are from `signoff sim signoff/pa60.toml ... --schematic --samples 0` at commit f77fe37, every block from its schematic, on the same circuits. The model's figures come from the model bench of the same sign-off run, fitted at each corner from its own short runs of the extracted circuit. The typical column is at tt (1.2 V, 27 C), and a worst column is the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot. Quiescent currents are at 27 C and 1.2 V at tt, ss and ff, over 20 fixed-seed mismatch samples each, extracted.
+The figures are from `signoff run signoff/pa60.toml` of 2026-12-22 at commit 783e017, in which all nine leaf blocks are simulated from their extracted layouts. The model's figures come from the model bench of the same run, fitted at each corner from its own short runs of the extracted circuit. The typical column is at tt (1.2 V, 27 C), and the worst column is the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot. Quiescent currents are at 27 C and 1.2 V at tt, ss and ff, over 20 fixed-seed mismatch samples each.
 
-| figure | limit | schematic, worst (corner) | extracted, typical | extracted, worst (corner) |
-|---|---|---|---|---|
-| S21 at 60 GHz | at least 7 dB | 7.63 dB (ss_hot) | 8.30 dB | 7.06 dB (ss_hot) |
-| S11 at 60 GHz | at most -7 dB | -12.3 dB (ff_cold) | -23.5 dB | -18.7 dB (ff_cold) |
-| Rollett K, lowest from 1 to 110 GHz | above 1 | 1.062 (ff_cold) | 1.437 | 1.298 (ff_cold) |
-| mu, lowest from 1 to 110 GHz | above 1 | 1.0087 (ff_cold) | 1.0116 | 1.0086 (ff_cold) |
-| gain of a -15 dBm tone, bias running | at least 7 dB | 7.62 dB (ss_hot) | 8.30 dB | 7.06 dB (ss_hot) |
-| output P1dB | at least +4 dBm | +10.55 dBm (ss_cold) | +12.36 dBm | +11.36 dBm (ss_hot) |
-| DC power at P1dB drive | at most 90 mW | 58.8 mW (tt) | 47.9 mW | tt only |
-| peak collector-emitter voltage at P1dB | printed | 2.48 V (ff_cold) | 2.18 V | 2.38 V (ff_cold) |
-| Psat, largest output of the sweep (stretch) | at least +10 dBm | +11.81 dBm (ss_hot) | +13.45 dBm | +12.36 dBm (ss_hot) |
-| peak PAE (stretch) | at least 12 % | 19.6 % (ss_hot) | 31.6 % | 25.8 % (ss_hot) |
-| slowest time constant of the bias and temperature under drive | 0 to 125 ns | 58.1 ns (ss_cold) | 54.3 ns | 62.6 ns (ff_hot) |
-| odd-mode growth after opposite kicks, idle and driven | at most 0.9 | 0 (decayed, all) | 0 | 0 (decayed, all and 20 samples at ff_cold) |
-| rejection from VDD to each base at 10 MHz | at least 30 dB | 42.9 dB (ss_hot) | 45.5 dB | 41.1 dB (ss_hot), 40.5 dB over 20 samples |
-| buffer follow error | at most 2 mV | 0.51 mV (ss_cold) | 0.48 mV | 0.51 mV (ss_cold), 1.41 mV over 20 samples |
-| buffer loop gain at DC | at least 40 dB | 47.4 dB (ss_hot) | 53.9 dB | 47.4 dB (ss_hot) |
-| buffer phase margin | at least 45 deg | 54.9 deg (ff_hot) | 57.2 deg | 54.3 deg (ff_hot), 53.4 deg over 20 samples at ff_cold (row 50 deg) |
-| settling after power-up, slower of codes 16 and 31 | at most 10 us | 8.53 us (ss_hot) | 6.96 us | 8.89 us (ss_hot) |
-| supply current with EN low | at most 20 uA | 10.7 uA (ff_hot) | 1.31 uA | 10.7 uA (ff_hot) |
-| quiescent current after the production trim, read through EN beside a 5.2 mA load | 34 mA +/-6 % | not run | 33.76 to 34.26 mA | 34.29 mA (ss_cold) |
-| quiescent current at mid-scale, before trim | printed | not run | 33.1 to 40.7 mA | 32.4 to 41.9 mA (ss_cold, ff_cold) |
-| trimmed current change from -20 C to 85 C | printed | not run | 16.1 to 18.0 % | 15.8 to 18.3 % (ss_cold, ff_cold) |
-| output P1dB of the model | goal: within 1 dB of the transistors at tt | not run | +12.29 dBm, 0.07 dB below the transistors | +11.00 dBm (ss_hot), 0.37 dB below the transistors |
-| carrier over each AM sideband, 10 mV peak at 10 MHz on VDD, P1dB drive (model) | at least 40 dB (project) | not run | 55.1 dB | 54.8 dB (ss_cold) |
+| figure | limit | extracted, typical | extracted, worst (corner) |
+|---|---|---|---|
+| S21 at 60 GHz | at least 7 dB | 9.88 dB | 8.26 dB (ss_hot), 8.11 dB over 20 samples there |
+| S11 at 60 GHz | at most -7 dB | -30.0 dB | -19.0 dB (ff_cold) |
+| Rollett K, lowest from 1 to 110 GHz | above 1 | 1.265 | 1.180 (ff_cold) |
+| mu, lowest from 1 to 110 GHz | above 1 | 1.0115 at 1 GHz | 1.0086 (ff_cold) at 1 GHz, 1.055 above 10 GHz |
+| gain of a -15 dBm tone, bias running | at least 7 dB | 9.86 dB | 8.24 dB (ss_hot) |
+| output P1dB | at least +4 dBm | +11.51 dBm | +10.48 dBm (ss_hot) |
+| DC power at P1dB drive | at most 90 mW | 46.6 mW | tt only |
+| peak collector-emitter voltage at P1dB | printed | 2.21 V | 2.42 V (ff_cold) |
+| Psat, largest output of the sweep (stretch) | at least +10 dBm | +12.52 dBm | +11.57 dBm (ss_hot) |
+| peak PAE (stretch) | at least 12 % | 30.1 % | 25.1 % (ss_hot) |
+| slowest time constant of the bias and temperature under drive | 0 to 125 ns | 57.1 ns | 65.7 ns (ff_hot) |
+| odd-mode growth after opposite kicks, idle and driven | at most 0.9 | 0 | 0 (decayed, all and 20 samples at ff_cold) |
+| rejection from VDD to each base at 10 MHz | at least 30 dB | 45.6 dB | 41.2 dB (ss_hot), 40.6 dB over 20 samples |
+| buffer follow error | at most 2 mV | 0.48 mV | 0.51 mV (ss_cold), 1.42 mV over 20 samples |
+| buffer loop gain at DC | at least 40 dB | 53.9 dB | 47.4 dB (ss_hot) |
+| buffer phase margin | at least 45 deg | 57.4 deg | 54.5 deg (ff_hot), 54.0 deg over 20 samples at ff_cold (row 50 deg) |
+| settling after power-up, slower of codes 16 and 31 | at most 10 us | 6.96 us | 8.89 us (ss_hot) |
+| supply current with EN low | at most 20 uA | 1.31 uA | 10.7 uA (ff_hot) |
+| quiescent current after the production trim, read through EN beside a 5.2 mA load | 34 mA +/-6 % | 33.80 to 34.27 mA | 33.76 to 34.27 mA (ss_cold, tt) |
+| quiescent current at mid-scale, before trim | printed | 31.5 to 39.6 mA | 31.0 to 40.6 mA (ss_cold, ff_cold) |
+| trimmed current change from -20 C to 85 C | printed | 16.3 to 18.1 % | 16.1 to 18.4 % (ss_cold, ff_cold) |
+| output P1dB of the model | goal: within 1 dB of the transistors at tt | +11.63 dBm, 0.12 dB above the transistors | +10.37 dBm (ss_hot), 0.11 dB below the transistors |
+| carrier over each AM sideband, 10 mV peak at 10 MHz on VDD, P1dB drive (model) | at least 40 dB (project) | 54.4 dB | 54.0 dB (ss_cold) |
 
-The macro's MIM area is 33,000 um2 in 22 devices, the largest 7.35 pF (`python3 -m pa60.mim build/xschem/*.spice spice/pa60.spice spice/pa60_core.spice`). With the drawn unit, S21 at ss_hot has 0.06 dB of margin, and on the schematic it stays below the 8.5 dB that was aimed for, which `signoff/pending` lists with the attempts in the design notes. At the level nearest P1dB at tt, a run of 10 ns with the bias filter and the device temperatures held (`make p1db-hold`) gives the bench's DC power within 0.4 %. The units run at a PTAT current, so the trimmed current rises by about 17 % from -20 C to 85 C, by design. The sweep of the P1dB bench stops at 3 dB of compression, where the output still rises slowly, so Psat is a lower bound.
+The emitter feed of each unit is taken as 6 pH, an estimate from the drawn emitter strap that leaves room for the return through the Metal1 plane, because extraction gives no inductance (design notes, A decibel of S21 margin). S21 rests on it: with the first budget of 10 pH it would be 6.90 dB at ss_hot, so `signoff/pending` keeps the estimate open until a field solver or a drawn test structure confirms it. The lowest mu of every corner falls at 1 GHz, where the DC blocks make both ports reflective. On the schematic, without the drawn blocks' wiring, S21 is 8.67 dB at ss_hot, and K falls to 0.98 at ff_cold (`signoff sim signoff/pa60.toml sparam --schematic`, 2026-12-22, same circuits), so only the drawn unit is stable with margin. At the crossings of the specified ranges (`make crossings`, 2026-12-22 at 3540195) S21 is at least 8.15 dB and K at least 1.13.
 
-The production trim (`pa60/trim.py`) reads the macro's current as the VDD current with EN high less that with EN low at the same code, so the baseband on the shared supply drops out, and searches the code from mid-scale in at most 6 such pairs (12 readings). In the sign-off run it trimmed every sample with 2 to 4 pairs, beside a 5.2 mA load that it is not told. In 200 fixed-seed mismatch samples at each of tt, ss_cold and ff_cold (`make trim-samples`, 2026-12-22 at commit 21b997b, extracted) no part was rejected, the trimmed currents lie from 33.70 to 34.59 mA, and the codes span 0 to 24. One sample pins at code 0 (ff_cold, 46.1 mA untrimmed) and still trims to 34.59 mA. 561 parts took 2 or 3 pairs, 38 took 4 or 5, and one took all 6. The untrimmed sigma is 6.0 % at tt, 5.4 % at ss_cold and 6.7 % at ff_cold.
+The macro's MIM area is 35,650 um2 in 22 devices, the largest 7.35 pF (`python3 -m pa60.mim build/xschem/*.spice spice/pa60.spice spice/pa60_core.spice`). At the level nearest P1dB at tt, a run of 10 ns with the bias filter and the device temperatures held (`make p1db-hold`, before the retuning) gave the bench's DC power within 0.4 %. The units run at a PTAT current, so the trimmed current rises by about 17 % from -20 C to 85 C, by design. The sweep of the P1dB bench stops at 3 dB of compression, where the output still rises slowly, so Psat is a lower bound.
 
-The behavioural model (`pa60/model.py`) gives gain, AM-AM (a Rapp law), AM-PM and the AM that the supply puts on the carrier, with every parameter fitted by the bench `model` from short runs of the transistors at the same corner. Its P1dB lies 0.07 dB below the transistors' at tt, and from 0.37 dB below to 0.15 dB above at the other corners. A 10 mV ripple at 10 MHz on VDD puts sidebands at about -55 dBc on a carrier at P1dB, and these come from the collectors, because the gain hardly follows the base bias.
+The production trim (`pa60/trim.py`) reads the macro's current as the VDD current with EN high less that with EN low at the same code, so the baseband on the shared supply drops out, and searches the code from mid-scale in at most 6 such pairs (12 readings). In the sign-off run it trimmed every sample with 2 to 5 pairs, beside a 5.2 mA load that it is not told. In 200 fixed-seed mismatch samples at each of tt, ss_cold and ff_cold (`make trim-samples`, 2026-12-22 at commit 3540195, extracted) no part was rejected and none pinned at an end of the code range, the trimmed currents lie from 33.73 to 34.32 mA, and the codes span 2 to 24. 560 parts took 2 or 3 pairs, 40 took 4 or 5, and none needed all 6. The untrimmed sigma is 5.9 % at tt, 5.3 % at ss_cold and 6.6 % at ff_cold.
+
+The behavioural model (`pa60/model.py`) gives gain, AM-AM (a Rapp law), AM-PM and the AM that the supply puts on the carrier, with every parameter fitted by the bench `model` from short runs of the transistors at the same corner. Its P1dB lies 0.12 dB above the transistors' at tt, and from 0.11 dB below to 0.12 dB above at the other corners. A 10 mV ripple at 10 MHz on VDD puts sidebands at about -54 dBc on a carrier at P1dB, and these come from the collectors, because the gain hardly follows the base bias.
 
 The datasheet, `doc/datasheet.rst`, gives the figures by condition with their runs, the curves (S-parameters and Rollett K, output power, gain and PAE against drive, supply rejection, quiescent current against code, each at its corners), the trim procedure, the model with its records, and what is not yet characterised.
 
@@ -94,7 +96,7 @@ make typical
 make check
 ```
 
-The tools needed are ngspice (45), xschem, Magic, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off. Every configuration ends with `SIGNOFF PASS`: the drawn blocks' own, and `signoff/pa60.toml` with every row, the model's goal and both planted circuit faults (a buffer decoupling returned to VSS, caught by the supply rejection row, and an output line entered at 4.3 ohm instead of 43 ohm, caught by the model's P1dB row). `signoff/pending`, which CI prints, keeps two aims of the project that are not limits: the schematic S21 margin and the S21 miss at one crossing of the ranges.
+The tools needed are ngspice (45), xschem, Magic, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off. Every configuration ends with `SIGNOFF PASS`: the drawn blocks' own, and `signoff/pa60.toml` with every row, the model's goal and both planted circuit faults (a buffer decoupling returned to VSS, caught by the supply rejection row, and an output line entered at 4.09 ohm instead of 40.9 ohm, caught by the model's P1dB row). `signoff/pending`, which CI prints, keeps one open item that is not a limit: the units' feed inductances, which are estimates and not extracted.
 
 Longer runs are make targets outside CI: `make review-cases` (the design review's failing cases), `make trim-samples` (200 mismatch samples of the trim a corner), `make crossings` (each block's shortest bench at the crossings of the specified ranges), `make p1db-hold` (the level nearest P1dB held for 10 ns), `make psrr-paths` (supply rejection path by path), `make unit-nx` (unit MSG against its size), `make model-compression`, `make model-supply` and `make model-ripple` (the model's AM-AM and AM-PM, gain and Psat over the supply range, and the sidebands of a supply ripple, fitted anew at the five corners), `make curves` (the datasheet's plots from the last sign-off run) and `make layout-plots` (a picture of each drawn block's layout in `doc/`).
 
