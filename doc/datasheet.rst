@@ -2,7 +2,7 @@ pa60 datasheet
 ==============
 
 pa60 is a two-way 60 GHz power amplifier hard macro on IHP SG13G2 for the transmit path of a 60 GHz
-radio. At typical it gives 8.3 dB of gain and +12.4 dBm of output P1dB into 50 ohm at 60 GHz from a
+radio. At typical it gives 9.9 dB of gain and +11.5 dBm of output P1dB into 50 ohm at 60 GHz from a
 1.2 V supply. Two identical common-emitter npn13G2 units share one input node and one output node.
 Each unit's series line transforms twice the port impedance (100 ohm) to the unit's own optimum
 source or load, so the lines split and combine the power while they match, and there is no separate
@@ -30,8 +30,8 @@ Block diagram
 
 Lines, stubs and chokes are lumped models with Q = 15 at 60 GHz, outside the drawn core. The
 odd_damp resistors carry no current in the even mode that the ports drive, and they damp the odd
-mode that the ports cannot see. pa_unit, bias_buffer, trim_dac, bias_replica and replica_filter
-are drawn. Every other block is a schematic.
+mode that the ports cannot see. All nine leaf blocks are drawn: pa_unit, bias_buffer, trim_dac,
+bias_replica, replica_filter, bias_filter, odd_damp, dc_block and supply_decap.
 
 Ports
 -----
@@ -112,7 +112,7 @@ Operating conditions
    * - available input power
      -
      -
-     - +8 to +9 dBm
+     - +6 to +7 dBm
      - characterised up to 3 dB of gain compression
 
 The figures below are held at five corners. The passives and the npn13G2 follow the slow or fast
@@ -156,10 +156,10 @@ corner of the kit together with the MOS devices.
 Electrical characteristics
 --------------------------
 
-Every figure is simulated in ngspice with pa_unit, bias_buffer and trim_dac from their extracted
-layouts and every other block from its schematic (extracted below). A limit marked project is the
-project's own row, and every other limit is the specification's. Typical is tt, and worst is the
-worst of the five corners unless the condition says otherwise. The runs are named by letter:
+Every figure is simulated in ngspice with all nine leaf blocks from their extracted layouts and the
+lines, stubs, chokes and unit feeds as lumped elements (extracted below). A limit marked project is
+the project's own row, and every other limit is the specification's. Typical is tt, and worst is
+the worst of the five corners unless the condition says otherwise. The runs are named by letter:
 
 .. list-table::
    :header-rows: 1
@@ -170,16 +170,27 @@ worst of the five corners unless the condition says otherwise. The runs are name
      - sources, date
    * - A
      - ``signoff run signoff/pa60.toml``, every row at the five corners, and the model fitted at each
-     - commit b9086ef, 2026-12-22
+     - commit 783e017, 2026-12-22
    * - B
      - ``make trim-samples``, the production trim on 200 mismatch samples at tt, ss_cold and ff_cold
-     - commit 21b997b, 2026-12-22
+     - commit 3540195, 2026-12-22
    * - C
-     - ``make curves``, bench ``iq_code`` at tt, ss_cold and ff_cold, 27 C and 1.2 V
-     - commit 21b997b, 2026-12-22
+     - ``make curves CURVES_RUN=build/signoff_pa60_run1/spec``, the curves of run A and bench
+       ``iq_code`` at tt, ss_cold and ff_cold, 27 C and 1.2 V
+     - commit 3540195, 2026-12-22
    * - D
      - ``make model-compression model-supply model-ripple``, the model fitted anew at the five corners
-     - commit 21b997b, 2026-12-22
+     - commit 3540195, 2026-12-22
+   * - E
+     - ``make crossings``, benches ``sparam``, ``loop``, ``dac`` and ``bias`` at four corners
+       outside the specified set
+     - commit 3540195, 2026-12-22
+
+Every row of run A is met, but the run ended in FAIL, because the patch of its planted fault on the
+output line (``output_line_z0_slip``) no longer matched the retuned line and could not be applied.
+With the patch following the new line, ``signoff run signoff/pa60.toml --only faults`` at 3540195
+caught both planted faults, the output-line slip by the model's P1dB row and the buffer's
+decoupling returned to VSS by the supply rejection row.
 
 RF at 60 GHz, 50 ohm ports, bias running at mid-scale code 16, not trimmed:
 
@@ -195,69 +206,75 @@ RF at 60 GHz, 50 ohm ports, bias running at mid-scale code 16, not trimmed:
      - from
    * - S21
      - 60 GHz
-     - at least 7 dB
-     - 8.30 dB
-     - 7.06 dB (ss_hot)
+     - at least 7 dB, also over 20 samples at ss_hot (project)
+     - 9.88 dB
+     - 8.26 dB (ss_hot), 8.11 dB over 20 samples there
      - extracted, A
    * - S11
      - 60 GHz
      - at most -7 dB
-     - -23.5 dB
-     - -18.7 dB (ff_cold)
+     - -30.0 dB
+     - -19.0 dB (ff_cold)
      - extracted, A
    * - Rollett K, lowest
      - 1 to 110 GHz
      - above 1
-     - 1.437
-     - 1.298 (ff_cold)
+     - 1.265
+     - 1.180 (ff_cold)
      - extracted, A
    * - mu, lowest
-     - 1 to 110 GHz
+     - 1 to 110 GHz, lowest at 1 GHz at every corner
      - above 1 (project)
-     - 1.0116
+     - 1.0115
      - 1.0086 (ff_cold)
+     - extracted, A
+   * - mu, lowest above 10 GHz
+     - 10 to 110 GHz
+     - printed
+     - 1.0577
+     - 1.0549 (ff_cold and ff_hot)
      - extracted, A
    * - gain
      - -15 dBm tone, transient
      - at least 7 dB
-     - 8.30 dB
-     - 7.06 dB (ss_hot)
+     - 9.86 dB
+     - 8.24 dB (ss_hot)
      - extracted, A
    * - output P1dB
      - power sweep
      - at least +4 dBm
-     - +12.36 dBm
-     - +11.36 dBm (ss_hot)
+     - +11.51 dBm
+     - +10.48 dBm (ss_hot)
      - extracted, A
    * - DC power at P1dB drive
      - tt only
      - at most 90 mW
-     - 47.9 mW
+     - 46.6 mW
      - tt only
      - extracted, A
    * - Psat, largest output of the sweep
      - sweep ends at 3 dB of compression, so a lower bound
      - at least +10 dBm (stretch)
-     - +13.45 dBm
-     - +12.36 dBm (ss_hot)
+     - +12.52 dBm
+     - +11.57 dBm (ss_hot)
      - extracted, A
    * - peak PAE
      - power sweep
      - at least 12 % (stretch)
-     - 31.6 %
-     - 25.8 % (ss_hot)
+     - 30.1 %
+     - 25.1 % (ss_hot)
      - extracted, A
    * - peak collector-emitter voltage
      - at P1dB
      - printed
-     - 2.18 V
-     - 2.38 V (ff_cold)
+     - 2.21 V
+     - 2.42 V (ff_cold)
      - extracted, A
    * - slowest time constant of bias and device temperature
      - under drive, at P1dB and at the last level
      - 0 to 125 ns (project)
-     - 54.3 ns
-     - 62.6 ns (ff_hot)
+     - 57.1 ns
+     - 65.7 ns (ff_hot)
      - extracted, A
    * - odd-mode growth after opposite kicks into the bases
      - idle and at P1dB drive, and 20 mismatch samples idle at ff_cold
@@ -265,6 +282,15 @@ RF at 60 GHz, 50 ohm ports, bias running at mid-scale code 16, not trimmed:
      - 0 (decayed)
      - 0 (decayed everywhere)
      - extracted, A
+
+The lowest mu of every corner falls at 1 GHz, where the DC blocks make both ports reflective. The
+lowest mu above 10 GHz is printed as well, because it shows the margin of a mode in band.
+
+Outside the five corners, every row that the benches of run E carry is met at each of its four
+crossings: ss at 1.26 V and -20 C, ff at 1.14 V and 85 C, ss at 1.14 V and 85 C with bcs passives,
+and ff at 1.26 V and -20 C with wcs passives. S21 is lowest with slow transistors and fast passives (8.15 dB), K is
+lowest with fast transistors and slow passives (1.130), and the buffer's phase margin is lowest at
+ff, 1.14 V and 85 C (54.2 deg), all extracted.
 
 Bias and supply:
 
@@ -282,38 +308,38 @@ Bias and supply:
      - production trim read through EN beside a 5.2 mA load, 27 C, 1.2 V, tt, ss and ff process,
        20 mismatch samples each
      - 34 mA +/-6 %
-     - 33.76 to 34.26 mA
-     - 34.29 mA (ss_cold)
+     - 33.80 to 34.27 mA
+     - 34.27 mA (tt)
      - extracted, A
    * - quiescent current after trim
      - as above, 200 samples each
      - 34 mA +/-6 %
      - 33.73 to 34.31 mA
-     - 34.59 mA (ff_cold, trim pinned at code 0)
+     - 34.32 mA (ff_cold)
      - extracted, B
    * - quiescent current before trim
      - code 16, 27 C, 1.2 V, 20 samples
      - printed
-     - 33.1 to 40.7 mA
-     - 32.4 mA (ss_cold) to 41.9 mA (ff_cold)
+     - 31.5 to 39.6 mA
+     - 31.0 mA (ss_cold) to 40.6 mA (ff_cold)
      - extracted, A
    * - sigma of the untrimmed current
      - code 16, 27 C, 1.2 V, 200 samples
      - printed
-     - 2.15 mA (6.0 %)
-     - 2.42 mA, 6.7 % (ff_cold)
+     - 2.13 mA (6.0 %)
+     - 2.39 mA, 6.6 % (ff_cold)
      - extracted, B
    * - change of the trimmed current
      - from -20 C to 85 C
      - printed
-     - 16.1 to 18.0 %
-     - 18.3 % (ff_cold)
+     - 16.3 to 18.1 %
+     - 18.4 % (ff_cold)
      - extracted, A
    * - rejection from VDD to each base
      - 10 MHz
      - at least 30 dB
-     - 45.5 dB
-     - 41.1 dB (ss_hot), 40.5 dB over 20 samples
+     - 45.6 dB
+     - 41.2 dB (ss_hot), 40.6 dB over 20 samples
      - extracted, A
    * - supply current with EN low
      - IREF still sunk
@@ -350,7 +376,7 @@ Bias buffer, inside the macro:
      - DC
      - at most 2 mV
      - 0.48 mV
-     - 0.51 mV (ss_cold), 1.41 mV over 20 samples
+     - 0.51 mV (ss_cold), 1.42 mV over 20 samples
      - extracted, A
    * - loop gain at DC
      - real load
@@ -361,8 +387,8 @@ Bias buffer, inside the macro:
    * - phase margin
      - real load
      - at least 45 deg, 50 deg over 20 samples at ff_cold (project)
-     - 57.2 deg
-     - 54.3 deg (ff_hot), 53.4 deg over 20 samples at ff_cold
+     - 57.4 deg
+     - 54.5 deg (ff_hot), 54.0 deg over 20 samples at ff_cold
      - extracted, A
 
 Curves
@@ -380,10 +406,10 @@ Curves
 .. figure:: pa60_power.png
 
    Output power, gain and PAE against available input power at 60 GHz at the five corners, code 16.
-   Each level has the bias filter and the device temperatures in steady state. A diamond marks P1dB,
-   and a cross the one level whose slow states did not settle within the bench's runs (tt, +9 dBm).
-   The sweep's small-signal gain lies 0.12 to 0.14 dB below S21 at every corner (6.92 dB at ss_hot
-   against 7.06 dB), so it is not the figure that the gain limit is held to. Extracted, run A.
+   Each level has the bias filter and the device temperatures in steady state. A diamond marks P1dB.
+   Every level settled within the bench's runs, so no level carries the cross of the legend. The
+   sweep's small-signal gain lies 0.14 to 0.19 dB below S21 at every corner (8.07 dB at ss_hot
+   against 8.26 dB), so it is not the figure that the gain limit is held to. Extracted, run A.
 
 .. figure:: pa60_psrr.png
 
@@ -395,7 +421,7 @@ Curves
    Quiescent current against trim code at 27 C and 1.2 V at tt, ss and ff process, without mismatch,
    with the window that the trimmed current must meet. Extracted, run C.
 
-The curves are drawn by ``doc/plot_curves.py`` with ``make curves``.
+The curves are drawn by ``doc/plot_curves.py`` with ``make curves`` (run C).
 
 Bias trim
 ---------
@@ -416,24 +442,24 @@ steps, and the macro's current rises monotonically with the code (run C):
      - step
    * - tt
      - 26.64 mA
-     - 35.64 mA
-     - 43.95 mA
+     - 35.63 mA
+     - 43.94 mA
      - 0.550 to 0.567 mA
    * - ss
-     - 26.05 mA
-     - 34.73 mA
-     - 42.74 mA
-     - 0.530 to 0.548 mA
+     - 26.04 mA
+     - 34.72 mA
+     - 42.72 mA
+     - 0.530 to 0.547 mA
    * - ff
-     - 26.89 mA
-     - 36.19 mA
-     - 44.82 mA
+     - 26.88 mA
+     - 36.18 mA
+     - 44.81 mA
      - 0.571 to 0.584 mA
 
 One step is about 1.6 % of 34 mA. In the 200-sample run (run B) the production procedure rejected
-no part, the chosen codes span 0 to 24, and the trimmed currents lie from 33.70 to 34.59 mA. One
-ff_cold sample of the 600 reaches code 0 at 46.1 mA untrimmed and still trims to 34.59 mA, inside
-the limit. 561 samples took 2 or 3 reading pairs, 38 took 4 or 5, and one took all 6.
+no part, the chosen codes span 2 to 24, and the trimmed currents lie from 33.73 to 34.32 mA. No
+sample of the 600 reaches either end of the code range, although the untrimmed currents spread
+from 30.1 to 43.6 mA. 560 samples took 2 or 3 reading pairs, 40 took 4 or 5, and none took all 6.
 
 Production trim procedure
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -459,7 +485,7 @@ adds only its drift over one pair.
        pairs left.
    * - count
      - at most 6 pairs (12 readings), because five comparisons cannot tell apart the 33 places
-       where the target can fall among 32 codes. In run A every sample took 2 to 4 pairs.
+       where the target can fall among 32 codes. In run A every sample took 2 to 5 pairs.
    * - choice
      - the nearer of the two adjacent codes whose currents straddle 34 mA, the lower one on a tie
    * - acceptance
@@ -490,14 +516,14 @@ Supply, reference and control
      - The characteristics assume VDD fed through 0.1 ohm and 1 nH. The 1.14 V minimum applies at
        the macro's pins. At ss_hot the buffer has only about 30 mV of supply margin, so the chip's
        supply drop must be counted into it. The supply current reaches about 49 mA under drive
-       (62.3 mW at ff_hot, +4 dBm in, run A).
+       (62.1 mW at ff_hot, +3 dBm in, run A).
    * - decoupling
      - The macro holds its own decoupling (supply_decap, a damped MOS capacitor with a 26 x 26 um
-       cap_rfcmim, and a 44 x 44 um cap_rfcmim at each choke's cold end). No external capacitor is
-       assumed.
+       cap_rfcmim, and a 56.8 x 56.8 um cap_rfcmim at each choke's cold end). No external capacitor
+       is assumed.
    * - supply noise
      - The rejection to the bases is at least 30 dB at 10 MHz, but it falls below 30 dB under
-       about 2.8 MHz and reaches 20.7 dB at 1 MHz at ss_hot (run A). Baseband supply noise in that
+       about 2.6 MHz and reaches 20.7 dB at 1 MHz at ss_hot (run A). Baseband supply noise in that
        band must be kept low enough on its own.
    * - IREF
      - 10 uA at 27 C, proportional to absolute temperature, sunk from the pin. The characteristics
@@ -514,8 +540,8 @@ Supply, reference and control
      - VDD and IREF may rise together, with EN and TRIM[4:0] following VDD. The supply current
        settles within 10 us of a 1 us ramp from zero.
    * - MIM area
-     - 33,000 um2 in 22 devices, the largest 7.35 pF, which counts against the kit's recommended
-       MIM total for the whole chip.
+     - 35,650 um2 in 22 devices, the largest 7.35 pF, which counts against the kit's recommended
+       MIM total for the whole chip (``python3 -m pa60.mim`` over the netlists at 3540195).
 
 Behavioural model
 -----------------
@@ -588,62 +614,63 @@ transistors' P1dB from the P1dB sweep of the same run (extracted):
      - S_sat
      - sidebands at P1dB, 10 mV at 10 MHz
    * - tt
-     - 8.17 dB
-     - 13.60 dBm
-     - 2.62
-     - +12.29 dBm
-     - +12.36 dBm
-     - 1.6 deg
-     - 6.0 dB/V
-     - -55.1 dBc
+     - 9.71 dB
+     - 12.87 dBm
+     - 2.70
+     - +11.63 dBm
+     - +11.51 dBm
+     - 4.4 deg
+     - 6.4 dB/V
+     - -54.4 dBc
    * - ss_cold
-     - 7.49 dB
-     - 12.80 dBm
-     - 2.49
-     - +11.35 dBm
-     - +11.54 dBm
-     - 2.1 deg
-     - 6.3 dB/V
-     - -54.8 dBc
+     - 8.91 dB
+     - 11.95 dBm
+     - 2.70
+     - +10.71 dBm
+     - +10.60 dBm
+     - 5.7 deg
+     - 6.6 dB/V
+     - -54.0 dBc
    * - ss_hot
-     - 6.92 dB
-     - 12.85 dBm
-     - 2.18
-     - +11.00 dBm
-     - +11.36 dBm
-     - 0.8 deg
+     - 8.07 dB
+     - 11.81 dBm
+     - 2.49
+     - +10.37 dBm
+     - +10.48 dBm
+     - 0.9 deg
      - 6.5 dB/V
-     - -55.0 dBc
+     - -54.2 dBc
    * - ff_cold
-     - 9.23 dB
-     - 14.58 dBm
-     - 2.81
-     - +13.43 dBm
-     - +13.27 dBm
-     - 1.8 deg
-     - 5.9 dB/V
-     - -55.1 dBc
+     - 11.10 dB
+     - 13.90 dBm
+     - 2.51
+     - +12.48 dBm
+     - +12.38 dBm
+     - 6.5 deg
+     - 6.3 dB/V
+     - -55.2 dBc
    * - ff_hot
-     - 8.81 dB
-     - 14.47 dBm
-     - 2.62
-     - +13.15 dBm
-     - +13.16 dBm
-     - 0.3 deg
-     - 5.8 dB/V
-     - -55.4 dBc
+     - 10.45 dB
+     - 13.81 dBm
+     - 2.54
+     - +12.42 dBm
+     - +12.35 dBm
+     - 0.5 deg
+     - 6.2 dB/V
+     - -55.1 dBc
 
-The gain is that of the transient at -20 dBm, which lies 0.12 to 0.14 dB below S21, as in the P1dB
-sweep. The supply reaches the bases 41 to 48 dB down at 10 MHz, and the gain moves only 0.9 to 1.7
-per volt of base bias, so at P1dB drive the sidebands come from the collectors through S_sat. In small
-signal they lie at -66 to -72 dBc. Over the supply range, with the bias loop settled, the gain moves
-0.50 to 0.84 dB/V.
+The gain is that of the transient at -20 dBm, which lies 0.14 to 0.19 dB below S21, as in the P1dB
+sweep. The supply reaches the bases 41 to 48 dB down at 10 MHz, and the gain moves only 0.7 to 1.4
+per volt of base bias, so at P1dB drive the sidebands come from the collectors through S_sat. In
+small signal they lie at -65 to -71 dBc. Over the supply range, with the bias loop settled, the gain
+moves 0.52 to 0.99 dB/V.
 
-The model's P1dB agrees with the transistors' within 0.07 dB at tt (+12.29 dBm against +12.36 dBm) (goal at most 1 dB). The
-model is fitted through the levels of +2 and +8 dBm and checked at +5 dBm, where it lies within
-0.16 dB of the transistors at every corner. Over the five corners the model's P1dB
-lies from 0.37 dB below to 0.15 dB above the transistors'. The laws are fitted up to +8 dBm, and the records
-stop there: beyond it the AM-PM series is an extrapolation that turns sharply at ff_cold and ss_hot.
+The model's P1dB lies 0.12 dB above the transistors' at tt (+11.63 dBm against +11.51 dBm), where
+the goal is at most 1 dB. The model is fitted through the levels of +2 and +8 dBm and checked at
++5 dBm, where it lies within 0.12 dB of the transistors at every corner. Over the five corners the
+model's P1dB lies from 0.11 dB below to 0.12 dB above the transistors'. The laws are fitted up to
++8 dBm, and the records stop there, because beyond it the AM-PM series is an extrapolation that
+turns sharply at ff_cold and ss_hot.
 
 The records too long for a CI run come from the model (``make model-compression``,
 ``make model-supply`` and ``make model-ripple``, run D, model):
@@ -662,35 +689,35 @@ phase change from small signal in brackets:
      - +6 dBm
      - +8 dBm
    * - tt
-     - -1.83 dBm (0.1 deg)
-     - +8.11 dBm (0.6 deg)
-     - +11.59 dBm (1.3 deg)
-     - +12.72 dBm (1.8 deg)
-     - +13.29 dBm (2.4 deg)
+     - -0.29 dBm (0.3 deg)
+     - +9.50 dBm (2.5 deg)
+     - +12.12 dBm (5.3 deg)
+     - +12.61 dBm (7.1 deg)
+     - +12.79 dBm (7.6 deg)
    * - ss_cold
-     - -2.51 dBm (0.1 deg)
-     - +7.41 dBm (0.9 deg)
-     - +10.82 dBm (1.8 deg)
-     - +11.90 dBm (2.4 deg)
-     - +12.46 dBm (2.4 deg)
+     - -1.09 dBm (0.4 deg)
+     - +8.68 dBm (3.4 deg)
+     - +11.25 dBm (6.9 deg)
+     - +11.72 dBm (8.7 deg)
+     - +11.88 dBm (8.0 deg)
    * - ss_hot
-     - -3.08 dBm (0.0 deg)
-     - +6.82 dBm (0.0 deg)
-     - +10.28 dBm (0.4 deg)
-     - +11.50 dBm (1.4 deg)
-     - +12.25 dBm (4.0 deg)
+     - -1.93 dBm (0.0 deg)
+     - +7.88 dBm (0.0 deg)
+     - +10.73 dBm (1.4 deg)
+     - +11.39 dBm (4.3 deg)
+     - +11.67 dBm (12.0 deg)
    * - ff_cold
-     - -0.77 dBm (0.2 deg)
-     - +9.19 dBm (1.3 deg)
-     - +12.69 dBm (2.0 deg)
-     - +13.80 dBm (1.3 deg)
-     - +14.32 dBm (-2.5 deg)
+     - +1.10 dBm (0.5 deg)
+     - +10.79 dBm (4.4 deg)
+     - +13.20 dBm (7.8 deg)
+     - +13.65 dBm (7.4 deg)
+     - +13.82 dBm (-1.0 deg)
    * - ff_hot
-     - -1.19 dBm (0.0 deg)
-     - +8.75 dBm (-0.1 deg)
-     - +12.29 dBm (0.1 deg)
-     - +13.48 dBm (0.5 deg)
-     - +14.10 dBm (1.7 deg)
+     - +0.45 dBm (0.0 deg)
+     - +10.23 dBm (0.1 deg)
+     - +12.92 dBm (0.8 deg)
+     - +13.48 dBm (2.3 deg)
+     - +13.70 dBm (6.1 deg)
 
 Gain, Psat and the output at each corner's P1dB drive against VDD, with the bias loop settled
 (``make model-supply``):
@@ -704,17 +731,17 @@ Gain, Psat and the output at each corner's P1dB drive against VDD, with the bias
      - VDD 1.20 V
      - VDD 1.26 V
    * - tt
-     - 8.14 dB, 13.26 dBm, 12.11 dBm
-     - 8.17 dB, 13.63 dBm, 12.31 dBm
-     - 8.21 dB, 13.98 dBm, 12.48 dBm
+     - 9.67 dB, 12.50 dBm, 11.43 dBm
+     - 9.71 dB, 12.89 dBm, 11.64 dBm
+     - 9.75 dB, 13.26 dBm, 11.82 dBm
    * - ss_hot
-     - 6.92 dB, 12.88 dBm, 11.01 dBm
-     - 6.97 dB, 13.26 dBm, 11.18 dBm
-     - 7.03 dB, 13.62 dBm, 11.34 dBm
+     - 8.07 dB, 11.84 dBm, 10.38 dBm
+     - 8.13 dB, 12.22 dBm, 10.57 dBm
+     - 8.19 dB, 12.58 dBm, 10.74 dBm
    * - ff_cold
-     - 9.18 dB, 13.86 dBm, 13.02 dBm
-     - 9.21 dB, 14.23 dBm, 13.24 dBm
-     - 9.24 dB, 14.60 dBm, 13.44 dBm
+     - 11.04 dB, 13.13 dBm, 12.07 dBm
+     - 11.07 dB, 13.54 dBm, 12.29 dBm
+     - 11.11 dB, 13.92 dBm, 12.49 dBm
 
 Each AM sideband of a 10 mV peak ripple at 10 MHz on VDD against the carrier
 (``make model-ripple``):
@@ -730,35 +757,35 @@ Each AM sideband of a 10 mV peak ripple at 10 MHz on VDD against the carrier
      - +6 dBm in
      - +8 dBm in
    * - tt
-     - -69.5 dBc
-     - -67.0 dBc
-     - -57.9 dBc
-     - -53.2 dBc
-     - -50.6 dBc
+     - -68.4 dBc
+     - -62.1 dBc
+     - -52.2 dBc
+     - -49.9 dBc
+     - -49.1 dBc
    * - ss_cold
-     - -68.5 dBc
-     - -65.6 dBc
-     - -56.9 dBc
-     - -52.6 dBc
-     - -50.2 dBc
+     - -67.1 dBc
+     - -61.1 dBc
+     - -51.7 dBc
+     - -49.6 dBc
+     - -48.8 dBc
    * - ss_hot
-     - -66.3 dBc
-     - -63.9 dBc
-     - -57.2 dBc
-     - -53.4 dBc
-     - -50.7 dBc
+     - -64.9 dBc
+     - -60.9 dBc
+     - -52.9 dBc
+     - -50.3 dBc
+     - -49.1 dBc
    * - ff_cold
-     - -71.8 dBc
-     - -69.0 dBc
-     - -58.5 dBc
-     - -53.3 dBc
-     - -50.6 dBc
+     - -71.3 dBc
+     - -61.7 dBc
+     - -52.0 dBc
+     - -50.0 dBc
+     - -49.2 dBc
    * - ff_hot
-     - -70.4 dBc
-     - -68.0 dBc
-     - -59.0 dBc
-     - -54.0 dBc
-     - -51.1 dBc
+     - -69.9 dBc
+     - -62.9 dBc
+     - -53.0 dBc
+     - -50.4 dBc
+     - -49.4 dBc
 
 The sidebands scale with the ripple, 6 dB for each doubling. Every record ran to its end, with no
 failure.
@@ -773,14 +800,12 @@ The following are not covered by any bench or run, or are open:
   up to +8 dBm in
 - load-pull and source-pull away from 50 ohm, and large-signal operation into a mismatched load
 - ESD (the ports carry no protection of their own)
-- reliability of the units at a peak collector-emitter voltage of up to 2.38 V, above the 1.6 V
+- reliability of the units at a peak collector-emitter voltage of up to 2.42 V, above the 1.6 V
   open-base breakdown of npn13G2 (each base sees a low DC impedance by design)
-- the drawn layout of bias_filter, odd_damp, dc_block and supply_decap, and of the macro as a
-  whole, so its outline and pin placement are not given
-- inductance of the units' feeds, which stays lumped (25 pH in base and collector, 10 pH in the
-  emitter) because the extraction gives capacitance only
-- S21 on the schematic reaches 7.63 dB at ss_hot, short of the 8.5 dB aimed for so that layout
-  may take 1 dB, and extracted S21 at ss_hot has 0.06 dB of margin
-- at the crossing of slow transistors with fast passives (ss, bcs passives, 1.14 V, 85 C, outside
-  the five corners) S21 is 6.98 dB extracted, below the 7 dB limit (``make crossings``)
+- the drawn layout of the macro as a whole, with its lines, stubs and chokes, so its outline and
+  pin placement are not given
+- inductance of the units' feeds, which stays lumped (25 pH in base and collector, 6 pH in the
+  emitter) because the extraction gives capacitance only. The 6 pH is an estimate from the drawn
+  emitter strap, listed in ``signoff/pending``, and S21 depends on it (design notes, "A decibel of
+  S21 margin").
 - Psat above the end of the sweep at 3 dB of compression

@@ -99,7 +99,10 @@ Even with the start voltages above, one mismatch sample of 60 (ff_cold, sample 2
 operating point with the same NaN in the replica's temperature limiter. The command benches now try
 the bias-node starts 0.9, 0.88, 0.92 and 0.86 V in that order, keep the first run that passes, and
 the trim bench prints how many retries it took (``op_retries``). The trim bench also voids a sample
-whose operating point and settled current differ by more than 0.2 %. The device temperature rises
+whose operating point and settled current differ by more than 0.2 %. The odd-mode deck has no such retry. In the
+sign-off run at 783e017, 8 of its 20 mismatch samples at ff_cold met the same NaN. Seven reached
+their operating point through ngspice's source stepping, and one (sample 8) only through the
+transient fallback, which signoff reports as a note. The kick decayed in all 20. The device temperature rises
 are started at 10 K (replica) and 16 K (units) in every deck.
 
 P1dB sweep stops short of full saturation

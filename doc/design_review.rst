@@ -216,7 +216,7 @@ results are from the run of 2026-12-22 at 783e017, in which all nine leaves are 
      - bench ``sparam`` prints the frequency of mu_min and the lowest mu above 10 GHz
      - same sign-off run: mu_min falls at 1 GHz at every corner, where the DC blocks make both ports
        reflective (S11 about -0.02 dB), 1.0086 at ff_cold. Above 10 GHz mu is at least 1.055
-       (ff_cold), against the 1.05 held for a mode in band.
+       (ff_hot and ff_cold), against the 1.05 held for a mode in band.
 
 R9, R10 and R11 were also raised by a later reading of the plan, as the trim reading on a shared
 supply, the P1dB equilibrium accepted without a stability test, and the odd-mode sign test. They are
