@@ -39,11 +39,13 @@ layout: $(LAYOUTS) $(MERGED)
 build/layout/npn13g2_nx%.gds: layout/npn13g2.py | build/layout
 	klayout -b -r $< -rd nx=$*
 
+# the kit's npn13G2 cells that the scripts read
+build/layout/pa_unit.gds: build/layout/npn13g2_nx4.gds
 build/layout/bias_replica.gds: build/layout/npn13g2_nx1.gds
 
 # One Magic script a block. Magic writes rppd without EXTBlock, which LVS
 # needs to see the resistor, so a KLayout step adds it.
-build/layout/%.gds: layout/%.tcl layout/extblock.py build/layout/npn13g2_nx4.gds
+build/layout/%.gds: layout/%.tcl layout/extblock.py | build/layout
 	rm -f $@
 	$(MAGIC) $< </dev/null
 	@test -f $@ || { echo "$< wrote no $@"; exit 1; }
