@@ -421,3 +421,13 @@ On the schematic, without the drawn unit's wiring capacitance, S21 is 8.67 dB at
 8.5 dB aimed for there is met at every corner (``signoff sim ... sparam --schematic``). The schematic
 unit is less damped than the drawn one, and at ff_cold its K falls to 0.98 and mu to 0.95 at
 57.5 GHz. Only the drawn unit is signed off, and it holds K above 1.18.
+
+Fault patch left behind by the retuning
+---------------------------------------
+The first sign-off run after the retuning (2026-12-22 at 783e017) met every row but failed its
+faults, because ``tests/faults/output_line_z0_slip.patch`` still named the old output line (43 ohm,
+595 um) and no longer applied. The patch now makes the same slip on the retuned line, 4.09 ohm
+instead of 40.9 ohm, and ``signoff run signoff/pa60.toml --only faults`` at 3540195 caught it with
+the model's P1dB at -2.95 to +1.59 dBm. A patch on ``spice/pa60_core.spice`` has to be regenerated
+whenever the lines are retuned.
+

@@ -47,7 +47,7 @@ The figures are from `signoff run signoff/pa60.toml` of 2026-12-22 at commit 783
 | output P1dB of the model | goal: within 1 dB of the transistors at tt | +11.63 dBm, 0.12 dB above the transistors | +10.37 dBm (ss_hot), 0.11 dB below the transistors |
 | carrier over each AM sideband, 10 mV peak at 10 MHz on VDD, P1dB drive (model) | at least 40 dB (project) | 54.4 dB | 54.0 dB (ss_cold) |
 
-The emitter feed of each unit is taken as 6 pH, an estimate from the drawn emitter strap that leaves room for the return through the Metal1 plane, because extraction gives no inductance (design notes, A decibel of S21 margin). S21 rests on it: with the first budget of 10 pH it would be 6.90 dB at ss_hot, so `signoff/pending` keeps the estimate open until a field solver or a drawn test structure confirms it. The lowest mu of every corner falls at 1 GHz, where the DC blocks make both ports reflective. On the schematic, without the drawn blocks' wiring, S21 is 8.67 dB at ss_hot, and K falls to 0.98 at ff_cold (`signoff sim signoff/pa60.toml sparam --schematic`, 2026-12-22, same circuits), so only the drawn unit is stable with margin. At the crossings of the specified ranges (`make crossings`, 2026-12-22 at 3540195) S21 is at least 8.15 dB and K at least 1.13.
+The emitter feed of each unit is taken as 6 pH, an estimate from the drawn emitter strap that leaves room for the return through the Metal1 plane, because extraction gives no inductance (design notes, A decibel of S21 margin). S21 rests on it: with the first budget of 10 pH it would be 6.90 dB at ss_hot (a copy of the sparam bench's ss_hot deck from the run above with only the feed changed, extracted), so `signoff/pending` keeps the estimate open until a field solver or a drawn test structure confirms it. The lowest mu of every corner falls at 1 GHz, where the DC blocks make both ports reflective. On the schematic, without the drawn blocks' wiring, S21 is 8.67 dB at ss_hot, and K falls to 0.98 at ff_cold (`signoff sim signoff/pa60.toml sparam --schematic`, 2026-12-22, same circuits), so only the drawn unit is stable with margin. At the crossings of the specified ranges (`make crossings`, 2026-12-22 at 3540195) S21 is at least 8.15 dB and K at least 1.13.
 
 The macro's MIM area is 35,650 um2 in 22 devices, the largest 7.35 pF (`python3 -m pa60.mim build/xschem/*.spice spice/pa60.spice spice/pa60_core.spice`). At the level nearest P1dB at tt, a run of 10 ns with the bias filter and the device temperatures held (`make p1db-hold`, before the retuning) gave the bench's DC power within 0.4 %. The units run at a PTAT current, so the trimmed current rises by about 17 % from -20 C to 85 C, by design. The sweep of the P1dB bench stops at 3 dB of compression, where the output still rises slowly, so Psat is a lower bound.
 
