@@ -4,7 +4,8 @@
 # centre. Extraction gives capacitance only, so the feed inductances stay
 # lumped in pa60_core: 25 pH in the base and in the collector, 6 pH in the
 # emitter. The emitter value assumes what is drawn here, each emitter strap
-# dropping through Via1 into the Metal1 plane right beside its device.
+# dropping through Via1 into the Metal1 plane right beside its device, and
+# the macro's Metal1 ground sheet abutting the plane's top and side edges.
 
 # ballast and bypass
 set ballast_w 4
@@ -20,6 +21,13 @@ proc rect {layer x1 y1 x2 y2} {
 
 proc pin {name layer x y number} {
     box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make $number
+}
+
+# A label with an area becomes a LEF pin of that area.
+proc edge_pin {name layer x1 y1 x2 y2 number} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
     port make $number
 }
@@ -81,6 +89,13 @@ for {set i 0} {$i < 4} {incr i} {
     rect via1 [expr {$x - 9.5}] -3.0 [expr {$x - 6.5}] 3.0
     rect via1 [expr {$x + 6.5}] -3.0 [expr {$x + 9.5}] 3.0
 
+    # Past the outer emitters each half of the strap carries 3.75 mA at 30 mA
+    # a unit, about 2.4 mA/um if Metal2 takes it alone (9 ohm a cut shares
+    # little with Metal3 to Metal5), so Metal2 is widened there down to the
+    # base legs.
+    rect m2 [expr {$x - 6.5}] -2.75 [expr {$x - 2.4}] -0.785
+    rect m2 [expr {$x + 2.4}] -2.75 [expr {$x + 6.5}] -0.785
+
     # base to the ballast's near end, and two legs down to the bypass bottom plate
     # The label gives the device its schematic name in the extracted netlist,
     # so that benches can reach its thermal node.
@@ -120,11 +135,18 @@ foreach via {via2 via3 via4} {
 }
 
 # emitter plane in Metal1 around the devices
-rect m1 [expr {-$edge}] 4.2 $edge 9.0
+# The top edge and both side edges stay straight and unbroken, because the
+# macro's ground sheet abuts the plane there and the emitter current leaves
+# through them. They are pin e in the LEF.
+set plane_top 9.0
+set plane_bottom -6.4
+set band_bottom 4.2
+set column_inner [expr {1.5 * $pitch + 6.4}]
+rect m1 [expr {-$edge}] $band_bottom $edge $plane_top
 for {set i 0} {$i < 5} {incr i} {
     set left [expr {($i - 2.5) * $pitch + 6.4}]
     set right [expr {($i - 1.5) * $pitch - 6.4}]
-    rect m1 [expr {max($left, -$edge)}] -6.4 [expr {min($right, $edge)}] 4.2
+    rect m1 [expr {max($left, -$edge)}] $plane_bottom [expr {min($right, $edge)}] $band_bottom
 }
 
 # base manifold in TopMetal1 and its centre feed
@@ -133,16 +155,37 @@ rect m6 [expr {-1.5 * $pitch - $feed_half}] [expr {$manifold_y - 4.0}] \
 rect m6 -2.5 [expr {$manifold_y - 7.0}] 2.5 [expr {$manifold_y - 4.0}]
 
 # substrate ties: the bypass guard rings, joined along their lower bars
-rect m1 [expr {-1.5 * $pitch - $guard_x + 0.1}] [expr {$ring_bottom + 0.1}] \
-    [expr {1.5 * $pitch + $guard_x - 0.1}] [expr {$ring_bottom + 1.96}]
+set ring_outer [expr {1.5 * $pitch + $guard_x - 0.1}]
+set ring_top [expr {$cap_y + $guard_y - 0.1}]
+rect m1 [expr {-$ring_outer}] [expr {$ring_bottom + 0.1}] $ring_outer [expr {$ring_bottom + 1.96}]
+
+# The outer rings are brought out to the side edges, where the ground sheet
+# joins them. Left 0.47 um short of the edge, they would sit closer to that
+# sheet than the 0.6 um that M1.f asks beside metal over 10 um wide.
+set tie_inner [expr {$ring_outer - 0.5}]
+rect m1 [expr {-$edge}] [expr {$ring_bottom + 0.1}] [expr {-$tie_inner}] $ring_top
+rect m1 $tie_inner [expr {$ring_bottom + 0.1}] $edge $ring_top
 
 # ports
 pin c m6 0 7.0 1
 pin b m6 0 [expr {$manifold_y - 6.0}] 2
-pin e m1 0 0 3
+edge_pin e m1 [expr {-$edge}] $band_bottom $edge $plane_top 3
+edge_pin e m1 [expr {-$edge}] $plane_bottom [expr {-$column_inner}] $band_bottom 3
+edge_pin e m1 $column_inner $plane_bottom $edge $band_bottom 3
 pin vss m1 0 [expr {$ring_bottom + 1.0}] 4
+edge_pin vss m1 [expr {-$edge}] [expr {$ring_bottom + 0.1}] [expr {-$tie_inner}] $ring_top 4
+edge_pin vss m1 $tie_inner [expr {$ring_bottom + 0.1}] $edge $ring_top 4
 
 select clear
 lef write build/layout/pa_unit.lef -hide
+
+# ground join that the feed figures assume
+set side_edge [format %.1f $edge]
+set lef [open build/layout/pa_unit.lef a]
+puts $lef "# Ground join assumed by the feed inductances: the macro's Metal1 ground sheet"
+puts $lef "# abuts pin e along its whole top edge (y = $plane_top, under the output line) and"
+puts $lef "# along both side edges (x = -$side_edge and $side_edge), and meets pin vss, the substrate"
+puts $lef "# ties, on the same side edges, so that e and vss are joined through that sheet."
+close $lef
 gds write build/layout/pa_unit.gds
 quit -noprompt
