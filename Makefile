@@ -43,6 +43,22 @@ build/layout/npn13g2_nx%.gds: layout/npn13g2.py | build/layout
 build/layout/pa_unit.gds: build/layout/npn13g2_nx4.gds
 build/layout/bias_replica.gds: build/layout/npn13g2_nx1.gds
 
+# The feed test cell reads the unit and has no configuration, so the kit's
+# deck is run on it here, without density as signoff's drc does for a block
+# that is not a finished tile. Any marker fails, and so does a missing report.
+build/layout/feed_cell.gds: build/layout/pa_unit.gds
+
+layout: build/drc/feed_cell.ok
+
+build/drc/feed_cell.ok: build/layout/feed_cell.gds layout/drc_markers.py
+	rm -rf build/drc/feed_cell $@
+	mkdir -p build/drc
+	python3 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=$< --topcell=feed_cell --mp=1 \
+		--no_density --run_dir=build/drc/feed_cell > build/drc/feed_cell.log 2>&1 || true
+	$(PYTHON) layout/drc_markers.py build/drc/feed_cell/feed_cell_feed_cell_full.lyrdb \
+		|| { echo "see build/drc/feed_cell.log"; exit 1; }
+	touch $@
+
 # One Magic script a block. Magic writes rppd without EXTBlock, which LVS
 # needs to see the resistor, so a KLayout step adds it.
 build/layout/%.gds: layout/%.tcl layout/extblock.py | build/layout

@@ -431,3 +431,66 @@ instead of 40.9 ohm, and ``signoff run signoff/pa60.toml --only faults`` at 3540
 the model's P1dB at -2.95 to +1.59 dBm. A patch on ``spice/pa60_core.spice`` has to be regenerated
 whenever the lines are retuned.
 
+
+The unit's ground join
+----------------------
+In the macro the Metal1 ground sheet under the lines abuts each unit's emitter plane along its whole
+top edge, under the output line, and along both side edges. The plane is drawn with those edges
+straight and unbroken, and the LEF gives them as pin e: the 4.8 um band along the top (104 um long)
+and the outer 6.6 um columns, which make 15.4 um of each side edge. The substrate ties (pin vss) meet
+the same sheet lower on the side edges, where the outer guard rings are now brought out to the unit's
+outline. Left 0.47 um inside it, they failed M1.f (0.6 um beside Metal1 over 10 um wide) against the
+abutting sheet. The unit's LEF ends with comment lines that state this join, because the feed
+inductances are worked out with it. The MSG row of ``signoff/pa_unit.toml`` moved from 12.24 to
+12.28 dB at ss_hot with the redrawn unit (12.24 to 14.23 dB before and 12.28 to 14.27 dB after, over
+the five corners).
+
+``layout/feed_cell.tcl`` draws the join around the unit for the partial-element calculation of the
+feeds. The ends of the input line (61 um) and the output line (28 um) are TopMetal2 strips, each
+dropped onto its TopMetal1 feed through six TopVia2 cuts and running out to a reference plane 20 um
+beyond the unit. A Metal1 sheet fills the cell outside the unit and ends on the same two lines, and
+ports in and out are labelled at the middle of each strip's outer edge. The cell is 144 x 89.3 um.
+``make layout`` runs the kit's deck on it without density rules and fails on any marker. The sheet
+is 20 um wide, which keeps it below the 30 um above which Slt.c asks for slits. With 40 um the deck
+reports Slt.c in Metal1 and in TopMetal2, where the input strip then grows to 61 x 47 um.
+
+DC paths of the unit
+--------------------
+At the full trim code under drive a unit draws about 30 mA, which is 7.5 mA in each device. The base
+current is about 31 uA a unit at the 15.7 mA of the unit bench at ss_cold (a beta of about 515), so
+we allow 0.1 mA a unit, 25 uA a device, for the base paths. The table holds each path against the
+kit's limits for DC (SG13G2 Process Specification, section 2.15). Currents are those of one device
+unless the row names the unit, and the cut counts are taken from the written GDS, since Magic
+generates the cut arrays from the via areas.
+
+=====================================================  ========  =================  ========  =====
+Path                                                   Current   Width or cuts      Limit     Ratio
+=====================================================  ========  =================  ========  =====
+collector Metal1, contacts up to the Via1 rows         5.6 mA    7.4 um             7.4 mA    0.76
+collector Via1, Via2, Via3 and Via4                    7.5 mA    60 cuts each       24 mA     0.31
+collector TopVia1                                      7.5 mA    16 cuts            22.4 mA   0.33
+collector strap in TopMetal1, beside the feed          15 mA     4.42 um            66 mA     0.23
+collector feed in TopMetal1 (unit)                     30 mA     5 um               75 mA     0.40
+TopVia2 of the output line onto the feed (unit)        30 mA     6 cuts             60 mA     0.50
+emitter Via1 in the npn13G2 cell                       7.5 mA    32 cuts            12.8 mA   0.59
+emitter strap in Metal2, between the emitters          1.88 mA   1.56 um            3.1 mA    0.60
+emitter strap in Metal2, past the outer emitters       3.75 mA   3.52 um            7.0 mA    0.53
+Via1 field into the Metal1 plane, each side            3.75 mA   78 cuts            31 mA     0.12
+Metal1 plane, column between two devices               7.5 mA    13.2 um            13.2 mA   0.57
+Metal1 plane, outer column                             3.75 mA   6.6 um             6.6 mA    0.57
+pin e edges into the ground sheet (unit)               30 mA     134.8 um           135 mA    0.22
+base manifold and feed in TopMetal1 (unit)             0.1 mA    4 um and 5 um      60 mA     <0.01
+base TopVia1, and Via2 to Via4, of a ballast stack     25 uA     8 and 32 cuts      11 mA     <0.01
+base Via1 and contacts at each ballast end             25 uA     9 and 11 cuts      3.3 mA    <0.01
+=====================================================  ========  =================  ========  =====
+
+The first of the four Via1 rows over the collector lies on the device's collector contacts, so the
+Metal1 carries along its width at most the share of the three rows above it, taken as three
+quarters. If all 7.5 mA ran along it the ratio would be 1.01. The Metal2 strap was 1.56 um wide all
+the way to the Via1 fields, which put 2.4 mA/um past the outer emitters, so it is now widened there
+down towards the base legs. Via2 to Via4 stack the strap up to Metal5 with 81 cuts in each layer
+along a device, but at Magic's 9 ohm a cut a one-dimensional network of the four layers leaves more
+than three quarters of the current in Metal2, so the table gives Metal2 alone. The columns of the
+Metal1 plane carry the current from the Via1 fields up into the band along the top edge. The legs
+from the base Metal1 to the bypass bottom plates carry no DC. The contacts and the Metal1 inside the
+kit's npn13G2 cell are the kit's own and are not listed.

@@ -73,9 +73,10 @@ All nine leaf blocks are drawn, each by one Magic script in `layout/`, and each 
 | bias_replica | `signoff/replica.toml` | two npn13G2 of Nx 1 from the same PCell as the unit's and in its orientation, side by side on shared collector, base and emitter straps, the beta-compensation rppd beside them | headroom left to the DAC at its full-scale current of at least 0.16 V: 0.193 V at ss_cold extracted |
 | replica_filter | `signoff/replica.toml` | one 57.7 x 57.7 um cap_cmim with the 20 kohm rppd upright beside it | rejection from the replica node to the buffer input at 10 MHz of at least 13 dB: 14.28 dB at ff_cold extracted |
 
-The feed inductances of the unit are not extracted and stay lumped in `pa60_core`. pa60 simulates every block from its layout. Magic counts the DC block's MIM plates against the substrate on top of the kit's model, which costs the drawn block about 0.11 dB of loss (see the design notes). Magic extracts every gate finger as a device of its own, over 3,000 in the DAC and the buffer, 120 in the bias filter and 32 in the supply decap, so `layout/merge_fingers.py` merges the parallel fingers of Magic's netlist into one device each, keeping every wire capacitance and the schematic's device names, and `signoff/pa60.toml` names those netlists. The same step gives the replica's two npn13G2, which share all their nets, the schematic's names, so that the decks' starts on their thermal nodes still land. The planted layout fault (`tests/faults/ballast_shorted.patch`, one ballast resistor drawn shorted) fails the unit's LVS.
+The feed inductances of the unit are not extracted and stay lumped in `pa60_core`. pa60 simulates every block from its layout. Magic counts the DC block's MIM plates against the substrate on top of the kit's model, which costs the drawn block about 0.11 dB of loss (see the design notes). Magic extracts every gate finger as a device of its own, over 3,000 in the DAC and the buffer, 120 in the bias filter and 32 in the supply decap, so `layout/merge_fingers.py` merges the parallel fingers of Magic's netlist into one device each, keeping every wire capacitance and the schematic's device names, and `signoff/pa60.toml` names those netlists. The same step gives the replica's two npn13G2, which share all their nets, the schematic's names, so that the decks' starts on their thermal nodes still land. The planted layout fault (`tests/faults/ballast_shorted.patch`, one ballast resistor drawn shorted) fails the unit's LVS. The unit's LEF gives pin e as the top and side edges of its emitter plane, which the macro's Metal1 ground sheet abuts, and the substrate ties meet that sheet lower on the sides. `layout/feed_cell.tcl` draws this join around the unit, with the ends of the input and output lines in TopMetal2, as the structure from which the feed inductances are calculated. It has no configuration of its own, and `make layout` runs the kit's deck on it.
 
 ![pa_unit layout](doc/pa_unit_layout.png)
+![feed_cell layout](doc/feed_cell_layout.png)
 ![bias_buffer layout](doc/bias_buffer_layout.png)
 ![trim_dac layout](doc/trim_dac_layout.png)
 ![dc_block layout](doc/dc_block_layout.png)
@@ -122,7 +123,7 @@ The SPICE order of the top is `pa60 rfin rfout vdd vss iref en trim4 trim3 trim2
 | `spice/` | the lumped line model, `pa60_core` (the RF path) and the top `pa60` |
 | `benches/` | ngspice decks with their shared surroundings (`pa60_pins.spice`), and the P1dB, model and trim commands |
 | `pa60/` | the behavioural model, the production trim procedure, and the measurement code of the command benches (tone power, compression, driven runs and their secant steady state) |
-| `layout/` | Magic scripts of the drawn blocks, the npn13G2 PCell script, the EXTBlock step and the finger merge of extracted netlists |
+| `layout/` | Magic scripts of the drawn blocks and of the feed test cell, the npn13G2 PCell script, the EXTBlock step, the finger merge of extracted netlists and the count of DRC markers |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the model, the trim procedure and the measurement code, the planted faults, the review cases and the crossing corners |
 | `doc/` | the datasheet, the design review table, the design notes, and the plots of the main curves and of the layouts with their scripts |
