@@ -31,7 +31,7 @@ rsource rfin 0 50
 rload rfout 0 50
 
 * same starts as benches/pa60_pins.spice, against NaN from the replica's self-heating
-.nodeset v(xpa.rep)=0.9 v(xpa.rep_f)=0.9 v(xpa.vbias)=0.9
+.nodeset v(xpa.rep)=0.9 v(xpa.rep_f)=0.9 v(xpa.vbias)=0.9 v(xpa.xcore.b_a)=0.9 v(xpa.xcore.b_b)=0.9
 + v(xpa.xrep.xq1.t)=10 v(xpa.xrep.xq2.t)=10
 + v(xpa.xcore.xunit_a.xq1.t)=16 v(xpa.xcore.xunit_a.xq2.t)=16 v(xpa.xcore.xunit_a.xq3.t)=16 v(xpa.xcore.xunit_a.xq4.t)=16
 + v(xpa.xcore.xunit_b.xq1.t)=16 v(xpa.xcore.xunit_b.xq2.t)=16 v(xpa.xcore.xunit_b.xq3.t)=16 v(xpa.xcore.xunit_b.xq4.t)=16

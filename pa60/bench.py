@@ -15,7 +15,7 @@ STARTS = [0.9, 0.88, 0.92, 0.86]
 
 
 def nodeset(start=0.9):
-    nodes = [f"v(xpa.{name})={start:g}" for name in ("rep", "rep_f", "vbias")]
+    nodes = [f"v(xpa.{name})={start:g}" for name in ("rep", "rep_f", "vbias", "xcore.b_a", "xcore.b_b")]
     rises = (["v(xpa.xrep.xq1.t)=10", "v(xpa.xrep.xq2.t)=10"]
              + [f"v(xpa.xcore.xunit_{unit}.xq{index}.t)=16" for unit in "ab" for index in range(1, 5)])
     return ".nodeset " + " ".join(nodes) + "\n+ " + " ".join(rises)
