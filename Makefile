@@ -17,7 +17,7 @@ XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all netlist layout layout-plots curves test typical check signoff review-cases trim-samples psrr-paths crossings p1db-hold \
-	unit-nx model-compression model-supply model-ripple clean
+	unit-nx model-compression model-supply model-ripple tune feed-sweep clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -115,6 +115,30 @@ crossings: netlist layout
 	@for bench in sparam loop dac bias; do \
 		signoff sim tests/crossings/pa60_crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 4 \
 			--out build/crossings/$$bench | grep -v '^ *$$'; done
+
+# outside CI: the lines retuned on the computed feeds, over the five corners, the crossings and
+# the feed window. TUNE_FLAGS=--write puts the chosen values into spice/pa60_core.spice, and
+# --unit tunes the unit's ballast bypass as well (its layout and schematic take it by hand).
+TUNE_EVALUATIONS ?= 150
+tune: netlist layout
+	rm -rf build/tune
+	signoff sim signoff/pa60.toml sparam --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out build/tune/corners
+	signoff sim tests/crossings/pa60_crossings.toml sparam --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+		--out build/tune/crossings
+	set -o pipefail; $(PYTHON) -m pa60.tune build/tune/corners/spec/sparam --crossings build/tune/crossings/spec/sparam \
+		--evaluations $(TUNE_EVALUATIONS) --jobs $(JOBS) $(TUNE_FLAGS) | tee build/tune/tune.log
+
+# outside CI: S21 at ss_hot and K at ff_cold with each feed from 0.5 to 2 times its computed
+# value, the others at theirs, and the datasheet's doc/pa60_feeds.png from them
+FEED_SCALES := 0.5,0.6,0.7,0.85,1,1.15,1.3,1.6,2
+feed-sweep: netlist layout
+	rm -rf build/feed_sweep
+	@for feed in b c e; do \
+		others=$$(for other in b c e; do [ $$other = $$feed ] || echo "--at feed_$$other=1"; done); \
+		signoff sim signoff/pa60.toml sparam_window --corner ss_hot,ff_cold --samples 0 -j $(JOBS) \
+			--at feed_$$feed=$(FEED_SCALES) $$others --at code=16 --out build/feed_sweep/$$feed > /dev/null || exit 1; \
+	done
+	$(PYTHON) doc/plot_feeds.py build/feed_sweep
 
 # outside CI: the level nearest P1dB held for 10 ns, DC power against the sweep's
 p1db-hold: netlist layout
