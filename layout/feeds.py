@@ -379,12 +379,12 @@ def build(gds, cell_name, max_cell, freq, ports, stack):
                 low = max(boxes[a, 1 - axis], boxes[b, 1 - axis])
                 high = min(boxes[a, 3 - axis], boxes[b, 3 - axis])
                 if end > start:
-                    bars[axis].append((a, b, rs * (end - start) / (high - low), number,
+                    bars[axis].append((a, b, rs * (end - start) / (high - low),
                                        [[start * dbu, end * dbu], [low * dbu, high * dbu], [z0, z0 + thickness]]))
 
     # vertical bars through vias, and through each MIM from its Metal5 plate to TopMetal1
     connections = [(VIAS[name], *vias[name]) for name in VIAS] + [(VMIM, "Metal5", "TopMetal1", None, 0.0)]
-    for number, (layer, lower, upper, cut_area, cut_resistance) in enumerate(connections, len(names)):
+    for layer, lower, upper, cut_area, cut_resistance in connections:
         cuts = region(layer)
         if layer == VMIM:
             cuts = cuts & region(MIM)
@@ -400,7 +400,7 @@ def build(gds, cell_name, max_cell, freq, ports, stack):
             group = pieces[(pairs == pair).all(axis=1)]
             area = ((group[:, 2] - group[:, 0]) * (group[:, 3] - group[:, 1])).sum() * dbu ** 2
             resistance = cut_resistance * cut_area / area if cut_area else 0.0
-            bars[2].append((pair[0], pair[1], resistance, number,
+            bars[2].append((pair[0], pair[1], resistance,
                             [[z_mid[names.index(lower)], z_mid[names.index(upper)]],
                              [group[:, 0].min() * dbu, group[:, 2].max() * dbu],
                              [group[:, 1].min() * dbu, group[:, 3].max() * dbu]]))
@@ -424,19 +424,18 @@ def build(gds, cell_name, max_cell, freq, ports, stack):
                 and reach.find(nodes.find(bar[0])) == network]
         bars[axis] = (np.array([[numbering[nodes.find(bar[0])], numbering[nodes.find(bar[1])]]
                                 for bar in kept], dtype=int).reshape(-1, 2),
-                      np.array([bar[2] for bar in kept]), np.array([bar[3] for bar in kept], dtype=int),
-                      np.array([bar[4] for bar in kept]).reshape(-1, 3, 2))
+                      np.array([bar[2] for bar in kept]), np.array([bar[3] for bar in kept]).reshape(-1, 3, 2))
     terminals = [(numbering[port_nodes[2 * k]], numbering[port_nodes[2 * k + 1]]) for k in range(len(ports))]
     return Network(len(boxes), len(numbering), terminals, bars)
 
 
 def solve(network, freq):
-    """Port impedance matrix (ohm) and node voltages for a unit current into each port."""
+    """Port impedance matrix (ohm), each port driven with the others open."""
     count, omega = network.count, 2 * math.pi * freq
 
     # Y = sum over directions of A Z^-1 A^T
     admittance = np.zeros(count * count, dtype=complex)
-    for ends, resistance, _, geometry in network.bars.values():
+    for ends, resistance, geometry in network.bars.values():
         if len(ends) == 0:
             continue
         impedance = np.diag(resistance).astype(complex) + 1j * omega * 1e-12 * inductance_matrix(geometry)
@@ -461,14 +460,12 @@ def solve(network, freq):
         raise FeedError("the network is singular")
     if not np.isfinite(voltages).all() or np.abs(admittance @ voltages - currents).max() > 1e-6:
         raise FeedError("the network has no accurate solution")
-    matrix = np.array([voltages[signal] - voltages[ground] for signal, ground in terminals])
-    return matrix, voltages
+    return np.array([voltages[signal] - voltages[ground] for signal, ground in terminals])
 
 
 def extract(gds, cell_name="feed_cell", max_cell=2.0, freq=60e9, ports=PORTS, stack=None):
     network = build(gds, cell_name, max_cell, freq, ports, stack or read_stack())
-    matrix, _ = solve(network, freq)
-    return matrix, network
+    return solve(network, freq), network
 
 
 # feeds
@@ -535,7 +532,7 @@ def main(argv=None):
         deck = read_deck(args.check) if args.check else None
         network = build(args.gds, args.cell, args.max_cell, args.freq, PORTS, read_stack())
         print(f"mesh: {network.size()}", flush=True)
-        matrix, _ = solve(network, args.freq)
+        matrix = solve(network, args.freq)
         feeds = tee(matrix, args.freq)
     except FeedError as error:
         print(f"feeds: {error}", file=sys.stderr)
