@@ -16,7 +16,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist layout layout-plots curves test typical check signoff review-cases trim-samples psrr-paths crossings p1db-hold \
+.PHONY: all netlist layout feeds layout-plots curves test typical check signoff review-cases trim-samples psrr-paths crossings p1db-hold \
 	unit-nx model-compression model-supply model-ripple tune feed-sweep clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -85,6 +85,11 @@ build/extracted/%.merged.spice: build/layout/%.gds layout/merge_fingers.py signo
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Extraction gives the units no inductance, so the partial-element calculation
+# over the drawn test cell stands in: pa60_core must carry the feeds it computes.
+feeds: build/drc/feed_cell.ok
+	$(PYTHON) layout/feeds.py build/layout/feed_cell.gds --check spice/pa60_core.spice
+
 # the whole amplifier at typical: a 60 GHz tone with the bias running
 typical: netlist
 	signoff sim signoff/pa60.toml tone --corner tt
@@ -94,7 +99,7 @@ signoff: netlist layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: netlist layout test signoff
+check: netlist layout feeds test signoff
 
 # outside CI: the review's failing cases, each on a patched copy
 review-cases: netlist

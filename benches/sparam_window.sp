@@ -14,20 +14,11 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 .csparam vdd={vdd}
 
 .control
-* both units' feeds scaled from their values in pa60_core
-* (ngspice 45 crashes on a variable inside an @ reference, so each is written out)
-let value = @l.xpa.xcore.lb_a[inductance]*feed_b
-alter l.xpa.xcore.lb_a = $&value
-let value = @l.xpa.xcore.lc_a[inductance]*feed_c
-alter l.xpa.xcore.lc_a = $&value
-let value = @l.xpa.xcore.le_a[inductance]*feed_e
-alter l.xpa.xcore.le_a = $&value
-let value = @l.xpa.xcore.lb_b[inductance]*feed_b
-alter l.xpa.xcore.lb_b = $&value
-let value = @l.xpa.xcore.lc_b[inductance]*feed_c
-alter l.xpa.xcore.lc_b = $&value
-let value = @l.xpa.xcore.le_b[inductance]*feed_e
-alter l.xpa.xcore.le_b = $&value
+* feed scales of pa60_core, then the trim pins, which a reset would undo
+alterparam feed_scale_b = $&feed_b
+alterparam feed_scale_c = $&feed_c
+alterparam feed_scale_e = $&feed_e
+reset
 
 * trim pins at VDD levels
 let level = vdd*(floor(code/16) - 2*floor(code/32))

@@ -326,11 +326,19 @@ def build(gds, cell_name, max_cell, freq, ports, stack):
         marks += region(layer)
     features = boxes_of(marks.sized(round(0.5 / dbu)).merged()) * dbu
 
-    # cells of every metal, split at the device outlines
+    # Cells of every metal. A device's terminals are its Metal1 contacts, so
+    # only Metal1 is split at the device outlines and joined inside them; the
+    # emitter strap, the collector stack and the straps above are feed metal.
     names = list(METALS)
     boxes, layer_of, device_of = [], [], []
     for number, name in enumerate(names):
         metal = region(METALS[name]).merged()
+        if name != "Metal1":
+            cells = split_cells(boxes_of(metal), features, max_cell, dbu)
+            boxes.append(cells)
+            layer_of.append(np.full(len(cells), number))
+            device_of.append(np.full(len(cells), -1))
+            continue
         outside = split_cells(boxes_of(metal - devices), features, max_cell, dbu)
         inside = boxes_of(metal & devices)
         owners = [next(i for i, p in enumerate(device_polygons)
@@ -488,33 +496,49 @@ def tee(matrix, freq):
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
+FEEDS = ("lb", "lc", "le")
+
+
+def _value(text, where):
+    number = re.search(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", text, re.I)
+    if number is None:
+        raise FeedError(f"{where}: no value in '{text}'")
+    return float(number[1]) * SUFFIXES.get((number[2] or "").lower(), 1)
+
+
 def read_deck(path):
-    """The lb_a, lc_a and le_a inductors of a SPICE deck, in pH."""
+    """Unit a's feeds of a SPICE deck (instances xlb_a, xlc_a, xle_a with l, r60 and rdc): pH and mohm."""
     path = Path(path)
     if not path.is_file():
         raise FeedError(f"{path} does not exist")
     values = {}
     for line in path.read_text().splitlines():
         fields = line.split()
-        if len(fields) < 4 or fields[0].lower() not in ("lb_a", "lc_a", "le_a"):
+        if not fields or fields[0].lower() not in [f"x{name}_a" for name in FEEDS]:
             continue
-        number = re.search(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", " ".join(fields[3:]), re.I)
-        if number is None:
-            raise FeedError(f"{path}: no value in '{line.strip()}'")
-        values[fields[0].lower()] = float(number[1]) * SUFFIXES.get((number[2] or "").lower(), 1) * 1e12
-    missing = {"lb_a", "lc_a", "le_a"} - set(values)
+        name = fields[0].lower()[1:3]
+        settings = dict(field.split("=", 1) for field in fields if "=" in field)
+        missing = {"l", "r60", "rdc"} - set(settings)
+        if missing:
+            raise FeedError(f"{path}: {fields[0]} has no {', '.join(sorted(missing))}")
+        values[name] = {"l": _value(settings["l"], path) * 1e12, "r60": _value(settings["r60"], path) * 1e3,
+                        "rdc": _value(settings["rdc"], path) * 1e3}
+    missing = set(FEEDS) - set(values)
     if missing:
-        raise FeedError(f"{path} has no {', '.join(sorted(missing))}")
+        raise FeedError(f"{path} has no {', '.join(f'x{name}_a' for name in sorted(missing))}")
     return values
 
 
 def check(deck, feeds, tolerance=0.03):
-    """Lines for every deck inductor more than the tolerance away from its computed feed."""
+    """Lines for every deck value more than the tolerance away from its computed one."""
     problems = []
-    for name in ("lb", "lc", "le"):
-        drawn, lumped = feeds[f"{name}_ph"], deck[f"{name}_a"]
-        if abs(lumped - drawn) > tolerance * abs(drawn):
-            problems.append(f"{name}_a is {lumped:.4g} pH in the deck and {drawn:.4g} pH drawn")
+    for name in FEEDS:
+        pairs = {"l": (f"{name}_ph", "pH"), "r60": (f"r{name[1]}_mohm", "mohm"),
+                 "rdc": (f"r{name[1]}_dc_mohm", "mohm")}
+        for key, (computed, unit) in pairs.items():
+            drawn, lumped = feeds[computed], deck[name][key]
+            if abs(lumped - drawn) > tolerance * abs(drawn):
+                problems.append(f"x{name}_a {key} is {lumped:.4g} {unit} in the deck and {drawn:.4g} {unit} drawn")
     return problems
 
 
@@ -523,17 +547,24 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("--cell", default="feed_cell")
     parser.add_argument("--freq", type=float, default=60e9)
+    parser.add_argument("--dc-freq", type=float, default=1e7, help="frequency of the DC resistances")
     parser.add_argument("--max-cell", type=float, default=2.0, help="cell size at vias and devices, um")
-    parser.add_argument("--check", metavar="FILE", help="SPICE deck whose lb_a, lc_a and le_a must agree within 3 %%")
+    parser.add_argument("--check", metavar="FILE",
+                        help="SPICE deck whose xlb_a, xlc_a and xle_a must agree within 3 %%")
     args = parser.parse_args(argv)
     try:
-        if args.freq <= 0 or args.max_cell <= 0:
-            raise FeedError("--freq and --max-cell must be positive")
+        if args.freq <= 0 or args.dc_freq <= 0 or args.max_cell <= 0:
+            raise FeedError("--freq, --dc-freq and --max-cell must be positive")
         deck = read_deck(args.check) if args.check else None
-        network = build(args.gds, args.cell, args.max_cell, args.freq, PORTS, read_stack())
+        stack = read_stack()
+        network = build(args.gds, args.cell, args.max_cell, args.freq, PORTS, stack)
         print(f"mesh: {network.size()}", flush=True)
         matrix = solve(network, args.freq)
         feeds = tee(matrix, args.freq)
+
+        # Resistance at DC from a second solve, since the sheets' skin factors follow the frequency
+        dc = tee(solve(build(args.gds, args.cell, args.max_cell, args.dc_freq, PORTS, stack), args.dc_freq),
+                 args.dc_freq)
     except FeedError as error:
         print(f"feeds: {error}", file=sys.stderr)
         return 2
@@ -541,8 +572,11 @@ def main(argv=None):
     print(f"Z at {args.freq / 1e9:g} GHz, ohm:")
     for row in matrix:
         print("  " + "   ".join(f"{value.real:9.4f} {value.imag:+9.4f}j" for value in row))
-    for name, value in feeds.items():
-        print(f"{name} = {value:.2f}" if name.endswith("ph") else f"{name} = {value:.0f}")
+    for name in "bce":
+        feeds[f"r{name}_dc_mohm"] = dc[f"r{name}_mohm"]
+        print(f"l{name}_ph = {feeds[f'l{name}_ph']:.2f}")
+        print(f"r{name}_mohm = {feeds[f'r{name}_mohm']:.0f}")
+        print(f"r{name}_dc_mohm = {feeds[f'r{name}_dc_mohm']:.0f}")
     if deck:
         problems = check(deck, feeds)
         for problem in problems:

@@ -37,7 +37,7 @@ TUNED = [
 
 # With --unit the ballast bypass of pa_unit is tuned too, by rewriting the size of its cap_rfcmim
 # devices in the extracted unit; the layout and schematic then take the value by hand.
-BYPASS = ("xunit", "bypass", 5e-6, 16e-6)
+BYPASS = ("xunit", "bypass", 6e-6, 16e-6)
 
 # Each check is (figure, limit, scale, sense): its margin is (value - limit)/scale for a floor
 # and (limit - value)/scale for a ceiling, so that 1 dB of S21 weighs as 3 dB of S11 and 0.1 of K.
@@ -105,9 +105,11 @@ def _format(value, unit):
 
 def rewrite(text, settings, feeds=(1.0, 1.0, 1.0), code=None):
     """A deck with the lines and cold-end capacitors set, the feeds scaled and the trim pins at a code."""
+    lines = {name: setting for name, setting in settings.items() if name != "xunit"}
+
     def instance(match):
         name, unit_letter, rest = match[1], match[2], match[3]
-        setting = settings.get(name)
+        setting = lines.get(name)
         if not setting:
             return match[0]
         for key, value in setting.items():
@@ -120,16 +122,14 @@ def rewrite(text, settings, feeds=(1.0, 1.0, 1.0), code=None):
         return f"{name}_{unit_letter}{rest}"
 
     text, count = re.subn(r"(?m)^(x\w+?)_([ab])(\s.*)$", instance, text)
-    for name in settings:
+    for name in lines:
         if len(re.findall(rf"(?m)^{name}_[ab]\s", text)) != 2:
             raise TuneError(f"the deck does not hold {name}_a and {name}_b")
 
-    scales = dict(zip("bce", feeds))
-
-    text, count = re.subn(r"(?m)^l([bce])_([ab])(\s+\S+\s+\S+\s+)(\S+)$",
-                          lambda m: f"l{m[1]}_{m[2]}{m[3]}{_number(m[4]) * scales[m[1]]:.6g}", text)
-    if count != 6:
-        raise TuneError(f"the deck holds {count} feed inductors, not 6")
+    text, count = re.subn(r"(?m)^\.param feed_scale_b=\S+ feed_scale_c=\S+ feed_scale_e=\S+$",
+                          ".param feed_scale_b={:g} feed_scale_c={:g} feed_scale_e={:g}".format(*feeds), text)
+    if count != 1:
+        raise TuneError("the deck holds no line of feed scales")
 
     if code is not None:
         for bit in range(5):

@@ -1,18 +1,14 @@
 * Lumped microstrip line on TopMetal2, Q = 15 at 60 GHz
 
-* One section: series L, DC resistance and skin ladder, then shunt C.
-* The skin ladder (R || L stages at 4, 40 and 200 GHz) makes the series
-* resistance rise as sqrt(f), so Q falls as sqrt(f) below 60 GHz instead of
-* as f. Its internal inductance is taken out of lmain at 60 GHz. With the
-* DC resistance at 5 to 15 % of the 60 GHz loss, Q stays within about 10 %
-* of 15*sqrt(f/60 GHz) from 10 to 110 GHz, and the DC part takes over
-* below a few GHz.
-.subckt line_section a b ref params: lsec=10p csec=4f rdc=10m
-.param w60 = {2*3.14159265*60e9}
+* Series L with a DC resistance and a skin ladder (R || L stages at 4, 40
+* and 200 GHz), which makes the resistance rise as sqrt(f), so that it is
+* r60 at 60 GHz. The ladder's internal inductance is taken out of lmain at
+* 60 GHz, so the inductance there is l. Lines and the units' feeds share it.
+.subckt series_skin a b params: l=10p r60=1 rdc=10m
 .param g1 = {0.4222*(60/4)**2/(1+(60/4)**2)}
 .param g2 = {0.6997*(60/40)**2/(1+(60/40)**2)}
 .param g3 = {1.1531*(60/200)**2/(1+(60/200)**2)}
-.param rskin = {max(w60*lsec/15 - rdc, 0.01*w60*lsec/15)/(g1 + g2 + g3)}
+.param rskin = {max(r60 - rdc, 0.01*r60)/(g1 + g2 + g3)}
 .param r1 = {0.4222*rskin}
 .param r2 = {0.6997*rskin}
 .param r3 = {1.1531*rskin}
@@ -20,7 +16,7 @@
 .param l2 = {r2/(2*3.14159265*40e9)}
 .param l3 = {r3/(2*3.14159265*200e9)}
 .param lint = {l1/(1+(60/4)**2) + l2/(1+(60/40)**2) + l3/(1+(60/200)**2)}
-lmain a n1 {lsec - lint}
+lmain a n1 {l - lint}
 rdc n1 n2 {rdc}
 rs1 n2 n3 {r1}
 ls1 n2 n3 {l1}
@@ -28,6 +24,14 @@ rs2 n3 n4 {r2}
 ls2 n3 n4 {l2}
 rs3 n4 b {r3}
 ls3 n4 b {l3}
+.ends series_skin
+
+* One line section: the series branch at Q = 15 at 60 GHz, then shunt C.
+* With the DC resistance at 5 to 15 % of the 60 GHz loss, Q stays within
+* about 10 % of 15*sqrt(f/60 GHz) from 10 to 110 GHz, and the DC part takes
+* over below a few GHz.
+.subckt line_section a b ref params: lsec=10p csec=4f rdc=10m
+xseries a b series_skin l={lsec} r60={2*3.14159265*60e9*lsec/15} rdc={rdc}
 cs b ref {csec}
 .ends line_section
 

@@ -1,6 +1,9 @@
 * pa60 RF path: two units, lumped lines, feeds, odd-mode damping and decoupling
 .include line.spice
 
+* feed inductance scales, moved only by the feed-window bench
+.param feed_scale_b=1 feed_scale_c=1 feed_scale_e=1
+
 .subckt pa60_core rfin rfout vdd vss vbias
 
 * dc blocks at the ports
@@ -21,16 +24,17 @@ xstub_b base_b bf_b vss line z0=105 len=1138u w=4u
 xbf_a vbias bf_a vss bias_filter
 xbf_b vbias bf_b vss bias_filter
 
-* feed inductances of the drawn units
-* Extraction gives none, so they stay here after layout. The emitter value is
-* an estimate: the drawn strap stack gives about 0.3 pH, and the rest allows
-* for the return through the Metal1 plane, which nothing here extracts.
-lb_a base_a b_a 25p
-lb_b base_b b_b 25p
-le_a e_a vss 6p
-le_b e_b vss 6p
-lc_a c_a coll_a 25p
-lc_b c_b coll_b 25p
+* feeds of the drawn units
+* Extraction gives no inductance and no wiring resistance for the units, so
+* the feeds are the T that layout/feeds.py fits to the test cell
+* (make feeds): inductance and resistance at 60 GHz, and resistance at DC.
+* The window rows scale each inductance by feed_scale_b, _c and _e.
+xlb_a base_a b_a series_skin l={12.62p*feed_scale_b} r60=2.372 rdc=0.860
+xlb_b base_b b_b series_skin l={12.62p*feed_scale_b} r60=2.372 rdc=0.860
+xle_a e_a vss series_skin l={1.10p*feed_scale_e} r60=0.152 rdc=0.118
+xle_b e_b vss series_skin l={1.10p*feed_scale_e} r60=0.152 rdc=0.118
+xlc_a c_a coll_a series_skin l={7.43p*feed_scale_c} r60=0.964 rdc=0.430
+xlc_b c_b coll_b series_skin l={7.43p*feed_scale_c} r60=0.964 rdc=0.430
 
 * units
 xunit_a c_a b_a e_a vss pa_unit

@@ -164,37 +164,71 @@ def test_tee_refuses_a_network_that_is_not_reciprocal():
 
 # command line
 
+def deck_line(name, inductance, r60, rdc, scale=""):
+    value = f"{{{inductance}p*{scale}}}" if scale else f"{inductance}p"
+    return f"x{name}_a n1 n2 series_skin l={value} r60={r60} rdc={rdc}\n"
+
+
 def test_deck_values_are_read_with_their_suffix(tmp_path):
     deck = tmp_path / "core.spice"
-    deck.write_text("* core\nLB_A base_a b_a {21.4p*feed_b}\nlc_a c_a coll_a 0.025n\nle_a e_a vss 6e-12\n")
-    assert feeds.read_deck(deck) == pytest.approx({"lb_a": 21.4, "lc_a": 25.0, "le_a": 6.0})
+    deck.write_text("* core\n" + deck_line("lb", 21.4, 2.4, "860m", "feed_scale_b")
+                    + "XLC_A c_a coll_a series_skin l=0.025n r60=0.96 rdc=0.43\n"
+                    + "xle_a e_a vss series_skin l=6e-12 r60=150m rdc=0.118\n")
+    values = feeds.read_deck(deck)
+    assert values["lb"] == pytest.approx({"l": 21.4, "r60": 2400, "rdc": 860})
+    assert values["lc"] == pytest.approx({"l": 25.0, "r60": 960, "rdc": 430})
+    assert values["le"] == pytest.approx({"l": 6.0, "r60": 150, "rdc": 118})
+
+
+def test_deck_without_a_resistance_is_refused(tmp_path):
+    deck = tmp_path / "core.spice"
+    deck.write_text(deck_line("lb", 21, 2, 1) + "xlc_a a b series_skin l=25p rdc=0.4\n" + deck_line("le", 6, 0.1, 0.1))
+    with pytest.raises(feeds.FeedError, match="r60"):
+        feeds.read_deck(deck)
 
 
 def test_check_names_every_feed_off_either_way():
-    drawn = {"lb_ph": 20.0, "lc_ph": 25.0, "le_ph": 6.0}
-    assert feeds.check({"lb_a": 20.5, "lc_a": 24.4, "le_a": 6.1}, drawn) == []
-    high = feeds.check({"lb_a": 21.0, "lc_a": 25.0, "le_a": 6.0}, drawn)
-    low = feeds.check({"lb_a": 20.0, "lc_a": 25.0, "le_a": 5.7}, drawn)
-    assert len(high) == 1 and high[0].startswith("lb_a")
-    assert len(low) == 1 and low[0].startswith("le_a")
+    drawn = {"lb_ph": 20.0, "lc_ph": 25.0, "le_ph": 6.0, "rb_mohm": 2000, "rc_mohm": 900, "re_mohm": 150,
+             "rb_dc_mohm": 800, "rc_dc_mohm": 400, "re_dc_mohm": 120}
+
+    def deck(lb=20.0, le=6.0, rb=2000.0, re_dc=120.0):
+        return {"lb": {"l": lb, "r60": rb, "rdc": 800}, "lc": {"l": 25.0, "r60": 900, "rdc": 400},
+                "le": {"l": le, "r60": 150, "rdc": re_dc}}
+
+    assert feeds.check(deck(lb=20.5, le=5.9, rb=1960), drawn) == []
+    high = feeds.check(deck(lb=21.0), drawn)
+    low = feeds.check(deck(le=5.7), drawn)
+    resistance = feeds.check(deck(rb=2100, re_dc=110), drawn)
+    assert len(high) == 1 and high[0].startswith("xlb_a l ")
+    assert len(low) == 1 and low[0].startswith("xle_a l ")
+    assert [problem.split()[:2] for problem in resistance] == [["xlb_a", "r60"], ["xle_a", "rdc"]]
 
 
 def test_command_prints_the_feeds_and_checks_a_deck(tmp_path, stack):
     gds = tee_cell(tmp_path / "tee.gds")
     values = feeds.tee(feeds.extract(gds, max_cell=10, stack=stack)[0], 60e9)
+    dc = feeds.tee(feeds.extract(gds, max_cell=10, freq=1e7, stack=stack)[0], 1e7)
+
+    def write(le_scale=1.0):
+        deck.write_text("".join(
+            deck_line(f"l{name}", f"{values[f'l{name}_ph'] * (le_scale if name == 'e' else 1):.4f}",
+                      f"{values[f'r{name}_mohm'] / 1e3:.5f}", f"{dc[f'r{name}_mohm'] / 1e3:.5f}",
+                      "feed_scale_c" if name == "c" else "")
+            for name in "bce"))
+
     deck = tmp_path / "core.spice"
-    deck.write_text(f"lb_a base_a b_a {values['lb_ph']:.3f}p\nlc_a c_a coll_a {{{values['lc_ph']:.3f}p*feed_c}}\n"
-                    f"le_a e_a vss {values['le_ph']:.3f}p\n")
+    write()
     result = run(gds, "--max-cell", 10, "--check", deck)
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert float(printed["le_ph"]) == pytest.approx(values["le_ph"], abs=0.01)
+    assert float(printed["rb_dc_mohm"]) == pytest.approx(dc["rb_mohm"], abs=1)
+    assert float(printed["rb_dc_mohm"]) < float(printed["rb_mohm"])
 
-    deck.write_text(f"lb_a base_a b_a {values['lb_ph']:.3f}p\nlc_a c_a coll_a {values['lc_ph']:.3f}p\n"
-                    f"le_a e_a vss {values['le_ph'] * 1.05:.3f}p\n")
+    write(le_scale=1.05)
     result = run(gds, "--max-cell", 10, "--check", deck)
     assert result.returncode == 1
-    assert "le_a" in result.stderr
+    assert "xle_a l " in result.stderr
 
 
 def garbled(path):
