@@ -15,12 +15,12 @@ ac lin 1 60e9 60e9
 let p_avail = 1/(8*50)
 let p_in = 0.5*real(v(rfin)*conj((v(signal) - v(rfin))/50))
 let p_load = 0.5*mag(v(rfout))^2/50
-let p_stub = 0.5*real(v(xpa.xcore.base_a)*conj(i(l.xpa.xcore.xstub_a.x1.lmain)))
-let p_base = 0.5*real(v(xpa.xcore.b_a)*conj(i(l.xpa.xcore.lb_a)))
-let p_line_in = 0.5*real(v(xpa.xcore.n_in)*conj(i(l.xpa.xcore.xline_in_a.x1.lmain)))
-let p_coll = 0.5*real(v(xpa.xcore.c_a)*conj(i(l.xpa.xcore.lc_a)))
-let p_choke = 0.5*real(v(xpa.xcore.coll_a)*conj(i(l.xpa.xcore.xchoke_a.x1.lmain)))
-let p_line_out = 0.5*real(v(xpa.xcore.coll_a)*conj(i(l.xpa.xcore.xline_out_a.x1.lmain)))
+let p_stub = 0.5*real(v(xpa.xcore.base_a)*conj(i(l.xpa.xcore.xstub_a.x1.xseries.lmain)))
+let p_base = 0.5*real(v(xpa.xcore.b_a)*conj(i(l.xpa.xcore.xlb_a.lmain)))
+let p_line_in = 0.5*real(v(xpa.xcore.n_in)*conj(i(l.xpa.xcore.xline_in_a.x1.xseries.lmain)))
+let p_coll = 0.5*real(v(xpa.xcore.c_a)*conj(i(l.xpa.xcore.xlc_a.lmain)))
+let p_choke = 0.5*real(v(xpa.xcore.coll_a)*conj(i(l.xpa.xcore.xchoke_a.x1.xseries.lmain)))
+let p_line_out = 0.5*real(v(xpa.xcore.coll_a)*conj(i(l.xpa.xcore.xline_out_a.x1.xseries.lmain)))
 print p_avail p_in p_line_in p_stub p_base p_coll p_choke p_line_out p_load
 
 * losses in dB, each unit carries half of the power

@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-FEEDS = {"b": ("base", "lb_a"), "c": ("collector", "lc_a"), "e": ("emitter", "le_a")}
+FEEDS = {"b": ("base", "xlb_a"), "c": ("collector", "xlc_a"), "e": ("emitter", "xle_a")}
 LIMIT_STYLE = {"color": "dimgrey", "linestyle": ":", "linewidth": 1.6}
 
 
@@ -25,7 +25,7 @@ def computed_feeds(core):
     text = Path(core).read_text()
     found = {}
     for feed, (_, name) in FEEDS.items():
-        match = re.search(rf"(?m)^{name}\s+\S+\s+\S+\s+([\d.]+)p\b", text)
+        match = re.search(rf"(?m)^{name}\s.*\bl={{?([\d.]+)p\b", text)
         if not match:
             raise SweepError(f"{core} gives no value in pH for {name}")
         found[feed] = float(match[1])

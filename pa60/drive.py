@@ -55,7 +55,7 @@ def run_level(settings, circuit, folder, name, emf, state, run_ns=RUN_NS, fit_fr
                   + [f"v({node})={rise:.4f}" for node in circuit.thermal])
     vectors = ["v(rfout)", "i(vsupply)", "v(xpa.xcore.bf_a)", "v(xpa.xcore.bf_b)", "v(xpa.vbias)",
                "v(xpa.xcore.c_a)", "v(xpa.xcore.e_a)", "v(xpa.xcore.c_b)", "v(xpa.xcore.e_b)",
-               "i(l.xpa.xcore.lc_a)", "i(l.xpa.xcore.lc_b)", "i(l.xpa.xcore.lb_a)", "i(l.xpa.xcore.lb_b)",
+               "i(l.xpa.xcore.xlc_a.lmain)", "i(l.xpa.xcore.xlc_b.lmain)", "i(l.xpa.xcore.xlb_a.lmain)", "i(l.xpa.xcore.xlb_b.lmain)",
                "v(vdd)"]
     vectors += [f"v({node})" for node in circuit.thermal]
 
@@ -114,14 +114,14 @@ def quiescent(settings, circuit, folder):
     It also sets settings["rest_a"], the supply current beside the two collectors (bias chain and
     leakage), which DC power under drive adds to the collectors' own currents.
     """
-    currents = ["i(vsupply)", "i(l.xpa.xcore.lc_a)", "i(l.xpa.xcore.lc_b)"]
+    currents = ["i(vsupply)", "i(l.xpa.xcore.xlc_a.lmain)", "i(l.xpa.xcore.xlc_b.lmain)"]
     names = [f"v({node})" for node in circuit.filter_nodes + circuit.thermal] + currents
     texts = [spice.deck("pa60 quiescent", spice.header(settings["header"]), settings["netlist"],
                         "\n".join([bench.pins(CODE, start=start), ".options method=gear reltol=1e-4", ".control",
                                    "op", *[f"print {name}" for name in names], ".endc"]))
              for start in bench.STARTS]
     found = spice.values(spice.run_first(texts, folder, "quiescent")[0], names)
-    settings["rest_a"] = -found["i(vsupply)"] + found["i(l.xpa.xcore.lc_a)"] + found["i(l.xpa.xcore.lc_b)"]
+    settings["rest_a"] = -found["i(vsupply)"] + found["i(l.xpa.xcore.xlc_a.lmain)"] + found["i(l.xpa.xcore.xlc_b.lmain)"]
     if not 0 < settings["rest_a"] < 5e-3:
         raise spice.SimulationError(f"bias chain current {settings['rest_a']:.4g} A is out of range")
     filter_v = np.mean([found[f"v({node})"] for node in circuit.filter_nodes])

@@ -173,15 +173,22 @@ def figures(log):
     return {name: (math.nan if failed else found.get(name, math.nan)) for name in FIGURES}
 
 
-def margin(result, checks):
-    """Smallest scaled margin of one run's figures; a missing figure counts as a deep miss."""
-    worst = math.inf
+def binding(result, checks):
+    """Smallest scaled margin of one run's figures and the figure that sets it; a missing figure
+    counts as a deep miss."""
+    worst, name_worst = math.inf, None
     for name, limit, scale, sense in checks:
         value = result[name]
         if not math.isfinite(value):
-            return -10.0
-        worst = min(worst, ((value - limit) if sense == "min" else (limit - value)) / scale)
-    return worst
+            return -10.0, name
+        value = ((value - limit) if sense == "min" else (limit - value)) / scale
+        if value < worst:
+            worst, name_worst = value, name
+    return worst, name_worst
+
+
+def margin(result, checks):
+    return binding(result, checks)[0]
 
 
 class Runner:
@@ -229,8 +236,10 @@ def evaluate(runner, texts, values, plan, tuned=TUNED):
         jobs.append((corner, rewrite(texts[corner], settings, feeds, code), cells[corner]))
         keys.append((corner, feeds, code, checks))
     results = runner.run(jobs)
-    worst = min(margin(result, key[3]) for result, key in zip(results, keys))
-    return worst, list(zip(keys, results))
+    margins = [binding(result, key[3]) + (key,) for result, key in zip(results, keys)]
+    worst = min(margins, key=lambda entry: entry[0])
+    where = f"{worst[1]} at {worst[2][0]}, feeds {worst[2][1]}, code {worst[2][2] if worst[2][2] is not None else 16}"
+    return worst[0], list(zip(keys, results)), where
 
 
 def nelder_mead(function, start, steps, evaluations):
@@ -373,24 +382,29 @@ def main(argv=None):
         raise TuneError("a present value lies outside its bounds")
     cache = {}
 
+    best = [-math.inf]
+
     def score(point):
         key = tuple(np.round(point, 6))
         if key not in cache:
-            cache[key] = evaluate(runner, texts, low + point * (high - low), plan, tuned)[0]
-            print(f"  try {len(cache):4d}: margin {cache[key]:7.3f}", flush=True)
+            cache[key], _, where = evaluate(runner, texts, low + point * (high - low), plan, tuned)
+            note = f", best so far, set by {where}" if cache[key] > best[0] else ""
+            best[0] = max(best[0], cache[key])
+            print(f"  try {len(cache):4d}: margin {cache[key]:7.3f}{note}", flush=True)
         return cache[key]
 
     print(f"{len(plan)} runs a try, {options.evaluations} tries, {options.jobs} at a time")
-    before, rows = evaluate(runner, texts, start, plan, tuned)
-    print(f"present values: smallest margin {before:.3f}")
+    before, rows, where = evaluate(runner, texts, start, plan, tuned)
+    print(f"present values: smallest margin {before:.3f}, set by {where}")
     best, best_score = nelder_mead(score, (start - low) / (high - low), np.full(len(start), 0.08),
                                    options.evaluations)
     values = low + best * (high - low)
     if best_score < before:
         values, best_score = start, before
 
-    final, rows = evaluate(runner, texts, values, plan, tuned)
-    print(f"\nchosen after {runner.count} runs: smallest margin {final:.3f} (present values {before:.3f})")
+    final, rows, where = evaluate(runner, texts, values, plan, tuned)
+    print(f"\nchosen after {runner.count} runs: smallest margin {final:.3f}, set by {where} "
+          f"(present values {before:.3f})")
     for instance, setting in line_values(values, tuned).items():
         print(f"{instance:<10} " + " ".join(f"{key}={_format(value, 'u' if key in ('len', 'w', 'bypass') else '')}"
                                             for key, value in setting.items()))

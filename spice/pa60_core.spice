@@ -1,7 +1,7 @@
 * pa60 RF path: two units, lumped lines, feeds, odd-mode damping and decoupling
 .include line.spice
 
-* feed inductance scales, moved only by the feed-window bench
+* feed scales, moved only by the feed-window bench
 .param feed_scale_b=1 feed_scale_c=1 feed_scale_e=1
 
 .subckt pa60_core rfin rfout vdd vss vbias
