@@ -5,9 +5,9 @@ set in_width 61
 set out_width 28
 set reach 20
 
-# pins b and c of pa_unit (build/layout/pa_unit.lef), TopMetal1
-set base_pin {-2.5 -40.265 2.5 -33.265}
-set collector_pin {-2.5 0.68 2.5 8.0}
+# landing pads b and c of pa_unit (build/layout/pa_unit.lef), TopMetal1
+set base_pin {-30 -40.265 30 -33.265}
+set collector_pin {-13.5 0.68 13.5 9.0}
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -35,12 +35,12 @@ set out_plane [expr {$unit_top + $reach}]
 set sheet_left [expr {$unit_left - $reach}]
 set sheet_right [expr {$unit_right + $reach}]
 
-# input line end, dropped onto the base feed
+# input line end, dropped onto the base pad
 lassign $base_pin left bottom right top
 rect m7 [expr {-$in_width / 2.0}] $in_plane [expr {$in_width / 2.0}] $top
 rect via6 $left $bottom $right $top
 
-# output line end, dropped onto the collector feed
+# output line end, dropped onto the collector pad
 lassign $collector_pin left bottom right top
 rect m7 [expr {-$out_width / 2.0}] $bottom [expr {$out_width / 2.0}] $out_plane
 rect via6 $left $bottom $right $top

@@ -1,11 +1,12 @@
 # pa_unit: four npn13G2 Nx 4 in a row, each with its rppd ballast and cap_rfcmim bypass
 #
 # Collector strap above the row, base manifold below it, both fed from the
-# centre. Extraction gives capacitance only, so the feed inductances stay
-# lumped in pa60_core: 25 pH in the base and in the collector, 6 pH in the
-# emitter. The emitter value assumes what is drawn here, each emitter strap
-# dropping through Via1 into the Metal1 plane right beside its device, and
-# the macro's Metal1 ground sheet abutting the plane's top and side edges.
+# centre, where the line ends land on TopMetal1 pads. Extraction gives
+# capacitance only, so the feeds are lumped in pa60_core, as layout/feeds.py
+# computes them over the test cell of layout/feed_cell.tcl. They assume what
+# is drawn here, each emitter strap dropping through Via1 into the Metal1
+# plane right beside its device, and the macro's Metal1 ground sheet abutting
+# the plane's top and side edges.
 
 # ballast and bypass
 set ballast_w 4
@@ -13,6 +14,10 @@ set ballast_l 0.5
 set bypass_w 14
 set bypass_l 14
 set bypass_feed 5
+
+# landing pads of the line ends, 1 um narrower than their TopMetal2 strips
+set collector_pad_w 27
+set base_pad_w 60
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -122,10 +127,11 @@ for {set i 0} {$i < 4} {incr i} {
         [expr {$x + $feed_half}] [expr {$stack_top + 0.42}]
 }
 
-# collector strap and its centre feed
+# collector strap and its landing pad
 # TopMetal1 must enclose TopVia1 by 0.42 um, more than Magic's via5 gives.
 rect m6 [expr {-1.5 * $pitch - 4.02}] 0.68 [expr {1.5 * $pitch + 4.02}] 5.1
-rect m6 -2.5 5.1 2.5 8.0
+set collector_pad [list [expr {-$collector_pad_w / 2.0}] 0.68 [expr {$collector_pad_w / 2.0}] 9.0]
+rect m6 {*}$collector_pad
 
 # emitter wall
 # The emitter strap is stacked up to Metal5 across the row, so that it
@@ -149,10 +155,11 @@ for {set i 0} {$i < 5} {incr i} {
     rect m1 [expr {max($left, -$edge)}] $plane_bottom [expr {min($right, $edge)}] $band_bottom
 }
 
-# base manifold in TopMetal1 and its centre feed
+# base manifold in TopMetal1 and its landing pad
 rect m6 [expr {-1.5 * $pitch - $feed_half}] [expr {$manifold_y - 4.0}] \
     [expr {1.5 * $pitch + $feed_half}] $manifold_y
-rect m6 -2.5 [expr {$manifold_y - 7.0}] 2.5 [expr {$manifold_y - 4.0}]
+set base_pad [list [expr {-$base_pad_w / 2.0}] [expr {$manifold_y - 7.0}] [expr {$base_pad_w / 2.0}] $manifold_y]
+rect m6 {*}$base_pad
 
 # substrate ties: the bypass guard rings, joined along their lower bars
 set ring_outer [expr {1.5 * $pitch + $guard_x - 0.1}]
@@ -167,8 +174,8 @@ rect m1 [expr {-$edge}] [expr {$ring_bottom + 0.1}] [expr {-$tie_inner}] $ring_t
 rect m1 $tie_inner [expr {$ring_bottom + 0.1}] $edge $ring_top
 
 # ports
-pin c m6 0 7.0 1
-pin b m6 0 [expr {$manifold_y - 6.0}] 2
+edge_pin c m6 {*}$collector_pad 1
+edge_pin b m6 {*}$base_pad 2
 edge_pin e m1 [expr {-$edge}] $band_bottom $edge $plane_top 3
 edge_pin e m1 [expr {-$edge}] $plane_bottom [expr {-$column_inner}] $band_bottom 3
 edge_pin e m1 $column_inner $plane_bottom $edge $band_bottom 3
