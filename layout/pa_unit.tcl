@@ -54,7 +54,8 @@ foreach instance {ballast bypass} {
 # Offsets below are those of the kit's cells. The npn13G2 Nx 4 has its
 # emitter centre at (2.775, 0) and its pSD 6.125 um either side. The rppd
 # has its terminals 0.095 um past the body, and the rfcmim its Metal5 plate
-# 0.6 um and its guard ring 5.63 um past the MIM.
+# 0.6 um and its guard ring 5.63 um past the MIM, and its TopMetal1 0.2 um
+# inside it.
 set guard_x [expr {$bypass_w / 2.0 + 5.63}]
 set guard_y [expr {$bypass_l / 2.0 + 5.63}]
 set plate_top [expr {$bypass_l / 2.0 + 0.6}]
@@ -73,7 +74,13 @@ set manifold_y [expr {$ring_bottom - 1.0}]
 set stack_half [expr {$ballast_w / 2.0 - 0.1}]
 set feed_half [expr {max($bypass_feed / 2.0, $stack_half + 0.42)}]
 set leg_inner [expr {$ballast_w / 2.0 + 0.4}]
-set leg_outer [expr {max($leg_inner + 1.35, 3.75)}]
+set plate_half [expr {$bypass_w / 2.0 - 0.2}]
+
+# The base legs stop 0.3 um short of the emitter plane's columns, 6.4 um
+# from the device centre, and reach down to 0.3 um above the guard ring's
+# Metal1.
+set leg_outer 6.1
+set leg_bottom [expr {$cap_y + $guard_y - 0.1 + 0.3}]
 
 for {set i 0} {$i < 4} {incr i} {
     set x [expr {($i - 1.5) * $pitch}]
@@ -101,10 +108,11 @@ for {set i 0} {$i < 4} {incr i} {
     rect m2 [expr {$x - 6.5}] -2.75 [expr {$x - 2.4}] -0.785
     rect m2 [expr {$x + 2.4}] -2.75 [expr {$x + 6.5}] -0.785
 
-    # base to the ballast's near end, and two legs down to the bypass bottom plate
+    # base to the ballast's near end, as wide as the device's base contacts,
+    # and two legs down to the bypass bottom plate
     # The label gives the device its schematic name in the extracted netlist,
     # so that benches can reach its thermal node.
-    rect m1 [expr {$x - $leg_outer}] $near_end [expr {$x + $leg_outer}] -1.02
+    rect m1 [expr {$x - 3.75}] $near_end [expr {$x + 3.75}] -1.02
     box values ${x}um -2.0um ${x}um -2.0um
     label bq[expr {$i + 1}] c m1
     foreach side {-1 1} {
@@ -113,7 +121,7 @@ for {set i 0} {$i < 4} {incr i} {
         set left [expr {min($inner, $outer)}]
         set right [expr {max($inner, $outer)}]
         foreach via {via1 via2 via3 via4} {
-            rect $via $left $near_end $right -3.0
+            rect $via $left $leg_bottom $right -3.0
         }
         rect m5 $left [expr {$cap_y + $plate_top}] $right -3.0
     }
@@ -123,8 +131,11 @@ for {set i 0} {$i < 4} {incr i} {
     foreach via {via2 via3 via4 via5} {
         rect $via [expr {$x - $stack_half}] $stack_bottom [expr {$x + $stack_half}] $stack_top
     }
-    rect m6 [expr {$x - $feed_half}] [expr {$manifold_y - 4.0}] \
+    rect m6 [expr {$x - $feed_half}] $manifold_y \
         [expr {$x + $feed_half}] [expr {$stack_top + 0.42}]
+
+    # bypass top plate down to the manifold, as wide as the plate
+    rect m6 [expr {$x - $plate_half}] $manifold_y [expr {$x + $plate_half}] [expr {$cap_y - $bypass_l / 2.0 + 0.2}]
 }
 
 # collector strap and its landing pad
@@ -156,8 +167,8 @@ for {set i 0} {$i < 5} {incr i} {
 }
 
 # base manifold in TopMetal1 and its landing pad
-rect m6 [expr {-1.5 * $pitch - $feed_half}] [expr {$manifold_y - 4.0}] \
-    [expr {1.5 * $pitch + $feed_half}] $manifold_y
+rect m6 [expr {-1.5 * $pitch - $plate_half}] [expr {$manifold_y - 7.0}] \
+    [expr {1.5 * $pitch + $plate_half}] $manifold_y
 set base_pad [list [expr {-$base_pad_w / 2.0}] [expr {$manifold_y - 7.0}] [expr {$base_pad_w / 2.0}] $manifold_y]
 rect m6 {*}$base_pad
 
