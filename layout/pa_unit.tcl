@@ -76,11 +76,15 @@ set feed_half [expr {max($bypass_feed / 2.0, $stack_half + 0.42)}]
 set leg_inner [expr {$ballast_w / 2.0 + 0.4}]
 set plate_half [expr {$bypass_w / 2.0 - 0.2}]
 
-# The base legs stop 0.3 um short of the emitter plane's columns, 6.4 um
-# from the device centre, and reach down to 0.3 um above the guard ring's
-# Metal1.
+# The base legs and the collector stacks stop 0.3 um short of the emitter
+# plane's columns, 6.4 um from the device centre. The legs reach down to
+# 0.3 um above the guard ring's Metal1. The collector Metal1 stays 0.6 um
+# below the plane's band, because the band becomes wide metal (M1.f) once
+# the macro's sheet abuts it.
 set leg_outer 6.1
 set leg_bottom [expr {$cap_y + $guard_y - 0.1 + 0.3}]
+set collector_half 6.0
+set collector_top 3.55
 
 for {set i 0} {$i < 4} {incr i} {
     set x [expr {($i - 1.5) * $pitch}]
@@ -91,9 +95,9 @@ for {set i 0} {$i < 4} {incr i} {
     getcell $capacitor child 0 0 parent ${x}um ${cap_y}um
 
     # collector up to TopMetal1
-    rect m1 [expr {$x - 3.7}] 1.02 [expr {$x + 3.7}] 2.9
+    rect m1 [expr {$x - $collector_half - 0.1}] 1.02 [expr {$x + $collector_half + 0.1}] [expr {$collector_top + 0.05}]
     foreach via {via1 via2 via3 via4 via5} {
-        rect $via [expr {$x - 3.6}] 1.1 [expr {$x + 3.6}] 2.85
+        rect $via [expr {$x - $collector_half}] 1.1 [expr {$x + $collector_half}] $collector_top
     }
 
     # emitter strap down to the Metal1 plane on both sides
@@ -140,7 +144,7 @@ for {set i 0} {$i < 4} {incr i} {
 
 # collector strap and its landing pad
 # TopMetal1 must enclose TopVia1 by 0.42 um, more than Magic's via5 gives.
-rect m6 [expr {-1.5 * $pitch - 4.02}] 0.68 [expr {1.5 * $pitch + 4.02}] 5.1
+rect m6 [expr {-1.5 * $pitch - $collector_half - 0.42}] 0.68 [expr {1.5 * $pitch + $collector_half + 0.42}] 5.1
 set collector_pad [list [expr {-$collector_pad_w / 2.0}] 0.68 [expr {$collector_pad_w / 2.0}] 9.0]
 rect m6 {*}$collector_pad
 
