@@ -446,13 +446,69 @@ inductances are worked out with it. The MSG row of ``signoff/pa_unit.toml`` move
 the five corners).
 
 ``layout/feed_cell.tcl`` draws the join around the unit for the partial-element calculation of the
-feeds. The ends of the input line (61 um) and the output line (28 um) are TopMetal2 strips, each
-dropped onto its TopMetal1 feed through six TopVia2 cuts and running out to a reference plane 20 um
-beyond the unit. A Metal1 sheet fills the cell outside the unit and ends on the same two lines, and
-ports in and out are labelled at the middle of each strip's outer edge. The cell is 144 x 89.3 um.
-``make layout`` runs the kit's deck on it without density rules and fails on any marker. The sheet
-is 20 um wide, which keeps it below the 30 um above which Slt.c asks for slits. With 40 um the deck
-reports Slt.c in Metal1 and in TopMetal2, where the input strip then grows to 61 x 47 um.
+feeds. The ends of the input line (61 um) and the output line (28 um) are TopMetal2 strips that land
+on the unit's TopMetal1 pads (pins b and c) through 90 and 52 TopVia2 cuts, and run out to a
+reference plane 20 um beyond the unit. A Metal1 sheet fills the cell outside the unit, 40 um wide at
+the sides, and ends on the same two lines. Ports in and out are labelled at the middle of each
+strip's outer edge. The cell is 184 x 89.3 um. ``make layout`` runs the kit's deck on it without
+density rules and fails on any marker.
+
+Slt.c asks for slits in metal wider than 30 um, and the kit's deck checks it. The ends stay 20 um
+long because of it: with 40 um the deck reported Slt.c in Metal1 and in TopMetal2, where the input
+strip grew to 61 x 47 um. The 40 um sides do need slits, so a row of 2.8 x 5.6 um slits runs down the
+middle of each side, four to a side at a pitch of 27.2 um. They are drawn as openings in Metal1 rather
+than on the slit layer, so that ``layout/feeds.py`` sees them. Short slits with long bridges between
+them cost the least. The return current crosses the row on its way from the unit's side edges to the
+outer half of the sheet, and a row of long slits with 2 um bridges gave 1.13 ohm of base resistance
+at 60 GHz, against 1.04 ohm with these.
+
+Feed resistance of the unit
+---------------------------
+The first test cell gave a base feed of 12.62 pH with 2.37 ohm at 60 GHz, a collector feed of
+7.43 pH with 0.96 ohm and an emitter feed of 1.10 pH with 0.15 ohm. The resistances cost the
+amplifier about 2 dB of S21 at ss_hot. The loss sat where the current crowded. Each strip dropped onto
+a 5 um TopMetal1 feed through six TopVia2 cuts, each base leg reached its bypass plate through 12 cuts
+a layer, and the base loop's return ran up a 20 um sheet at the unit's sides. The unit and its test
+cell were redrawn in four steps, each measured with ``python3 layout/feeds.py
+build/layout/feed_cell.gds``:
+
+1. TopMetal1 landing pads under the strips, 60 x 7 um for the base and 27 x 8.3 um for the
+   collector, 1 um narrower than the strips. Pin c is the collector pad, and Magic gives pin b as
+   the whole manifold, whose middle 60 um is the base pad.
+2. Base legs 3.7 um wide, from 0.3 um above the guard ring up to the emitter strap, with 64 cuts in
+   each of Via1 to Via4 where there were 12. The manifold is 7 um tall across the row, and each
+   bypass top plate meets it at the plate's full width.
+3. Collector stacks 12 um wide and five rows tall, with 125 cuts in each of Via1 to Via4 and 42 in
+   TopVia1, where there were 60 and 16.
+4. The test cell's sheet 40 um wide at the sides, with slits.
+
+Resistances are in mohm (at 60 GHz, then at DC) and inductances in pH.
+
+===================  ==========  =========  =========  =====  ====  ====
+Drawing              rb          rc         re         lb     lc    le
+===================  ==========  =========  =========  =====  ====  ====
+as first drawn       2372 / 860  964 / 430  152 / 118  12.62  7.43  1.10
+1. landing pads      1674 / 653  585 / 248  166 / 118  10.89  5.75  0.92
+2. base legs         1267 / 293  588 / 247  157 / 118  9.96   5.80  0.85
+3. collector stacks  1258 / 292  456 / 147  160 / 118  9.89   5.61  0.80
+4. wider sheet       1045 / 223  437 / 142  177 / 122  9.03   5.66  0.71
+===================  ==========  =========  =========  =====  ====  ====
+
+In step 2 the legs alone took rb to 1324 mohm, and the manifold and plate feeds the rest. Drawing the
+manifold on up to the bypass plates, over the guard rings, gained only 5 mohm more and was left out.
+At 60 GHz the base loop now loses most in the sheet at the unit's sides (0.31 ohm), in the unit's
+emitter plane (0.21 ohm) and in Via1, mostly the kit cell's own emitter cuts (0.15 ohm). Sides
+60 um wide, without slits, gave about 0.95 ohm, so the macro gains from a wider sheet where it has
+room. The collector loop loses most in the emitter Via1 of the inner devices, in the output strip
+itself and in its TopVia2 cuts, of which the row nearest the line takes most of the current.
+
+The wider metal adds capacitance in Magic's extraction, from 184 to 231 fF in all. Between c and e
+it grows from 33 to 53 fF, nearly all from the collector stacks, which face the emitter wall along
+their whole width. Stacks 9.6 um wide would give 467 mohm of rc with 43 fF. From the devices' bases
+(bq1 to bq4) it grows by 11 fF to e and by 10 fF to vss, from the legs, and legs stopping 1 um short
+of the emitter plane instead of 0.3 um would save 5 fF at 27 mohm of rb. The MSG row of
+``signoff/pa_unit.toml`` rose from 12.28 to 12.65 dB at ss_hot (12.65 to 14.56 dB over the five
+corners).
 
 DC paths of the unit
 --------------------
@@ -466,12 +522,12 @@ generates the cut arrays from the via areas.
 =====================================================  ========  =================  ========  =====
 Path                                                   Current   Width or cuts      Limit     Ratio
 =====================================================  ========  =================  ========  =====
-collector Metal1, contacts up to the Via1 rows         5.6 mA    7.4 um             7.4 mA    0.76
-collector Via1, Via2, Via3 and Via4                    7.5 mA    60 cuts each       24 mA     0.31
-collector TopVia1                                      7.5 mA    16 cuts            22.4 mA   0.33
-collector strap in TopMetal1, beside the feed          15 mA     4.42 um            66 mA     0.23
-collector feed in TopMetal1 (unit)                     30 mA     5 um               75 mA     0.40
-TopVia2 of the output line onto the feed (unit)        30 mA     6 cuts             60 mA     0.50
+collector Metal1, contacts up to the Via1 rows         6.0 mA    12.2 um            12.2 mA   0.49
+collector Via1, Via2, Via3 and Via4                    7.5 mA    125 cuts each      50 mA     0.15
+collector TopVia1                                      7.5 mA    42 cuts            58.8 mA   0.13
+collector strap in TopMetal1, beside the pad           15 mA     4.42 um            66 mA     0.23
+collector pad in TopMetal1 (unit)                      30 mA     27 um              405 mA    0.07
+TopVia2 of the output line onto the pad (unit)         30 mA     52 cuts            520 mA    0.06
 emitter Via1 in the npn13G2 cell                       7.5 mA    32 cuts            12.8 mA   0.59
 emitter strap in Metal2, between the emitters          1.88 mA   1.56 um            3.1 mA    0.60
 emitter strap in Metal2, past the outer emitters       3.75 mA   3.52 um            7.0 mA    0.53
@@ -479,18 +535,20 @@ Via1 field into the Metal1 plane, each side            3.75 mA   78 cuts        
 Metal1 plane, column between two devices               7.5 mA    13.2 um            13.2 mA   0.57
 Metal1 plane, outer column                             3.75 mA   6.6 um             6.6 mA    0.57
 pin e edges into the ground sheet (unit)               30 mA     134.8 um           135 mA    0.22
-base manifold and feed in TopMetal1 (unit)             0.1 mA    4 um and 5 um      60 mA     <0.01
+TopVia2 of the input line onto the pad (unit)          0.1 mA    90 cuts            900 mA    <0.01
+base manifold and pad in TopMetal1 (unit)              0.1 mA    7 um               105 mA    <0.01
 base TopVia1, and Via2 to Via4, of a ballast stack     25 uA     8 and 32 cuts      11 mA     <0.01
 base Via1 and contacts at each ballast end             25 uA     9 and 11 cuts      3.3 mA    <0.01
 =====================================================  ========  =================  ========  =====
 
-The first of the four Via1 rows over the collector lies on the device's collector contacts, so the
-Metal1 carries along its width at most the share of the three rows above it, taken as three
-quarters. If all 7.5 mA ran along it the ratio would be 1.01. The Metal2 strap was 1.56 um wide all
-the way to the Via1 fields, which put 2.4 mA/um past the outer emitters, so it is now widened there
-down towards the base legs. Via2 to Via4 stack the strap up to Metal5 with 81 cuts in each layer
-along a device, but at Magic's 9 ohm a cut a one-dimensional network of the four layers leaves more
-than three quarters of the current in Metal2, so the table gives Metal2 alone. The columns of the
-Metal1 plane carry the current from the Via1 fields up into the band along the top edge. The legs
-from the base Metal1 to the bypass bottom plates carry no DC. The contacts and the Metal1 inside the
-kit's npn13G2 cell are the kit's own and are not listed.
+The first of the five Via1 rows over the collector lies just above the device's collector contacts,
+so the Metal1 carries at most the share of the four rows above it, taken as four fifths. The stack's
+Metal1 is 12.2 um wide. Over the 7.4 um above the contacts alone the ratio would be 0.81, and 1.01
+if all 7.5 mA ran along it. The Metal2 strap was 1.56 um wide all the way to the Via1 fields, which
+put 2.4 mA/um past the outer emitters, so it is now widened there down towards the base legs. Via2
+to Via4 stack the strap up to Metal5 with 81 cuts in each layer along a device, but at Magic's 9 ohm
+a cut a one-dimensional network of the four layers leaves more than three quarters of the current in
+Metal2, so the table gives Metal2 alone. The columns of the Metal1 plane carry the current from the
+Via1 fields up into the band along the top edge. The legs from the base Metal1 to the bypass bottom
+plates carry no DC. The contacts and the Metal1 inside the kit's npn13G2 cell are the kit's own and
+are not listed.

@@ -1,11 +1,13 @@
 # feed_cell: pa_unit with the ends of its lines and their ground, for the feed inductances
 
-# line widths and how far each reference plane lies beyond the unit
+# line widths, how far each reference plane lies beyond the unit, and how
+# wide the ground sheet is beside it
 set in_width 61
 set out_width 28
 set reach 20
+set side 40
 
-# landing pads b and c of pa_unit (build/layout/pa_unit.lef), TopMetal1
+# landing pads of pa_unit in TopMetal1, within its pins b and c (build/layout/pa_unit.lef)
 set base_pin {-30 -40.265 30 -33.265}
 set collector_pin {-13.5 0.68 13.5 9.0}
 
@@ -32,8 +34,8 @@ select clear
 
 set in_plane [expr {$unit_bottom - $reach}]
 set out_plane [expr {$unit_top + $reach}]
-set sheet_left [expr {$unit_left - $reach}]
-set sheet_right [expr {$unit_right + $reach}]
+set sheet_left [expr {$unit_left - $side}]
+set sheet_right [expr {$unit_right + $side}]
 
 # input line end, dropped onto the base pad
 lassign $base_pin left bottom right top
@@ -48,12 +50,30 @@ rect via6 $left $bottom $right $top
 # ground sheet
 # Metal1 fills the cell outside the unit and abuts it exactly as the macro's
 # sheet will: pin e along the top and side edges, pin vss lower on the sides.
-# The sheet is 20 um wide, so no part of it is over the 30 um of Slt.c and it
-# needs no slits.
 rect m1 $sheet_left $in_plane $sheet_right $unit_bottom
 rect m1 $sheet_left $unit_top $sheet_right $out_plane
 rect m1 $sheet_left $unit_bottom $unit_left $unit_top
 rect m1 $unit_right $unit_bottom $sheet_right $unit_top
+
+# slits
+# Each side is wider than the 30 um that Slt.c allows without slits, so a row
+# of slits runs down its middle, with less than 30 um of metal between them.
+# They are openings in Metal1 rather than shapes on the slit layer, so that
+# layout/feeds.py sees them, and they keep to Slt.a, b and f (2.8 to 20 um
+# wide, 1 um of metal around).
+set slit_width 2.8
+set slit_length 5.6
+set slit_span [expr {$out_plane - $in_plane - 2.0}]
+set slit_count [expr {int(ceil(($slit_span - $slit_length) / ($slit_length + 25.0))) + 1}]
+set slit_pitch [expr {($slit_span - $slit_length) / ($slit_count - 1)}]
+foreach middle [list [expr {$sheet_left + $side / 2.0}] [expr {$sheet_right - $side / 2.0}]] {
+    for {set k 0} {$k < $slit_count} {incr k} {
+        set bottom [expr {$in_plane + 1.0 + $k * $slit_pitch}]
+        box values [expr {$middle - $slit_width / 2.0}]um ${bottom}um \
+            [expr {$middle + $slit_width / 2.0}]um [expr {$bottom + $slit_length}]um
+        erase m1
+    }
+}
 
 # ports on the outer end edges, where the sheet ends on the same line
 pin in m7 0 $in_plane 1

@@ -63,7 +63,7 @@ All nine leaf blocks are drawn, each by one Magic script in `layout/`, and each 
 
 | block | configuration | drawn as | row on the block alone |
 |---|---|---|---|
-| pa_unit | `signoff/pa_unit.toml` | four npn13G2 of Nx 4 in a row from the kit's KLayout PCell, TopMetal1 collector strap and base manifold fed from the centre, each emitter strap dropping into a Metal1 plane beside its device | MSG at 60 GHz of at least 10.4 dB: 11.64 dB at ss_hot extracted |
+| pa_unit | `signoff/pa_unit.toml` | four npn13G2 of Nx 4 in a row from the kit's KLayout PCell, TopMetal1 collector strap and base manifold fed from the centre, where the line ends land on TopMetal1 pads, each emitter strap dropping into a Metal1 plane beside its device | MSG at 60 GHz of at least 10.4 dB: 12.65 dB at ss_hot extracted |
 | bias_buffer | `signoff/bias_buffer.toml` | rows of kit devices on a Metal4 channel, input pair and mirror common-centroid with dummies, four 70 x 70 um gate-decoupling MIMs | phase margin of at least 50 deg over 20 samples at ff_cold: 58.3 deg extracted |
 | trim_dac | `signoff/trim_dac.toml` | 77 PMOS unit sources in an 11 x 7 common-centroid array, each binary group centred, a row of dummy units above and below | worst step against one LSB over the 32 codes at most 0.5 LSB: 0.035 LSB at ss_hot extracted, without mismatch |
 | dc_block | `signoff/rf_passives.toml` | one 20 x 20 um cap_rfcmim, both plates out through the guard ring on 5 um feeds to TopMetal2 pads | insertion loss at 60 GHz between 50 ohm ports of at most 0.2 dB: 0.187 dB at ff_cold extracted |
