@@ -1,11 +1,12 @@
 # pa_unit: four npn13G2 Nx 4 in a row, each with its rppd ballast and cap_rfcmim bypass
 #
 # Collector strap above the row, base manifold below it, both fed from the
-# centre. Extraction gives capacitance only, so the feed inductances stay
-# lumped in pa60_core: 25 pH in the base and in the collector, 6 pH in the
-# emitter. The emitter value assumes what is drawn here, each emitter strap
-# dropping through Via1 into the Metal1 plane right beside its device, and
-# the macro's Metal1 ground sheet abutting the plane's top and side edges.
+# centre, where the line ends land on TopMetal1 pads. Extraction gives
+# capacitance only, so the feeds are lumped in pa60_core, as layout/feeds.py
+# computes them over the test cell of layout/feed_cell.tcl. They assume what
+# is drawn here, each emitter strap dropping through Via1 into the Metal1
+# plane right beside its device, and the macro's Metal1 ground sheet abutting
+# the plane's top and side edges.
 
 # ballast and bypass
 set ballast_w 4
@@ -13,6 +14,10 @@ set ballast_l 0.5
 set bypass_w 14
 set bypass_l 14
 set bypass_feed 5
+
+# landing pads of the line ends, 1 um narrower than their TopMetal2 strips
+set collector_pad_w 27
+set base_pad_w 60
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -49,7 +54,8 @@ foreach instance {ballast bypass} {
 # Offsets below are those of the kit's cells. The npn13G2 Nx 4 has its
 # emitter centre at (2.775, 0) and its pSD 6.125 um either side. The rppd
 # has its terminals 0.095 um past the body, and the rfcmim its Metal5 plate
-# 0.6 um and its guard ring 5.63 um past the MIM.
+# 0.6 um and its guard ring 5.63 um past the MIM, and its TopMetal1 0.2 um
+# inside it.
 set guard_x [expr {$bypass_w / 2.0 + 5.63}]
 set guard_y [expr {$bypass_l / 2.0 + 5.63}]
 set plate_top [expr {$bypass_l / 2.0 + 0.6}]
@@ -68,7 +74,17 @@ set manifold_y [expr {$ring_bottom - 1.0}]
 set stack_half [expr {$ballast_w / 2.0 - 0.1}]
 set feed_half [expr {max($bypass_feed / 2.0, $stack_half + 0.42)}]
 set leg_inner [expr {$ballast_w / 2.0 + 0.4}]
-set leg_outer [expr {max($leg_inner + 1.35, 3.75)}]
+set plate_half [expr {$bypass_w / 2.0 - 0.2}]
+
+# The base legs and the collector stacks stop 0.3 um short of the emitter
+# plane's columns, 6.4 um from the device centre. The legs reach down to
+# 0.3 um above the guard ring's Metal1. The collector Metal1 stays 0.6 um
+# below the plane's band, because the band becomes wide metal (M1.f) once
+# the macro's sheet abuts it.
+set leg_outer 6.1
+set leg_bottom [expr {$cap_y + $guard_y - 0.1 + 0.3}]
+set collector_half 6.0
+set collector_top 3.55
 
 for {set i 0} {$i < 4} {incr i} {
     set x [expr {($i - 1.5) * $pitch}]
@@ -79,9 +95,9 @@ for {set i 0} {$i < 4} {incr i} {
     getcell $capacitor child 0 0 parent ${x}um ${cap_y}um
 
     # collector up to TopMetal1
-    rect m1 [expr {$x - 3.7}] 1.02 [expr {$x + 3.7}] 2.9
+    rect m1 [expr {$x - $collector_half - 0.1}] 1.02 [expr {$x + $collector_half + 0.1}] [expr {$collector_top + 0.05}]
     foreach via {via1 via2 via3 via4 via5} {
-        rect $via [expr {$x - 3.6}] 1.1 [expr {$x + 3.6}] 2.85
+        rect $via [expr {$x - $collector_half}] 1.1 [expr {$x + $collector_half}] $collector_top
     }
 
     # emitter strap down to the Metal1 plane on both sides
@@ -96,10 +112,11 @@ for {set i 0} {$i < 4} {incr i} {
     rect m2 [expr {$x - 6.5}] -2.75 [expr {$x - 2.4}] -0.785
     rect m2 [expr {$x + 2.4}] -2.75 [expr {$x + 6.5}] -0.785
 
-    # base to the ballast's near end, and two legs down to the bypass bottom plate
+    # base to the ballast's near end, as wide as the device's base contacts,
+    # and two legs down to the bypass bottom plate
     # The label gives the device its schematic name in the extracted netlist,
     # so that benches can reach its thermal node.
-    rect m1 [expr {$x - $leg_outer}] $near_end [expr {$x + $leg_outer}] -1.02
+    rect m1 [expr {$x - 3.75}] $near_end [expr {$x + 3.75}] -1.02
     box values ${x}um -2.0um ${x}um -2.0um
     label bq[expr {$i + 1}] c m1
     foreach side {-1 1} {
@@ -108,7 +125,7 @@ for {set i 0} {$i < 4} {incr i} {
         set left [expr {min($inner, $outer)}]
         set right [expr {max($inner, $outer)}]
         foreach via {via1 via2 via3 via4} {
-            rect $via $left $near_end $right -3.0
+            rect $via $left $leg_bottom $right -3.0
         }
         rect m5 $left [expr {$cap_y + $plate_top}] $right -3.0
     }
@@ -118,14 +135,18 @@ for {set i 0} {$i < 4} {incr i} {
     foreach via {via2 via3 via4 via5} {
         rect $via [expr {$x - $stack_half}] $stack_bottom [expr {$x + $stack_half}] $stack_top
     }
-    rect m6 [expr {$x - $feed_half}] [expr {$manifold_y - 4.0}] \
+    rect m6 [expr {$x - $feed_half}] $manifold_y \
         [expr {$x + $feed_half}] [expr {$stack_top + 0.42}]
+
+    # bypass top plate down to the manifold, as wide as the plate
+    rect m6 [expr {$x - $plate_half}] $manifold_y [expr {$x + $plate_half}] [expr {$cap_y - $bypass_l / 2.0 + 0.2}]
 }
 
-# collector strap and its centre feed
+# collector strap and its landing pad
 # TopMetal1 must enclose TopVia1 by 0.42 um, more than Magic's via5 gives.
-rect m6 [expr {-1.5 * $pitch - 4.02}] 0.68 [expr {1.5 * $pitch + 4.02}] 5.1
-rect m6 -2.5 5.1 2.5 8.0
+rect m6 [expr {-1.5 * $pitch - $collector_half - 0.42}] 0.68 [expr {1.5 * $pitch + $collector_half + 0.42}] 5.1
+set collector_pad [list [expr {-$collector_pad_w / 2.0}] 0.68 [expr {$collector_pad_w / 2.0}] 9.0]
+rect m6 {*}$collector_pad
 
 # emitter wall
 # The emitter strap is stacked up to Metal5 across the row, so that it
@@ -149,10 +170,11 @@ for {set i 0} {$i < 5} {incr i} {
     rect m1 [expr {max($left, -$edge)}] $plane_bottom [expr {min($right, $edge)}] $band_bottom
 }
 
-# base manifold in TopMetal1 and its centre feed
-rect m6 [expr {-1.5 * $pitch - $feed_half}] [expr {$manifold_y - 4.0}] \
-    [expr {1.5 * $pitch + $feed_half}] $manifold_y
-rect m6 -2.5 [expr {$manifold_y - 7.0}] 2.5 [expr {$manifold_y - 4.0}]
+# base manifold in TopMetal1 and its landing pad
+rect m6 [expr {-1.5 * $pitch - $plate_half}] [expr {$manifold_y - 7.0}] \
+    [expr {1.5 * $pitch + $plate_half}] $manifold_y
+set base_pad [list [expr {-$base_pad_w / 2.0}] [expr {$manifold_y - 7.0}] [expr {$base_pad_w / 2.0}] $manifold_y]
+rect m6 {*}$base_pad
 
 # substrate ties: the bypass guard rings, joined along their lower bars
 set ring_outer [expr {1.5 * $pitch + $guard_x - 0.1}]
@@ -167,8 +189,8 @@ rect m1 [expr {-$edge}] [expr {$ring_bottom + 0.1}] [expr {-$tie_inner}] $ring_t
 rect m1 $tie_inner [expr {$ring_bottom + 0.1}] $edge $ring_top
 
 # ports
-pin c m6 0 7.0 1
-pin b m6 0 [expr {$manifold_y - 6.0}] 2
+edge_pin c m6 {*}$collector_pad 1
+edge_pin b m6 {*}$base_pad 2
 edge_pin e m1 [expr {-$edge}] $band_bottom $edge $plane_top 3
 edge_pin e m1 [expr {-$edge}] $plane_bottom [expr {-$column_inner}] $band_bottom 3
 edge_pin e m1 $column_inner $plane_bottom $edge $band_bottom 3
