@@ -494,6 +494,9 @@ as first drawn       2372 / 860  964 / 430  152 / 118  12.62  7.43  1.10
 4. wider sheet       1045 / 223  437 / 142  177 / 122  9.03   5.66  0.71
 ===================  ==========  =========  =========  =====  ====  ====
 
+The figures use the script's default 2 um cells. With 1 um cells the last drawing gives 1125 mohm
+for rb, 385 mohm for rc and 9.26 pH for lb, so the resistances carry about 10 % of mesh error.
+
 In step 2 the legs alone took rb to 1324 mohm, and the manifold and plate feeds the rest. Drawing the
 manifold on up to the bypass plates, over the guard rings, gained only 5 mohm more and was left out.
 At 60 GHz the base loop now loses most in the sheet at the unit's sides (0.31 ohm), in the unit's
