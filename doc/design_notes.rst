@@ -436,8 +436,8 @@ The unit's ground join
 ----------------------
 In the macro the Metal1 ground sheet under the lines abuts each unit's emitter plane along its whole
 top edge, under the output line, and along both side edges. The plane is drawn with those edges
-straight and unbroken, and the LEF gives them as pin e: the 4.8 um band along the top (104 um long)
-and the outer 6.6 um columns, which make 15.4 um of each side edge. The substrate ties (pin vss) meet
+straight and unbroken, and the LEF gives them as pin e: the 4.8 um band along the top (100 um long)
+and the outer 6.1 um columns, which make 15.4 um of each side edge. The substrate ties (pin vss) meet
 the same sheet lower on the side edges, where the outer guard rings are now brought out to the unit's
 outline. Left 0.47 um inside it, they failed M1.f (0.6 um beside Metal1 over 10 um wide) against the
 abutting sheet. The unit's LEF ends with comment lines that state this join, because the feed
@@ -446,16 +446,16 @@ inductances are worked out with it. The MSG row of ``signoff/pa_unit.toml`` move
 the five corners).
 
 ``layout/feed_cell.tcl`` draws the join around the unit for the partial-element calculation of the
-feeds. The ends of the input line (61 um) and the output line (28 um) are TopMetal2 strips that land
+feeds. The ends of the input line (62 um) and the output line (19.1 um) are TopMetal2 strips that land
 on the unit's TopMetal1 pads (pins b and c) through 90 and 52 TopVia2 cuts, and run out to a
 reference plane 20 um beyond the unit. A Metal1 sheet fills the cell outside the unit, 40 um wide at
 the sides, and ends on the same two lines. Ports in and out are labelled at the middle of each
-strip's outer edge. The cell is 184 x 89.3 um. ``make layout`` runs the kit's deck on it without
+strip's outer edge. The cell is 180 x 88.3 um. ``make layout`` runs the kit's deck on it without
 density rules and fails on any marker.
 
 Slt.c asks for slits in metal wider than 30 um, and the kit's deck checks it. The ends stay 20 um
 long because of it: with 40 um the deck reported Slt.c in Metal1 and in TopMetal2, where the input
-strip grew to 61 x 47 um. The 40 um sides do need slits, so a row of 2.8 x 5.6 um slits runs down the
+strip grew to 61 x 47 um in the first cut. The 40 um sides do need slits, so a row of 2.8 x 5.6 um slits runs down the
 middle of each side, four to a side at a pitch of 27.2 um. They are drawn as openings in Metal1 rather
 than on the slit layer, so that ``layout/feeds.py`` sees them. Short slits with long bridges between
 them cost the least. The return current crosses the row on its way from the unit's side edges to the
@@ -535,9 +535,9 @@ emitter Via1 in the npn13G2 cell                       7.5 mA    32 cuts        
 emitter strap in Metal2, between the emitters          1.88 mA   1.56 um            3.1 mA    0.60
 emitter strap in Metal2, past the outer emitters       3.75 mA   3.52 um            7.0 mA    0.53
 Via1 field into the Metal1 plane, each side            3.75 mA   78 cuts            31 mA     0.12
-Metal1 plane, column between two devices               7.5 mA    13.2 um            13.2 mA   0.57
-Metal1 plane, outer column                             3.75 mA   6.6 um             6.6 mA    0.57
-pin e edges into the ground sheet (unit)               30 mA     134.8 um           135 mA    0.22
+Metal1 plane, column between two devices               7.5 mA    12.2 um            12.2 mA   0.61
+Metal1 plane, outer column                             3.75 mA   6.1 um             6.1 mA    0.61
+pin e edges into the ground sheet (unit)               30 mA     130.8 um           131 mA    0.23
 TopVia2 of the input line onto the pad (unit)          0.1 mA    90 cuts            900 mA    <0.01
 base manifold and pad in TopMetal1 (unit)              0.1 mA    7 um               105 mA    <0.01
 base TopVia1, and Via2 to Via4, of a ballast stack     25 uA     8 and 32 cuts      11 mA     <0.01
@@ -555,3 +555,82 @@ Metal2, so the table gives Metal2 alone. The columns of the Metal1 plane carry t
 Via1 fields up into the band along the top edge. The legs from the base Metal1 to the bypass bottom
 plates carry no DC. The contacts and the Metal1 inside the kit's npn13G2 cell are the kit's own and
 are not listed.
+
+Feeds computed, and the lines retuned on them
+---------------------------------------------
+``layout/feeds.py`` meshes every metal of the test cell in both directions, takes the partial self
+and mutual inductances of the bars from the closed forms for rectangular bars (Ruehli's partial
+element method, Hoer and Love's formula for parallel bars), and solves the 2 x 2 impedance between
+the two reference planes. Each device is the Metal1 inside its TRANS region, joined into one node,
+so base, collector and emitter are shorted at the device and the network is the feed metal alone.
+We join Metal1 only, because the device's terminals are its contacts: the emitter strap, the
+collector stack and the straps above them are feed metal, and joining every layer inside TRANS had
+shorted the collector strap to the emitter wall over each device (0.44 pH of emitter feed instead
+of about 1 pH in the first trial). The T that fits the matrix gives the three feeds, and a second
+solve at 10 MHz gives their DC resistance. The kit's stack (heights, thicknesses, sheet and via
+resistances) is read from its ITF file at run time.
+
+Extraction gives the unit's wiring no resistance, so the feeds' resistance is the only wiring loss
+the unit has in simulation, and it matters: the unit's input resistance at 60 GHz is a few ohms. In
+``pa60_core`` each feed is therefore a ``series_skin`` element of ``spice/line.spice`` (the line
+sections' own series branch), with the inductance and resistance at 60 GHz and the resistance at
+DC, the resistance rising as the square root of frequency between them. The script gives 1.18 ohm
+of base resistance at 10 GHz and 3.15 ohm at 110 GHz for the first cell, close to that law. A
+constant 60 GHz resistance would have overstated the loss near 35 GHz, where K dips, and so
+flattered K.
+
+The window rows (``s21_feeds``, ``s11_feeds``, ``k_feeds``, ``mu_feeds``) scale the inductances
+alone, through the global parameters ``feed_scale_b``, ``_c`` and ``_e`` of ``pa60_core``, which
+bench ``sparam_window`` moves with ``alterparam``. We tried scaling the resistances with them: at
+0.7 times it took K at ff_cold (code 0) from 1.38 to 1.20 and at 1.3 times S21 at ss_hot from 6.24
+to 5.56 dB, on the first cell's feeds with the old lines. The resistances carry their own
+uncertainty (about 10 % from the mesh, see above), which the rows do not cover.
+
+Every retune below is ``make tune`` (``pa60/tune.py``): a Nelder-Mead search over the nine line
+parameters (with ``--unit`` also the ballast bypass) that maximises the smallest margin over the
+five corners, the four crossings, and all eight feed combinations at ss_hot and at ff_cold with
+code 0. The aims in the search are S21 of 8 dB at the corners (7.5 dB at the crossings, 7 dB in the
+window), S11 of -12 dB (-7.5 dB in the window), K of 1.1 (1.02 in the window) and mu above 10 GHz of
+1.03. Each try is 25 runs of the sparam deck. Figures are S21 at ss_hot and K at ff_cold, extracted.
+
+1. The landed lines (tuned for 25, 25 and 6 pH without resistance) on the first cell's feeds:
+   5.70 dB and K 1.38. Case ``r20_lines_for_estimated_feeds`` keeps this.
+2. Lines and bypass retuned on those feeds (120 tries, 3,075 runs): 6.98 dB, below the 7 dB row,
+   with the bypass at 15.5 um. The search then still scaled the resistances in the window, where
+   S21 fell to 6.22 dB and K to 0.99. Bench ``gain_budget`` at ss_hot put 4.1 dB of loss between
+   the input line and the unit's base, most of it in the base feed's 2.37 ohm. With the same lines,
+   halving the base resistance gave 7.97 dB at ss_hot, but K at ff_cold fell to 0.92, because that
+   resistance was also what held K. K dips at 35 to 40 GHz and again at 50 to 55 GHz there, too
+   close to the band for a damper below it.
+3. Feed resistance lowered by drawing (section above): 9.03 pH with 1.045 ohm, 5.66 pH with 0.437 ohm
+   and 0.71 pH with 0.177 ohm. Lines and bypass retuned (120 tries, 3,050 runs): 7.74 dB, K 1.104,
+   and the bypass down to 13.04 um, because less base resistance asked for more ballast damping.
+4. Bypass drawn at 13 x 13 um (pitch 25 um, unit 100 um wide) and the test cell's strips at the
+   tuned widths, which gave 9.08 pH with 1.038 ohm, 6.94 pH with 0.491 ohm and 0.72 pH with
+   0.188 ohm. Lines retuned alone (60 tries, 1,550 runs): 7.75 dB and K 1.102. The output line came
+   out at 51.15 ohm, 19.1 um wide, and with the strip at that width the collector feed is 6.68 pH
+   with 0.467 ohm, which ``pa60_core`` carries. The lines were not retuned for that last 4 %.
+
+The search stops at the trade between S21 at ss_hot and K at ff_cold: with the lines of attempt 4
+its two smallest margins are S21 at ss_hot and K at ff_cold with wcs passives (1.025), equal within
+0.01. The 8 dB aim (row ``s21_margin``) is not met, and ``signoff/pending`` keeps it with these
+attempts. The 7 dB row holds with 0.75 dB to spare at the computed feeds.
+
+Mismatch samples at ff with wcs passives
+----------------------------------------
+Two of 20 mismatch samples of bench ``sparam`` at the crossing ff_cold_wcs_passives (seeds 3 and 8)
+failed their operating point from the decks' start: gmin and source stepping failed, and the
+transient fallback stopped at a too small step. Any start voltage of the bias nodes other than
+0.9 V solved them, so the start itself was the trap. The units' bases (``xpa.xcore.b_a`` and
+``b_b``) now start at 0.9 V with the bias nodes, in ``benches/pa60_pins.spice``, in
+``pa60/bench.py`` and in ``benches/iq_code.sp``, and all 20 samples solve there (``signoff sim
+tests/crossings/pa60_crossings.toml sparam --corner ff_cold_wcs_passives --samples 20``).
+A retry inside a deck does not serve, because the failed first attempt leaves error lines in the
+log, which void the run.
+
+ngspice 45 and the feed window
+------------------------------
+Bench ``sparam_window`` sets the trim pins with ``alter @vtrim4[dc]`` lines written out one by
+one: a control variable inside an ``@`` reference (``@l.xpa.xcore.lb_$unit[inductance]``) crashes
+ngspice 45 with a segmentation fault. The trim pins are set after the ``reset`` that
+``alterparam`` needs, since a reset undoes an ``alter``.

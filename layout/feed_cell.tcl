@@ -2,13 +2,13 @@
 
 # line widths, how far each reference plane lies beyond the unit, and how
 # wide the ground sheet is beside it
-set in_width 61
-set out_width 28
+set in_width 62
+set out_width 19.1
 set reach 20
 set side 40
 
 # landing pads of pa_unit in TopMetal1, within its pins b and c (build/layout/pa_unit.lef)
-set base_pin {-30 -40.265 30 -33.265}
+set base_pin {-30 -39.265 30 -32.265}
 set collector_pin {-13.5 0.68 13.5 9.0}
 
 proc rect {layer x1 y1 x2 y2} {

@@ -11,8 +11,8 @@
 # ballast and bypass
 set ballast_w 4
 set ballast_l 0.5
-set bypass_w 14
-set bypass_l 14
+set bypass_w 13
+set bypass_l 13
 set bypass_feed 5
 
 # landing pads of the line ends, 1 um narrower than their TopMetal2 strips

@@ -89,7 +89,7 @@ def run_level(settings, circuit, folder, name, emf, state, run_ns=RUN_NS, fit_fr
     rise_mean = np.mean([data[f"v({node})"] for node in circuit.thermal], axis=0)
     drift = [measure.slope(t, filter_mean, F0, fit_from), measure.slope(t, rise_mean, F0, fit_from)]
     # the feed inductors run from the unit's pin outwards, so collector current reads negative
-    collectors = -sum(measure.late_mean(t, data[f"i(l.xpa.xcore.lc_{unit})"], F0, CYCLES) for unit in "ab")
+    collectors = -sum(measure.late_mean(t, data[f"i(l.xpa.xcore.xlc_{unit}.lmain)"], F0, CYCLES) for unit in "ab")
     output = measure.tone(t, data["v(rfout)"], F0, CYCLES)
     figures = {
         "pout_dbm": measure.dbm(measure.tone_power(t, data["v(rfout)"], F0, CYCLES)),
@@ -103,7 +103,7 @@ def run_level(settings, circuit, folder, name, emf, state, run_ns=RUN_NS, fit_fr
         "residual_buffer_v_per_s": measure.slope(t, data["v(xpa.vbias)"], F0, fit_from),
         "vce_peak_v": measure.largest_peak(t, [data[f"v(xpa.xcore.c_{unit})"] - data[f"v(xpa.xcore.e_{unit})"]
                                                 for unit in "ab"], F0, CYCLES),
-        "ib_net_a": measure.lowest_mean(t, [data[f"i(l.xpa.xcore.lb_{unit})"] for unit in "ab"], F0, CYCLES),
+        "ib_net_a": measure.lowest_mean(t, [data[f"i(l.xpa.xcore.xlb_{unit}.lmain)"] for unit in "ab"], F0, CYCLES),
     }
     return drift, figures
 

@@ -8,7 +8,7 @@ T {60 GHz unit amplifier, common emitter} -300 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -120 -80 0 0 {name=R1 w=4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 -110 0 0 {name=l1 lab=b}
 C {lab_pin.sym} -120 -50 0 0 {name=l2 lab=bq1}
-C {sg13g2_pr/cap_rfcmim.sym} -40 -80 0 0 {name=C1 model=cap_rfcmim w=14e-6 l=14e-6 wfeed=5e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} -40 -80 0 0 {name=C1 model=cap_rfcmim w=13e-6 l=13e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} -40 -110 0 0 {name=l3 lab=b}
 C {lab_pin.sym} -40 -50 0 0 {name=l4 lab=bq1}
 C {lab_pin.sym} -70 -80 0 0 {name=l5 lab=vss}
@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 0 0 0 {name=l9 lab=vss}
 C {sg13g2_pr/rppd.sym} 180 -80 0 0 {name=R2 w=4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 180 -110 0 0 {name=l10 lab=b}
 C {lab_pin.sym} 180 -50 0 0 {name=l11 lab=bq2}
-C {sg13g2_pr/cap_rfcmim.sym} 260 -80 0 0 {name=C2 model=cap_rfcmim w=14e-6 l=14e-6 wfeed=5e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 260 -80 0 0 {name=C2 model=cap_rfcmim w=13e-6 l=13e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} 260 -110 0 0 {name=l12 lab=b}
 C {lab_pin.sym} 260 -50 0 0 {name=l13 lab=bq2}
 C {lab_pin.sym} 230 -80 0 0 {name=l14 lab=vss}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 320 0 0 0 {name=l18 lab=vss}
 C {sg13g2_pr/rppd.sym} 480 -80 0 0 {name=R3 w=4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 -110 0 0 {name=l19 lab=b}
 C {lab_pin.sym} 480 -50 0 0 {name=l20 lab=bq3}
-C {sg13g2_pr/cap_rfcmim.sym} 560 -80 0 0 {name=C3 model=cap_rfcmim w=14e-6 l=14e-6 wfeed=5e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 560 -80 0 0 {name=C3 model=cap_rfcmim w=13e-6 l=13e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} 560 -110 0 0 {name=l21 lab=b}
 C {lab_pin.sym} 560 -50 0 0 {name=l22 lab=bq3}
 C {lab_pin.sym} 530 -80 0 0 {name=l23 lab=vss}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 620 0 0 0 {name=l27 lab=vss}
 C {sg13g2_pr/rppd.sym} 780 -80 0 0 {name=R4 w=4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 -110 0 0 {name=l28 lab=b}
 C {lab_pin.sym} 780 -50 0 0 {name=l29 lab=bq4}
-C {sg13g2_pr/cap_rfcmim.sym} 860 -80 0 0 {name=C4 model=cap_rfcmim w=14e-6 l=14e-6 wfeed=5e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 860 -80 0 0 {name=C4 model=cap_rfcmim w=13e-6 l=13e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} 860 -110 0 0 {name=l30 lab=b}
 C {lab_pin.sym} 860 -50 0 0 {name=l31 lab=bq4}
 C {lab_pin.sym} 830 -80 0 0 {name=l32 lab=vss}
