@@ -134,14 +134,18 @@ tune: netlist layout
 		--evaluations $(TUNE_EVALUATIONS) --jobs $(JOBS) $(TUNE_FLAGS) | tee build/tune/tune.log
 
 # outside CI: S21 at ss_hot and K at ff_cold with each feed from 0.5 to 2 times its computed
-# value, the others at theirs, and the datasheet's doc/pa60_feeds.png from them
+# value, the others at theirs, and the datasheet's doc/pa60_feeds.png from them. The far ends
+# miss rows on purpose, so signoff sim's exit status is not the test: the values file is.
 FEED_SCALES := 0.5,0.6,0.7,0.85,1,1.15,1.3,1.6,2
 feed-sweep: netlist layout
 	rm -rf build/feed_sweep
+	mkdir -p build/feed_sweep
 	@for feed in b c e; do \
 		others=$$(for other in b c e; do [ $$other = $$feed ] || echo "--at feed_$$other=1"; done); \
 		signoff sim signoff/pa60.toml sparam_window --corner ss_hot,ff_cold --samples 0 -j $(JOBS) \
-			--at feed_$$feed=$(FEED_SCALES) $$others --at code=16 --out build/feed_sweep/$$feed > /dev/null || exit 1; \
+			--at feed_$$feed=$(FEED_SCALES) $$others --at code=16 --out build/feed_sweep/$$feed \
+			> build/feed_sweep/$$feed.log; \
+		test -s build/feed_sweep/$$feed/spec/values.csv || { echo "no values from the $$feed sweep"; exit 1; }; \
 	done
 	$(PYTHON) doc/plot_feeds.py build/feed_sweep
 

@@ -28,7 +28,7 @@ xbuf rep_f inn vbias ibuf en vdd 0 bias_buffer
 * gate, so the ratio of the two sides is the loop gain.
 vinject inn vbias dc 0 ac 1
 
-.nodeset v(rep)=0.9 v(rep_f)=0.9 v(vbias)=0.9
+.nodeset v(rep)=0.9 v(rep_f)=0.9 v(vbias)=0.9 v(xcore.b_a)=0.9 v(xcore.b_b)=0.9
 + v(xrep.xq1.t)=10 v(xrep.xq2.t)=10 v(xcore.xunit_a.xq1.t)=16 v(xcore.xunit_a.xq2.t)=16 v(xcore.xunit_a.xq3.t)=16 v(xcore.xunit_a.xq4.t)=16 v(xcore.xunit_b.xq1.t)=16 v(xcore.xunit_b.xq2.t)=16 v(xcore.xunit_b.xq3.t)=16 v(xcore.xunit_b.xq4.t)=16
 
 * rf path as the load

@@ -30,7 +30,7 @@ xcore rfin rfout vdd_core 0 vbias pa60_core
 rsource rfin 0 50
 rload rfout 0 50
 
-.nodeset v(rep)=0.9 v(rep_f)=0.9 v(vbias)=0.9
+.nodeset v(rep)=0.9 v(rep_f)=0.9 v(vbias)=0.9 v(xcore.b_a)=0.9 v(xcore.b_b)=0.9
 + v(xrep.xq1.t)=10 v(xrep.xq2.t)=10 v(xcore.xunit_a.xq1.t)=16 v(xcore.xunit_a.xq2.t)=16 v(xcore.xunit_a.xq3.t)=16 v(xcore.xunit_a.xq4.t)=16 v(xcore.xunit_b.xq1.t)=16 v(xcore.xunit_b.xq2.t)=16 v(xcore.xunit_b.xq3.t)=16 v(xcore.xunit_b.xq4.t)=16
 .options method=gear
 .control

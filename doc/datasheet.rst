@@ -169,8 +169,9 @@ the worst of the five corners unless the condition says otherwise. The runs are 
      - command
      - sources, date
    * - A
-     - ``signoff run signoff/pa60.toml``, every row at the five corners, and the model fitted at each
-     - commit 783e017, 2026-12-22
+     - ``signoff run signoff/pa60.toml`` in a clean-clone run of ``.ci/run``, every row at the five
+       corners, and the model fitted at each
+     - commit f451d49, 2026-12-23
    * - B
      - ``make trim-samples``, the production trim on 200 mismatch samples at tt, ss_cold and ff_cold
      - commit 3540195, 2026-12-22
@@ -183,14 +184,14 @@ the worst of the five corners unless the condition says otherwise. The runs are 
      - commit 3540195, 2026-12-22
    * - E
      - ``make crossings``, benches ``sparam``, ``loop``, ``dac`` and ``bias`` at four corners
-       outside the specified set
-     - commit 3540195, 2026-12-22
+       outside the specified set; ``loop`` at ff with wcs passives rerun after its start was mended
+       (design notes, Mismatch samples at ff with wcs passives)
+     - commit f451d49, 2026-12-23
 
-Every row of run A is met, but the run ended in FAIL, because the patch of its planted fault on the
-output line (``output_line_z0_slip``) no longer matched the retuned line and could not be applied.
-With the patch following the new line, ``signoff run signoff/pa60.toml --only faults`` at 3540195
-caught both planted faults, the output-line slip by the model's P1dB row and the buffer's
-decoupling returned to VSS by the supply rejection row.
+Runs B, C and D were made before the feeds were computed, on the lines tuned for feeds of 25, 25
+and 6 pH and the 14 um ballast bypass. They were not run again on this design. The trim and the
+quiescent current depend on the DC path alone, which the feeds change by their DC resistances of
+0.12 to 0.22 ohm, while the curves of run C and the model records of run D show the earlier lines.
 
 RF at 60 GHz, 50 ohm ports, bias running at mid-scale code 16, not trimmed:
 
@@ -283,14 +284,19 @@ RF at 60 GHz, 50 ohm ports, bias running at mid-scale code 16, not trimmed:
      - 0 (decayed everywhere)
      - extracted, A
 
-The lowest mu of every corner falls at 1 GHz, where the DC blocks make both ports reflective. The
-lowest mu above 10 GHz is printed as well, because it shows the margin of a mode in band.
+The two mu figures describe different things. The lowest mu of every corner falls at 1 GHz, where
+the DC blocks make both ports reflective (S11 near 0 dB), and mu then rises steadily with frequency.
+The lowest mu above 10 GHz is the value at the 10 GHz edge of that same slope, not a mode in band.
+In band mu has its own minima: at ff_cold (run A's deck, with mu written out against frequency)
+they are 1.23 at 26.5 GHz, 1.20 at 53.5 GHz and 1.17 at the 110 GHz edge, so the closest approach
+of a mode in band is about 1.2 there.
 
 Outside the five corners, every row that the benches of run E carry is met at each of its four
 crossings: ss at 1.26 V and -20 C, ff at 1.14 V and 85 C, ss at 1.14 V and 85 C with bcs passives,
-and ff at 1.26 V and -20 C with wcs passives. S21 is lowest with slow transistors and fast passives (8.15 dB), K is
-lowest with fast transistors and slow passives (1.130), and the buffer's phase margin is lowest at
-ff, 1.14 V and 85 C (54.2 deg), all extracted.
+and ff at 1.26 V and -20 C with wcs passives. S21 is lowest with slow transistors and fast passives
+(7.57 dB), K is lowest with fast transistors and slow passives (1.023), and the buffer's phase
+margin is lowest at ff, 1.14 V and 85 C (53.9 deg), all extracted. The two margins aimed at on the
+computed feeds, S21 of 8 dB and K of 1.1, are missed at those two crossings as at the corners.
 
 Bias and supply:
 
@@ -790,6 +796,50 @@ Each AM sideband of a 10 mV peak ripple at 10 MHz on VDD against the carrier
 The sidebands scale with the ripple, 6 dB for each doubling. Every record ran to its end, with no
 failure.
 
+Feeds
+-----
+
+Extraction gives the units' feeds no inductance and their wiring no resistance, so each feed is a
+lumped series element in ``spice/pa60_core.spice``: its inductance and resistance at 60 GHz, and its
+resistance at DC, with the resistance rising as the square root of frequency between them. The
+values come from ``layout/feeds.py`` over the test cell ``layout/feed_cell.tcl`` (``make feeds``,
+2026-12-23 at f451d49):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 28 30
+
+   * - feed (each unit)
+     - inductance at 60 GHz
+     - resistance at 60 GHz
+     - resistance at DC
+   * - base
+     - 9.08 pH
+     - 1.038 ohm
+     - 0.222 ohm
+   * - collector
+     - 6.68 pH
+     - 0.467 ohm
+     - 0.145 ohm
+   * - emitter
+     - 0.72 pH
+     - 0.188 ohm
+     - 0.123 ohm
+
+These figures assume the ground join drawn in the test cell, which the macro must keep: its Metal1
+ground sheet under the lines abuts each unit's pin e along the whole top edge (under the output
+line) and along both side edges, and meets the substrate ties (pin vss) on the same side edges.
+The unit's LEF repeats this in its closing comment lines. The line ends land on the unit's
+TopMetal1 pads (pins b and c) across their width, through 90 and 52 TopVia2 cuts.
+
+The rows ``s21_feeds``, ``s11_feeds``, ``k_feeds`` and ``mu_feeds`` hold the design with each feed
+inductance at 0.7 and 1.3 times its value, all eight combinations at every corner, and K and mu also
+at trim codes 0 and 31. The figure below (``make feed-sweep``, 2026-12-23, extracted) moves one
+feed at a time from half to twice its value. Within the window S21 at ss_hot stays above 7.4 dB and
+K at ff_cold above 1.06, and K reaches 1 only with the base feed at twice its value.
+
+.. image:: pa60_feeds.png
+
 Not yet characterised
 ---------------------
 
@@ -804,8 +854,8 @@ The following are not covered by any bench or run, or are open:
   open-base breakdown of npn13G2 (each base sees a low DC impedance by design)
 - the drawn layout of the macro as a whole, with its lines, stubs and chokes, so its outline and
   pin placement are not given
-- inductance of the units' feeds, which stays lumped (25 pH in base and collector, 6 pH in the
-  emitter) because the extraction gives capacitance only. The 6 pH is an estimate from the drawn
-  emitter strap, listed in ``signoff/pending``, and S21 depends on it (design notes, "A decibel of
-  S21 margin").
+- inductance of the units' feeds by any field solver or measurement. The feeds are computed by
+  partial elements from a drawn test cell (section "Feeds"), which ``signoff/pending`` lists as
+  the stand-in for an extraction. The window rows scale their inductances, not their resistances,
+  which carry about 10 % of mesh error of their own.
 - Psat above the end of the sweep at 3 dB of compression

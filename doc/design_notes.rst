@@ -303,6 +303,13 @@ margin is 54.2 deg (ff at 1.14 V, 85 C), the lowest DC loop gain 47.3 dB, the la
 0.58 mV and the smallest saturation margin of the buffer's output PMOS 107 mV (ss with bcs
 passives). The DAC's DNL stays below 0.03 LSB.
 
+With the lines retuned on the computed feeds (``make crossings`` of 2026-12-23 at f451d49, the
+loop at ff with wcs passives rerun after its start was mended) every row still holds at the four
+crossings. S21 is lowest with slow transistors and fast passives (7.57 dB) and K with fast
+transistors and slow passives (1.023). The lowest phase margin is 53.9 deg (ff at 1.14 V, 85 C), the
+lowest DC loop gain 47.4 dB, the largest follow error 0.58 mV, the smallest saturation margin of
+the buffer's output PMOS 107 mV and the DAC's DNL at most 0.023 LSB.
+
 Odd-mode records ended inside the last window
 ---------------------------------------------
 The first whole run with the kick bench failed every odd-mode row: the measurement refused the
@@ -624,7 +631,10 @@ transient fallback stopped at a too small step. Any start voltage of the bias no
 0.9 V solved them, so the start itself was the trap. The units' bases (``xpa.xcore.b_a`` and
 ``b_b``) now start at 0.9 V with the bias nodes, in ``benches/pa60_pins.spice``, in
 ``pa60/bench.py`` and in ``benches/iq_code.sp``, and all 20 samples solve there (``signoff sim
-tests/crossings/pa60_crossings.toml sparam --corner ff_cold_wcs_passives --samples 20``).
+tests/crossings/pa60_crossings.toml sparam --corner ff_cold_wcs_passives --samples 20``). With the
+retuned lines the loop deck, which has a start list of its own, met the same failure at that
+crossing in ``make crossings``, and its start (and that of ``psrr_paths.sp``) now holds the bases
+too, after which it solves there with a phase margin of 59.1 deg.
 A retry inside a deck does not serve, because the failed first attempt leaves error lines in the
 log, which void the run.
 

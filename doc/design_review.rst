@@ -11,6 +11,10 @@ run's present result. Results of R1 to R8 are from the schematic of the first cu
 and every other block from its schematic (called extracted below), unless the last column names
 another run. R17 to R19 came from reading the whole circuit once every leaf was drawn, and their
 results are from the run of 2026-12-22 at 783e017, in which all nine leaves are extracted.
+R20 to R22 came from a third reading of the landed design, once the feeds were in question, and
+their results are from the sign-off run of 2026-12-23 at f451d49 (the clean-clone CI run),
+with every leaf extracted and the feeds computed. R17 to R19 describe the design before the
+feeds were computed, and its lines have since been retuned.
 
 .. list-table::
    :header-rows: 1
@@ -217,12 +221,46 @@ results are from the run of 2026-12-22 at 783e017, in which all nine leaves are 
      - same sign-off run: mu_min falls at 1 GHz at every corner, where the DC blocks make both ports
        reflective (S11 about -0.02 dB), 1.0086 at ff_cold. Above 10 GHz mu is at least 1.055
        (ff_hot and ff_cold), against the 1.05 held for a mode in band.
+   * - R20
+     - Stability rested on an uncomputed feed. With the emitter feed taken as 6 pH, K at ff_cold
+       fell below 1 at 4.5 pH and to 0.454 at 1 pH, while S21 at ss_hot fell below 7 dB above
+       about 9.6 pH, and the base feed carried the input match (S11 -6.8 dB at 15 pH).
+     - high
+     - feeds computed from a drawn test cell (R22); lines and ballast bypass retuned on them by
+       ``make tune`` (bypass 13 um, lines in ``pa60_core``); rows ``s21_feeds``, ``s11_feeds``,
+       ``k_feeds`` and ``mu_feeds`` with each feed inductance at 0.7 and 1.3 times its value, all
+       eight combinations, K and mu also at codes 0 and 31, every corner
+     - sign-off run of 2026-12-23, extracted: S21 at least 7.43 dB, S11 at most -9.93 dB, K at
+       least 1.002 and mu at least 1.004 over the window (ff_cold, code 0, base and collector at
+       1.3, emitter at 0.7). At the computed feeds S21 is 7.76 dB at ss_hot and K 1.0998 at ff_cold,
+       short of the 8 dB and 1.1 aims, which stand in ``signoff/pending``. Case
+       ``r20_lines_for_estimated_feeds``: the landed lines on the computed feeds give 5.89 dB at
+       ss_hot.
+   * - R21
+     - The unit's emitter current left through a 7 um Metal1 pin, with the rest of the plane under
+       OBS: about 30 mA at code 31 under drive against the kit's 1 mA/um.
+     - high
+     - pin e is the emitter plane's top edge and side edges (130.8 um of Metal1), which the
+       macro's ground sheet abuts; the LEF notes the join
+     - ``signoff run signoff/pa_unit.toml`` (LEF check passed); the table of DC paths in the design
+       notes, every path at most 0.61 of its limit at 30 mA a unit
+   * - R22
+     - A feed calculation on the unit alone cannot give the emitter feed, because the return of
+       each line reaches the emitter plane through ground that the unit does not hold.
+     - high
+     - test cell ``layout/feed_cell.tcl`` (the unit, its line ends over a Metal1 sheet, the
+       emitter joined as the macro joins it), checked by the kit's DRC in ``make layout``;
+       ``layout/feeds.py`` takes the partial inductances and solves the T, tested against closed
+       forms; ``make feeds`` checks ``pa60_core`` against it in CI; a 'tool:' row in
+       ``signoff/pending``
+     - ``make feeds`` of 2026-12-23: base 9.08 pH with 1.038 ohm at 60 GHz, collector 6.68 pH with
+       0.467 ohm, emitter 0.72 pH with 0.188 ohm, and pytest ``tests/test_feeds.py``
 
 R9, R10 and R11 were also raised by a later reading of the plan, as the trim reading on a shared
 supply, the P1dB equilibrium accepted without a stability test, and the odd-mode sign test. They are
 kept once, here.
 
-The review cases of R1, R3 and R10 are kept as patches in ``tests/cases`` and run with
+The review cases of R1, R3, R10 and R20 are kept as patches in ``tests/cases`` and run with
 ``make review-cases``, outside CI. Each is a variant of the design that the review found at fault.
 Results of ``make review-cases`` of 2026-12-22, each case's bench at its corner with the drawn
 blocks extracted:
@@ -233,3 +271,6 @@ blocks extracted:
   other jobs. In its log the level nearest P1dB has a slowest time constant of 136 ns, above the
   125 ns of ``slow_tau``, and the sweep needed five to six runs a level past P1dB.
 - ``r10_rf_2k`` (p1db, ff_hot): misses ``slow_tau`` at 263 ns, as in the table.
+- ``r20_lines_for_estimated_feeds`` (sparam, ss_hot), run on 2026-12-23 at f451d49: S21 5.89 dB
+  and S11 -5.42 dB, against the 7 dB and -7 dB rows. The lines that were tuned for 25, 25 and
+  6 pH without resistance do not fit the computed feeds.

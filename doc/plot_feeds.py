@@ -10,6 +10,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import NullFormatter  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FEEDS = {"b": ("base", "xlb_a"), "c": ("collector", "xlc_a"), "e": ("emitter", "xle_a")}
@@ -49,7 +50,7 @@ def sweep(folder, feed, row, corner):
         if others != [1.0, 1.0]:
             raise SweepError(f"{path}: {entry['where']} moves another feed")
         points.append((float(scales[f"feed_{feed}"]), float(entry["value"])))
-    if len(points) < 3:
+    if len(points) < 5:
         raise SweepError(f"{path}: {len(points)} points of {row} at {corner}")
     return sorted(points)
 
@@ -78,6 +79,7 @@ def main(argv=None):
         axes.set_xscale("log")
         axes.set_xticks([0.5, 0.7, 1, 1.3, 2])
         axes.set_xticklabels(["0.5", "0.7", "1", "1.3", "2"])
+        axes.xaxis.set_minor_formatter(NullFormatter())
         axes.set_xlabel("feed inductance / computed value")
         axes.grid(True, which="major", alpha=0.3)
         axes.legend(fontsize=8)

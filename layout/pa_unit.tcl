@@ -208,6 +208,8 @@ puts $lef "# Ground join assumed by the feed inductances: the macro's Metal1 gro
 puts $lef "# abuts pin e along its whole top edge (y = $plane_top, under the output line) and"
 puts $lef "# along both side edges (x = -$side_edge and $side_edge), and meets pin vss, the substrate"
 puts $lef "# ties, on the same side edges, so that e and vss are joined through that sheet."
+puts $lef "# The feeds are computed over layout/feed_cell.tcl, which draws this join, by"
+puts $lef "# layout/feeds.py, and spice/pa60_core.spice carries them (xlb, xlc and xle)."
 close $lef
 gds write build/layout/pa_unit.gds
 quit -noprompt

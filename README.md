@@ -47,7 +47,7 @@ The figures are from `signoff run signoff/pa60.toml` of 2026-12-22 at commit 783
 | output P1dB of the model | goal: within 1 dB of the transistors at tt | +11.63 dBm, 0.12 dB above the transistors | +10.37 dBm (ss_hot), 0.11 dB below the transistors |
 | carrier over each AM sideband, 10 mV peak at 10 MHz on VDD, P1dB drive (model) | at least 40 dB (project) | 54.4 dB | 54.0 dB (ss_cold) |
 
-The emitter feed of each unit is taken as 6 pH, an estimate from the drawn emitter strap that leaves room for the return through the Metal1 plane, because extraction gives no inductance (design notes, A decibel of S21 margin). S21 rests on it: with the first budget of 10 pH it would be 6.90 dB at ss_hot (a copy of the sparam bench's ss_hot deck from the run above with only the feed changed, extracted), so `signoff/pending` keeps the estimate open until a field solver or a drawn test structure confirms it. The lowest mu of every corner falls at 1 GHz, where the DC blocks make both ports reflective. On the schematic, without the drawn blocks' wiring, S21 is 8.67 dB at ss_hot, and K falls to 0.98 at ff_cold (`signoff sim signoff/pa60.toml sparam --schematic`, 2026-12-22, same circuits), so only the drawn unit is stable with margin. At the crossings of the specified ranges (`make crossings`, 2026-12-22 at 3540195) S21 is at least 8.15 dB and K at least 1.13.
+Extraction gives the units' feeds no inductance and their wiring no resistance, so each feed is a lumped series element in `pa60_core`, computed by `layout/feeds.py` (`make feeds`, run in CI, which fails if `pa60_core` differs from it by more than 3 %). The script takes the drawn test cell `layout/feed_cell.tcl` (a unit with the ends of its lines in TopMetal2 over a Metal1 ground sheet, joined to the emitter plane as the macro joins it), meshes its metal, and fits a T to the impedance between the two line ends by partial elements. On 2026-12-23 at f451d49 it gave a base feed of 9.08 pH with 1.038 ohm at 60 GHz (0.222 ohm at DC), a collector feed of 6.68 pH with 0.467 ohm (0.145 ohm) and an emitter feed of 0.72 pH with 0.188 ohm (0.123 ohm), against the estimates of 25, 25 and 6 pH without resistance before. The lines and the ballast bypass were retuned on them by `make tune` (design notes, Feeds computed, and the lines retuned on them). The rows `s21_feeds`, `s11_feeds`, `k_feeds` and `mu_feeds` hold S21, S11, K and mu with each feed inductance at 0.7 and 1.3 times its computed value, all eight combinations at every corner, K and mu also at trim codes 0 and 31; the resistances are not scaled. The 1 dB S21 margin and the 0.1 K margin aimed at on the computed feeds are missed by 0.24 dB and 0.0002 and stand in `signoff/pending` with their attempts. `make feed-sweep` draws S21 at ss_hot and K at ff_cold against each feed from half to twice its value ([doc/pa60_feeds.png](doc/pa60_feeds.png)): within the window S21 stays above 7.4 dB and K above 1.06, and K reaches 1 only with the base feed at twice its value. At the crossings of the specified ranges (`make crossings`, 2026-12-23 at f451d49, extracted) S21 is at least 7.57 dB and K at least 1.023. The lowest mu of every corner falls at 1 GHz, where the DC blocks make both ports reflective, and rises to about 1.07 at 10 GHz; in band its lowest point at ff_cold is 1.20 at 53.5 GHz. Nothing extracts inductance, so `signoff/pending` keeps a 'tool:' row for the feeds with `make feeds` as its stand-in.
 
 The macro's MIM area is 35,650 um2 in 22 devices, the largest 7.35 pF (`python3 -m pa60.mim build/xschem/*.spice spice/pa60.spice spice/pa60_core.spice`). At the level nearest P1dB at tt, a run of 10 ns with the bias filter and the device temperatures held (`make p1db-hold`, before the retuning) gave the bench's DC power within 0.4 %. The units run at a PTAT current, so the trimmed current rises by about 17 % from -20 C to 85 C, by design. The sweep of the P1dB bench stops at 3 dB of compression, where the output still rises slowly, so Psat is a lower bound.
 
@@ -63,7 +63,7 @@ All nine leaf blocks are drawn, each by one Magic script in `layout/`, and each 
 
 | block | configuration | drawn as | row on the block alone |
 |---|---|---|---|
-| pa_unit | `signoff/pa_unit.toml` | four npn13G2 of Nx 4 in a row from the kit's KLayout PCell, TopMetal1 collector strap and base manifold fed from the centre, where the line ends land on TopMetal1 pads, each emitter strap dropping into a Metal1 plane beside its device | MSG at 60 GHz of at least 10.4 dB: 12.65 dB at ss_hot extracted |
+| pa_unit | `signoff/pa_unit.toml` | four npn13G2 of Nx 4 in a row from the kit's KLayout PCell, TopMetal1 collector strap and base manifold fed from the centre, where the line ends land on TopMetal1 pads, each emitter strap dropping into a Metal1 plane beside its device | MSG at 60 GHz of at least 10.4 dB: 12.11 dB at ss_hot extracted, with the computed feeds (`signoff sim signoff/pa_unit.toml pa_unit`, 2026-12-23) |
 | bias_buffer | `signoff/bias_buffer.toml` | rows of kit devices on a Metal4 channel, input pair and mirror common-centroid with dummies, four 70 x 70 um gate-decoupling MIMs | phase margin of at least 50 deg over 20 samples at ff_cold: 58.3 deg extracted |
 | trim_dac | `signoff/trim_dac.toml` | 77 PMOS unit sources in an 11 x 7 common-centroid array, each binary group centred, a row of dummy units above and below | worst step against one LSB over the 32 codes at most 0.5 LSB: 0.035 LSB at ss_hot extracted, without mismatch |
 | dc_block | `signoff/rf_passives.toml` | one 20 x 20 um cap_rfcmim, both plates out through the guard ring on 5 um feeds to TopMetal2 pads | insertion loss at 60 GHz between 50 ohm ports of at most 0.2 dB: 0.187 dB at ff_cold extracted |
@@ -73,7 +73,9 @@ All nine leaf blocks are drawn, each by one Magic script in `layout/`, and each 
 | bias_replica | `signoff/replica.toml` | two npn13G2 of Nx 1 from the same PCell as the unit's and in its orientation, side by side on shared collector, base and emitter straps, the beta-compensation rppd beside them | headroom left to the DAC at its full-scale current of at least 0.16 V: 0.193 V at ss_cold extracted |
 | replica_filter | `signoff/replica.toml` | one 57.7 x 57.7 um cap_cmim with the 20 kohm rppd upright beside it | rejection from the replica node to the buffer input at 10 MHz of at least 13 dB: 14.28 dB at ff_cold extracted |
 
-The feed inductances of the unit are not extracted and stay lumped in `pa60_core`. pa60 simulates every block from its layout. Magic counts the DC block's MIM plates against the substrate on top of the kit's model, which costs the drawn block about 0.11 dB of loss (see the design notes). Magic extracts every gate finger as a device of its own, over 3,000 in the DAC and the buffer, 120 in the bias filter and 32 in the supply decap, so `layout/merge_fingers.py` merges the parallel fingers of Magic's netlist into one device each, keeping every wire capacitance and the schematic's device names, and `signoff/pa60.toml` names those netlists. The same step gives the replica's two npn13G2, which share all their nets, the schematic's names, so that the decks' starts on their thermal nodes still land. The planted layout fault (`tests/faults/ballast_shorted.patch`, one ballast resistor drawn shorted) fails the unit's LVS. The unit's LEF gives pin e as the top and side edges of its emitter plane, which the macro's Metal1 ground sheet abuts, and the substrate ties meet that sheet lower on the sides. `layout/feed_cell.tcl` draws this join around the unit, with the ends of the input and output lines in TopMetal2, as the structure from which the feed inductances are calculated. It has no configuration of its own, and `make layout` runs the kit's deck on it.
+The feeds of the unit are not extracted and stay lumped in `pa60_core`, as computed from the test cell. pa60 simulates every block from its layout. Magic counts the DC block's MIM plates against the substrate on top of the kit's model, which costs the drawn block about 0.11 dB of loss (see the design notes). Magic extracts every gate finger as a device of its own, over 3,000 in the DAC and the buffer, 120 in the bias filter and 32 in the supply decap, so `layout/merge_fingers.py` merges the parallel fingers of Magic's netlist into one device each, keeping every wire capacitance and the schematic's device names, and `signoff/pa60.toml` names those netlists. The same step gives the replica's two npn13G2, which share all their nets, the schematic's names, so that the decks' starts on their thermal nodes still land. The planted layout fault (`tests/faults/ballast_shorted.patch`, one ballast resistor drawn shorted) fails the unit's LVS. The unit's LEF gives pin e as the top and side edges of its emitter plane, which the macro's Metal1 ground sheet abuts, and the substrate ties meet that sheet lower on the sides. `layout/feed_cell.tcl` draws this join around the unit, with the ends of the input and output lines in TopMetal2, as the structure from which the feeds are calculated. Its strips have the tuned lines' widths (62 and 19.1 um). It has no configuration of its own, and `make layout` runs the kit's deck on it.
+
+![feed test cell layout](doc/feed_cell_layout.png)
 
 ![pa_unit layout](doc/pa_unit_layout.png)
 ![feed_cell layout](doc/feed_cell_layout.png)
@@ -97,9 +99,9 @@ make typical
 make check
 ```
 
-The tools needed are ngspice (45), xschem, Magic, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off. Every configuration ends with `SIGNOFF PASS`: the drawn blocks' own, and `signoff/pa60.toml` with every row, the model's goal and both planted circuit faults (a buffer decoupling returned to VSS, caught by the supply rejection row, and an output line entered at 4.09 ohm instead of 40.9 ohm, caught by the model's P1dB row). `signoff/pending`, which CI prints, keeps one open item that is not a limit: the units' feed inductances, which are estimates and not extracted.
+The tools needed are ngspice (45), xschem, Magic, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off. Every drawn block's configuration ends with `SIGNOFF PASS`. `signoff/pa60.toml` meets every locked row, the model's goal and both planted circuit faults (a buffer decoupling returned to VSS, caught by the supply rejection row, and an output line entered at 5.115 ohm instead of 51.15 ohm, caught by the model's P1dB row), and ends with `SIGNOFF OPEN`, because two project margins stand in `signoff/pending`. That list, which CI prints, holds three rows: the feeds, which nothing extracts ('tool:', with `make feeds` standing in), and the two margins aimed at on the computed feeds, S21 of 8 dB (7.76 dB at ss_hot) and K of 1.1 (1.0998 at ff_cold), each with its three recorded attempts.
 
-Longer runs are make targets outside CI: `make review-cases` (the design review's failing cases), `make trim-samples` (200 mismatch samples of the trim a corner), `make crossings` (each block's shortest bench at the crossings of the specified ranges), `make p1db-hold` (the level nearest P1dB held for 10 ns), `make psrr-paths` (supply rejection path by path), `make unit-nx` (unit MSG against its size), `make model-compression`, `make model-supply` and `make model-ripple` (the model's AM-AM and AM-PM, gain and Psat over the supply range, and the sidebands of a supply ripple, fitted anew at the five corners), `make curves` (the datasheet's plots from the last sign-off run) and `make layout-plots` (a picture of each drawn block's layout in `doc/`).
+Longer runs are make targets outside CI: `make tune` (the lines retuned over the corners, the crossings and the feed window, printing the values it chose and the margins at each corner), `make feed-sweep` (S21 and K against each feed, and its plot), `make review-cases` (the design review's failing cases), `make trim-samples` (200 mismatch samples of the trim a corner), `make crossings` (each block's shortest bench at the crossings of the specified ranges), `make p1db-hold` (the level nearest P1dB held for 10 ns), `make psrr-paths` (supply rejection path by path), `make unit-nx` (unit MSG against its size), `make model-compression`, `make model-supply` and `make model-ripple` (the model's AM-AM and AM-PM, gain and Psat over the supply range, and the sidebands of a supply ripple, fitted anew at the five corners), `make curves` (the datasheet's plots from the last sign-off run) and `make layout-plots` (a picture of each drawn block's layout in `doc/`).
 
 ## Ports
 
