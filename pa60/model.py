@@ -166,8 +166,13 @@ def saturation_share(pin_dbm, gain_db, psat_dbm, smoothness):
 
 
 def compression_db(pin_dbm, gain_db, psat_dbm, smoothness):
-    """Gain lost to the Rapp law, 20 log10 of (1 + u^(2p))^(1/(2p))."""
-    return -10 / smoothness * math.log10(1 - saturation_share(pin_dbm, gain_db, psat_dbm, smoothness))
+    """Gain lost to the Rapp law, 20 log10 of (1 + u^(2p))^(1/(2p)).
+
+    It is taken in log space, because deep in saturation at a large p the share of the output that
+    saturation takes rounds to 1 and its complement to 0.
+    """
+    exponent = smoothness * (pin_dbm + gain_db - psat_dbm) / 10
+    return 10 / smoothness * (max(exponent, 0.0) + math.log10(1 + 10 ** -abs(exponent)))
 
 
 # fits from the bench's drive levels

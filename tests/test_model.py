@@ -50,6 +50,24 @@ def test_rapp_fit_recovers_a_known_law_from_either_order():
         assert smoothness == pytest.approx(2.6, abs=1e-6)
 
 
+def test_compression_stays_finite_deep_in_saturation():
+    # 40 dB over Psat at p = 20 the output is Psat, so the loss is the whole 40 dB over it
+    assert pa_model.compression_db(45.0, 10.0, 15.0, 20.0) == pytest.approx(40.0, abs=1e-9)
+    # and it matches 20 log10 of (1 + u^(2p))^(1/(2p)) where that can be evaluated
+    for pin, smoothness in ((-10.0, 1.0), (5.0, 2.6), (8.0, 0.5)):
+        u = 10 ** ((pin + 10.0 - 15.0) / 20)
+        expected = 20 * math.log10((1 + u ** (2 * smoothness)) ** (1 / (2 * smoothness)))
+        assert pa_model.compression_db(pin, 10.0, 15.0, smoothness) == pytest.approx(expected, rel=1e-9)
+
+
+def test_rapp_fit_of_a_hard_law_far_in_compression():
+    truth = make(gain_db=6.0, psat_dbm=3.0, smoothness=12.0)
+    points = [(pin, truth.output(pin)[0]) for pin in (2.0, 8.0)]
+    psat, smoothness = pa_model.fit_rapp(6.0, points)
+    assert psat == pytest.approx(3.0, abs=1e-4)
+    assert smoothness == pytest.approx(12.0, rel=1e-3)
+
+
 def test_rapp_fit_refuses_levels_that_do_not_compress():
     with pytest.raises(ModelError):
         pa_model.fit_rapp(8.0, [(2.0, 10.5), (8.0, 15.0)])
