@@ -10,7 +10,6 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 .csparam feed_c={feed_c}
 .csparam feed_e={feed_e}
 .csparam code={code}
-
 .csparam vdd={vdd}
 
 .control

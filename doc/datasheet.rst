@@ -2,7 +2,7 @@ pa60 datasheet
 ==============
 
 pa60 is a two-way 60 GHz power amplifier hard macro on IHP SG13G2 for the transmit path of a 60 GHz
-radio. At typical it gives 9.9 dB of gain and +11.5 dBm of output P1dB into 50 ohm at 60 GHz from a
+radio. At typical it gives 9.6 dB of gain and +10.3 dBm of output P1dB into 50 ohm at 60 GHz from a
 1.2 V supply. Two identical common-emitter npn13G2 units share one input node and one output node.
 Each unit's series line transforms twice the port impedance (100 ohm) to the unit's own optimum
 source or load, so the lines split and combine the power while they match, and there is no separate
@@ -170,15 +170,16 @@ the worst of the five corners unless the condition says otherwise. The runs are 
      - sources, date
    * - A
      - ``signoff run signoff/pa60.toml`` in a clean-clone run of ``.ci/run``, every row at the five
-       corners, and the model fitted at each
-     - commit f451d49, 2026-12-23
+       corners, and the model fitted at each; it ends SIGNOFF OPEN on three project margins in
+       ``signoff/pending``, and both planted faults are caught
+     - commit 30395e8, 2026-12-23
    * - B
      - ``make trim-samples``, the production trim on 200 mismatch samples at tt, ss_cold and ff_cold
      - commit 3540195, 2026-12-22
    * - C
-     - ``make curves CURVES_RUN=build/signoff_pa60_run1/spec``, the curves of run A and bench
+     - ``make curves CURVES_RUN=`` the spec folder of run A, the curves of run A and bench
        ``iq_code`` at tt, ss_cold and ff_cold, 27 C and 1.2 V
-     - commit 3540195, 2026-12-22
+     - commit 30395e8, 2026-12-23
    * - D
      - ``make model-compression model-supply model-ripple``, the model fitted anew at the five corners
      - commit 3540195, 2026-12-22
@@ -188,10 +189,10 @@ the worst of the five corners unless the condition says otherwise. The runs are 
        (design notes, Mismatch samples at ff with wcs passives)
      - commit f451d49, 2026-12-23
 
-Runs B, C and D were made before the feeds were computed, on the lines tuned for feeds of 25, 25
+Runs B and D were made before the feeds were computed, on the lines tuned for feeds of 25, 25
 and 6 pH and the 14 um ballast bypass. They were not run again on this design. The trim and the
 quiescent current depend on the DC path alone, which the feeds change by their DC resistances of
-0.12 to 0.22 ohm, while the curves of run C and the model records of run D show the earlier lines.
+0.12 to 0.22 ohm, while the model records of run D show the earlier lines.
 
 RF at 60 GHz, 50 ohm ports, bias running at mid-scale code 16, not trimmed:
 
@@ -207,75 +208,75 @@ RF at 60 GHz, 50 ohm ports, bias running at mid-scale code 16, not trimmed:
      - from
    * - S21
      - 60 GHz
-     - at least 7 dB, also over 20 samples at ss_hot (project)
-     - 9.88 dB
-     - 8.26 dB (ss_hot), 8.11 dB over 20 samples there
+     - at least 7 dB, also over 20 samples at ss_hot (project), aim 8 dB (project, missed)
+     - 9.62 dB
+     - 7.76 dB (ss_hot), 7.66 dB over 20 samples there
      - extracted, A
    * - S11
      - 60 GHz
      - at most -7 dB
-     - -30.0 dB
-     - -19.0 dB (ff_cold)
+     - -15.7 dB
+     - -12.2 dB (ff_cold)
      - extracted, A
    * - Rollett K, lowest
      - 1 to 110 GHz
      - above 1
-     - 1.265
-     - 1.180 (ff_cold)
+     - 1.266
+     - 1.0998 (ff_cold), 1.082 at code 0
      - extracted, A
    * - mu, lowest
-     - 1 to 110 GHz, lowest at 1 GHz at every corner
+     - 1 to 110 GHz, lowest at 1 GHz at every corner, where the DC blocks reflect
      - above 1 (project)
-     - 1.0115
-     - 1.0086 (ff_cold)
+     - 1.0118
+     - 1.0087 (ff_cold)
      - extracted, A
    * - mu, lowest above 10 GHz
-     - 10 to 110 GHz
+     - 10 to 110 GHz, the 10 GHz edge of the slope from 1 GHz
      - printed
-     - 1.0577
-     - 1.0549 (ff_cold and ff_hot)
+     - 1.068
+     - 1.066 (ff_cold and ff_hot)
      - extracted, A
    * - gain
      - -15 dBm tone, transient
      - at least 7 dB
-     - 9.86 dB
-     - 8.24 dB (ss_hot)
+     - 9.60 dB
+     - 7.75 dB (ss_hot)
      - extracted, A
    * - output P1dB
      - power sweep
      - at least +4 dBm
-     - +11.51 dBm
-     - +10.48 dBm (ss_hot)
+     - +10.34 dBm
+     - +8.97 dBm (ss_cold)
      - extracted, A
    * - DC power at P1dB drive
      - tt only
      - at most 90 mW
-     - 46.6 mW
+     - 48.9 mW
      - tt only
      - extracted, A
    * - Psat, largest output of the sweep
      - sweep ends at 3 dB of compression, so a lower bound
      - at least +10 dBm (stretch)
-     - +12.52 dBm
-     - +11.57 dBm (ss_hot)
+     - +12.12 dBm
+     - +11.14 dBm (ss_hot)
      - extracted, A
    * - peak PAE
      - power sweep
      - at least 12 % (stretch)
-     - 30.1 %
-     - 25.1 % (ss_hot)
+     - 22.4 %
+     - 17.7 % (ss_hot)
      - extracted, A
    * - peak collector-emitter voltage
      - at P1dB
      - printed
-     - 2.21 V
-     - 2.42 V (ff_cold)
+     - 1.91 V
+     - 2.08 V (ff_hot)
      - extracted, A
    * - slowest time constant of bias and device temperature
      - under drive, at P1dB and at the last level
      - 0 to 125 ns (project)
-     - 57.1 ns
-     - 65.7 ns (ff_hot)
+     - 55.6 ns
+     - 59.8 ns (ss_cold)
      - extracted, A
    * - odd-mode growth after opposite kicks into the bases
      - idle and at P1dB drive, and 20 mismatch samples idle at ff_cold
@@ -314,8 +315,8 @@ Bias and supply:
      - production trim read through EN beside a 5.2 mA load, 27 C, 1.2 V, tt, ss and ff process,
        20 mismatch samples each
      - 34 mA +/-6 %
-     - 33.80 to 34.27 mA
-     - 34.27 mA (tt)
+     - 33.76 to 34.27 mA
+     - 34.27 mA (ss_cold)
      - extracted, A
    * - quiescent current after trim
      - as above, 200 samples each
@@ -326,8 +327,8 @@ Bias and supply:
    * - quiescent current before trim
      - code 16, 27 C, 1.2 V, 20 samples
      - printed
-     - 31.5 to 39.6 mA
-     - 31.0 mA (ss_cold) to 40.6 mA (ff_cold)
+     - 30.7 to 38.5 mA
+     - 30.4 mA (ss_cold) to 39.1 mA (ff_cold)
      - extracted, A
    * - sigma of the untrimmed current
      - code 16, 27 C, 1.2 V, 200 samples
@@ -338,14 +339,14 @@ Bias and supply:
    * - change of the trimmed current
      - from -20 C to 85 C
      - printed
-     - 16.3 to 18.1 %
-     - 18.4 % (ff_cold)
+     - 16.7 to 18.5 %
+     - 18.7 % (ff_cold)
      - extracted, A
    * - rejection from VDD to each base
      - 10 MHz
      - at least 30 dB
-     - 45.6 dB
-     - 41.2 dB (ss_hot), 40.6 dB over 20 samples
+     - 45.9 dB
+     - 41.4 dB (ss_hot), 40.8 dB over 20 samples
      - extracted, A
    * - supply current with EN low
      - IREF still sunk
@@ -356,7 +357,7 @@ Bias and supply:
    * - settling after power-up
      - VDD and IREF ramp from zero over 1 us, slower of codes 16 and 31
      - at most 10 us (project)
-     - 6.96 us
+     - 6.95 us
      - 8.89 us (ss_hot)
      - extracted, A
    * - settling after EN rises
@@ -382,19 +383,19 @@ Bias buffer, inside the macro:
      - DC
      - at most 2 mV
      - 0.48 mV
-     - 0.51 mV (ss_cold), 1.42 mV over 20 samples
+     - 0.51 mV (ss_cold), 1.43 mV over 20 samples
      - extracted, A
    * - loop gain at DC
      - real load
      - at least 40 dB
-     - 53.9 dB
-     - 47.4 dB (ss_hot)
+     - 54.1 dB
+     - 47.5 dB (ss_hot)
      - extracted, A
    * - phase margin
      - real load
      - at least 45 deg, 50 deg over 20 samples at ff_cold (project)
-     - 57.4 deg
-     - 54.5 deg (ff_hot), 54.0 deg over 20 samples at ff_cold
+     - 57.2 deg
+     - 54.2 deg (ff_hot), 53.9 deg over 20 samples at ff_cold
      - extracted, A
 
 Curves
@@ -414,8 +415,8 @@ Curves
    Output power, gain and PAE against available input power at 60 GHz at the five corners, code 16.
    Each level has the bias filter and the device temperatures in steady state. A diamond marks P1dB.
    Every level settled within the bench's runs, so no level carries the cross of the legend. The
-   sweep's small-signal gain lies 0.14 to 0.19 dB below S21 at every corner (8.07 dB at ss_hot
-   against 8.26 dB), so it is not the figure that the gain limit is held to. Extracted, run A.
+   sweep's small-signal gain lies 0.15 to 0.17 dB below S21 at every corner (7.60 dB at ss_hot
+   against 7.76 dB), so it is not the figure that the gain limit is held to. Extracted, run A.
 
 .. figure:: pa60_psrr.png
 
@@ -546,7 +547,7 @@ Supply, reference and control
      - VDD and IREF may rise together, with EN and TRIM[4:0] following VDD. The supply current
        settles within 10 us of a 1 us ramp from zero.
    * - MIM area
-     - 35,650 um2 in 22 devices, the largest 7.35 pF, which counts against the kit's recommended
+     - 33,863 um2 in 22 devices, the largest 7.35 pF, which counts against the kit's recommended
        MIM total for the whole chip (``python3 -m pa60.mim`` over the netlists at 3540195).
 
 Behavioural model

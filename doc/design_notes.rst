@@ -623,6 +623,13 @@ its two smallest margins are S21 at ss_hot and K at ff_cold with wcs passives (1
 0.01. The 8 dB aim (row ``s21_margin``) is not met, and ``signoff/pending`` keeps it with these
 attempts. The 7 dB row holds with 0.75 dB to spare at the computed feeds.
 
+The search holds only the small-signal figures and runs no power sweep. With the retuned lines
+output P1dB fell to +8.97 dBm at ss_cold and +9.51 dBm at ss_hot (clean-clone CI run of 2026-12-23
+at 30395e8), from +10.48 dBm at ss_hot before the feeds were computed, against the +9.5 dBm aimed
+at in row ``p1db_margin`` (the limit is +4 dBm). The collector feed's resistance and the output
+line, now 51.15 ohm instead of 40.9 ohm, are the likely causes. No attempt has aimed at it yet, and
+``signoff/pending`` lists it as open.
+
 Mismatch samples at ff with wcs passives
 ----------------------------------------
 Two of 20 mismatch samples of bench ``sparam`` at the crossing ff_cold_wcs_passives (seeds 3 and 8)

@@ -12,7 +12,7 @@ and every other block from its schematic (called extracted below), unless the la
 another run. R17 to R19 came from reading the whole circuit once every leaf was drawn, and their
 results are from the run of 2026-12-22 at 783e017, in which all nine leaves are extracted.
 R20 to R22 came from a third reading of the landed design, once the feeds were in question, and
-their results are from the sign-off run of 2026-12-23 at f451d49 (the clean-clone CI run),
+their results are from the clean-clone CI run of 2026-12-23 at 30395e8,
 with every leaf extracted and the feeds computed. R17 to R19 describe the design before the
 feeds were computed, and its lines have since been retuned.
 
