@@ -86,9 +86,10 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Extraction gives the units no inductance, so the partial-element calculation
-# over the drawn test cell stands in: pa60_core must carry the feeds it computes.
+# over the drawn test cell stands in: pa60_core and the unit's bench must carry
+# the feeds it computes.
 feeds: build/drc/feed_cell.ok
-	$(PYTHON) layout/feeds.py build/layout/feed_cell.gds --check spice/pa60_core.spice
+	$(PYTHON) layout/feeds.py build/layout/feed_cell.gds --check spice/pa60_core.spice --check benches/pa_unit.sp
 
 # the whole amplifier at typical: a 60 GHz tone with the bias running
 typical: netlist

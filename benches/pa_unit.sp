@@ -17,11 +17,11 @@ ebuffer bfeed 0 servo_f 0 1
 
 xunit ci b e 0 pa_unit
 
-* feeds as in pa60_core
+* feeds as in pa60_core, held to layout/feeds.py by make feeds
 .include $ROOT/spice/line.spice
-xlb b_port b series_skin l=9.08p r60=1.038 rdc=0.222
-xlc ci c series_skin l=6.68p r60=0.467 rdc=0.145
-xle e 0 series_skin l=0.72p r60=0.188 rdc=0.123
+xlb_a b_port b series_skin l=9.08p r60=1.038 rdc=0.222
+xlc_a ci c series_skin l=6.68p r60=0.467 rdc=0.145
+xle_a e 0 series_skin l=0.72p r60=0.188 rdc=0.123
 
 * ports
 cblock1 p1 b_port 100p

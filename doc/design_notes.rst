@@ -651,3 +651,20 @@ Bench ``sparam_window`` sets the trim pins with ``alter @vtrim4[dc]`` lines writ
 one: a control variable inside an ``@`` reference (``@l.xpa.xcore.lb_$unit[inductance]``) crashes
 ngspice 45 with a segmentation fault. The trim pins are set after the ``reset`` that
 ``alterparam`` needs, since a reset undoes an ``alter``.
+
+Feed names left behind in the P1dB code
+---------------------------------------
+The first clean-clone run after the feeds became ``series_skin`` elements stopped every P1dB and
+model bench with a KeyError. ``pa60/drive.py`` still read the collector and base currents through
+the old inductor names in two f-strings (``i(l.xpa.xcore.lc_{unit})``), which a search for the
+literal names had missed. They now read ``i(l.xpa.xcore.xlc_{unit}.lmain)`` and the base
+likewise. The unit's own bench (``benches/pa_unit.sp``) carries a copy of the feeds, and ``make
+feeds`` now checks that copy as well as ``pa60_core``.
+
+Rapp fit overflow on the output-line fault
+------------------------------------------
+In the same run the planted fault ``output_line_z0_slip`` was not caught. With the slipped line
+the model's Rapp fit tried smoothness values up to 20, and deep in saturation the share of the
+output that saturation takes rounded to 1, so the log of its complement failed (math domain
+error) and the row gave no value at four corners. ``compression_db`` now takes the same law,
+10/p log10(1 + u^(2p)), in log space, and the fault is caught again (clean-clone run at 30395e8).

@@ -549,13 +549,13 @@ def main(argv=None):
     parser.add_argument("--freq", type=float, default=60e9)
     parser.add_argument("--dc-freq", type=float, default=1e7, help="frequency of the DC resistances")
     parser.add_argument("--max-cell", type=float, default=2.0, help="cell size at vias and devices, um")
-    parser.add_argument("--check", metavar="FILE",
-                        help="SPICE deck whose xlb_a, xlc_a and xle_a must agree within 3 %%")
+    parser.add_argument("--check", metavar="FILE", action="append", default=[],
+                        help="SPICE deck whose xlb_a, xlc_a and xle_a must agree within 3 %% (repeatable)")
     args = parser.parse_args(argv)
     try:
         if args.freq <= 0 or args.dc_freq <= 0 or args.max_cell <= 0:
             raise FeedError("--freq, --dc-freq and --max-cell must be positive")
-        deck = read_deck(args.check) if args.check else None
+        decks = {path: read_deck(path) for path in args.check}
         stack = read_stack()
         network = build(args.gds, args.cell, args.max_cell, args.freq, PORTS, stack)
         print(f"mesh: {network.size()}", flush=True)
@@ -577,14 +577,16 @@ def main(argv=None):
         print(f"l{name}_ph = {feeds[f'l{name}_ph']:.2f}")
         print(f"r{name}_mohm = {feeds[f'r{name}_mohm']:.0f}")
         print(f"r{name}_dc_mohm = {feeds[f'r{name}_dc_mohm']:.0f}")
-    if deck:
+    failed = False
+    for path, deck in decks.items():
         problems = check(deck, feeds)
         for problem in problems:
-            print(f"feeds: {problem}", file=sys.stderr)
+            print(f"feeds: {path}: {problem}", file=sys.stderr)
         if problems:
-            return 1
-        print(f"{args.check} agrees within 3 %")
-    return 0
+            failed = True
+        else:
+            print(f"{path} agrees within 3 %")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
