@@ -52,6 +52,13 @@ WINDOW = [("s21_db", 7.0, 1.0, "min"), ("s11_db", -7.5, 3.0, "max"), ("k_min", 1
 HEIGHT_UM = 9.77
 PERMITTIVITY = 4.1
 
+# Output P1dB tracks the parallel load resistance at the unit's collector, because the units run
+# near class A and reach their current swing first. With --load-aim the search also holds that
+# resistance at 60 GHz, as 10 log10(R/aim) in margin units, so 1 dB of it weighs as 1 dB of S21.
+FREQUENCY = 60e9
+EFFECTIVE_PERMITTIVITY = 3.2
+PORT_LOAD_OHM = 100.0
+
 
 class TuneError(RuntimeError):
     pass
@@ -78,6 +85,44 @@ def microstrip_width(z0, height_um=HEIGHT_UM, permittivity=PERMITTIVITY):
         else:
             high = middle
     return math.exp((low + high) / 2)
+
+
+def _section(impedance, admittance):
+    return np.array([[1, impedance], [0, 1]]) @ np.array([[1, 0], [admittance, 1]])
+
+
+def line_abcd(z0, length, frequency=FREQUENCY, eeff=EFFECTIVE_PERMITTIVITY):
+    """ABCD matrix of spice/line.spice's ten lumped sections, Q of 15 at 60 GHz and above a few GHz."""
+    omega = 2 * math.pi * frequency
+    inductance = length / 10 * z0 * math.sqrt(eeff) / 2.99792458e8
+    capacitance = length / 10 * math.sqrt(eeff) / (z0 * 2.99792458e8)
+    series = 1j * omega * inductance + 2 * math.pi * FREQUENCY * inductance / 15 * math.sqrt(frequency / FREQUENCY)
+    return np.linalg.matrix_power(_section(series, 1j * omega * capacitance), 10)
+
+
+def _into(abcd, load):
+    return (abcd[0, 0] * load + abcd[0, 1]) / (abcd[1, 0] * load + abcd[1, 1])
+
+
+def collector_load(choke, output, feed_l, feed_r, frequency=FREQUENCY):
+    """Impedance at the unit's collector in the even mode: the collector feed, then the choke
+    (shorted at its cold end) beside the output line into twice the port's 50 ohm."""
+    omega = 2 * math.pi * frequency
+    choke_z = _into(line_abcd(choke["z0"], choke["len"], frequency), 0.0)
+    output_z = _into(line_abcd(output["z0"], output["len"], frequency), PORT_LOAD_OHM)
+    return feed_r + 1j * omega * feed_l + 1 / (1 / choke_z + 1 / output_z)
+
+
+def parallel_resistance(impedance):
+    return 1 / (1 / impedance).real
+
+
+def collector_feed(core_text):
+    """Inductance and 60 GHz resistance of the collector feed in pa60_core."""
+    match = re.search(r"(?m)^xlc_a\s.*\bl=\{?([\d.e+-]+[fpnum]?)\S*\s+r60=(\S+)", core_text)
+    if not match:
+        raise TuneError("pa60_core has no collector feed xlc_a with l and r60")
+    return _number(match[1]), _number(match[2])
 
 
 def line_values(values, tuned=TUNED):
@@ -227,8 +272,14 @@ def window_points(low=0.7, high=1.3):
     return list(itertools.product((low, high), repeat=3))
 
 
-def evaluate(runner, texts, values, plan, tuned=TUNED):
-    """Figures of every run of the plan for one parameter vector, and the smallest margin."""
+def load_margin(settings, feed, aim):
+    resistance = parallel_resistance(collector_load(settings["xchoke"], settings["xline_out"], *feed))
+    return 10 * math.log10(resistance / aim), resistance
+
+
+def evaluate(runner, texts, values, plan, tuned=TUNED, load=None):
+    """Figures of every run of the plan for one parameter vector, and the smallest margin. load is
+    (collector feed, aim in ohm) or None."""
     settings = line_values(values, tuned)
     cells = {corner: rewrite_cells(runner.cells[corner], settings) for corner in {step[0] for step in plan}}
     jobs, keys = [], []
@@ -239,6 +290,10 @@ def evaluate(runner, texts, values, plan, tuned=TUNED):
     margins = [binding(result, key[3]) + (key,) for result, key in zip(results, keys)]
     worst = min(margins, key=lambda entry: entry[0])
     where = f"{worst[1]} at {worst[2][0]}, feeds {worst[2][1]}, code {worst[2][2] if worst[2][2] is not None else 16}"
+    if load is not None:
+        value, resistance = load_margin(settings, *load)
+        if value < worst[0]:
+            return value, list(zip(keys, results)), f"collector load {resistance:.1f} ohm"
     return worst[0], list(zip(keys, results)), where
 
 
@@ -354,6 +409,8 @@ def main(argv=None):
     parser.add_argument("--work", default="build/tune/runs")
     parser.add_argument("--unit", action="store_true", help="tune the unit's ballast bypass as well")
     parser.add_argument("--write", action="store_true", help="put the chosen line values into the core netlist")
+    parser.add_argument("--load-aim", type=float,
+                        help="hold the collector's parallel load resistance at 60 GHz above this, in ohm")
     options = parser.parse_args(argv)
 
     decks = decks_in(options.corners)
@@ -380,6 +437,8 @@ def main(argv=None):
     start = current_values(Path(options.core).read_text(), runner.cells[plan[0][0]], tuned)
     if np.any(start < low) or np.any(start > high):
         raise TuneError("a present value lies outside its bounds")
+    core_text = Path(options.core).read_text()
+    load = (collector_feed(core_text), options.load_aim) if options.load_aim else None
     cache = {}
 
     best = [-math.inf]
@@ -387,14 +446,14 @@ def main(argv=None):
     def score(point):
         key = tuple(np.round(point, 6))
         if key not in cache:
-            cache[key], _, where = evaluate(runner, texts, low + point * (high - low), plan, tuned)
+            cache[key], _, where = evaluate(runner, texts, low + point * (high - low), plan, tuned, load)
             note = f", best so far, set by {where}" if cache[key] > best[0] else ""
             best[0] = max(best[0], cache[key])
             print(f"  try {len(cache):4d}: margin {cache[key]:7.3f}{note}", flush=True)
         return cache[key]
 
     print(f"{len(plan)} runs a try, {options.evaluations} tries, {options.jobs} at a time")
-    before, rows, where = evaluate(runner, texts, start, plan, tuned)
+    before, rows, where = evaluate(runner, texts, start, plan, tuned, load)
     print(f"present values: smallest margin {before:.3f}, set by {where}")
     best, best_score = nelder_mead(score, (start - low) / (high - low), np.full(len(start), 0.08),
                                    options.evaluations)
@@ -402,13 +461,17 @@ def main(argv=None):
     if best_score < before:
         values, best_score = start, before
 
-    final, rows, where = evaluate(runner, texts, values, plan, tuned)
+    final, rows, where = evaluate(runner, texts, values, plan, tuned, load)
     print(f"\nchosen after {runner.count} runs: smallest margin {final:.3f}, set by {where} "
           f"(present values {before:.3f})")
     for instance, setting in line_values(values, tuned).items():
         print(f"{instance:<10} " + " ".join(f"{key}={_format(value, 'u' if key in ('len', 'w', 'bypass') else '')}"
                                             for key, value in setting.items()))
     report(rows)
+    settings = line_values(values, tuned)
+    resistance = parallel_resistance(collector_load(settings["xchoke"], settings["xline_out"],
+                                                    *collector_feed(core_text)))
+    print(f"collector load at 60 GHz: {resistance:.1f} ohm in parallel")
     if options.write:
         write_core(options.core, values, tuned)
         print(f"written to {options.core}")

@@ -96,3 +96,24 @@ def test_search_finds_the_peak_inside_the_cube():
                                     np.full(3, 0.1), 300)
     assert point == pytest.approx(peak, abs=0.02)
     assert score > -1e-3
+
+
+def test_quarter_wave_line_inverts_the_load():
+    quarter = 2.99792458e8 / 60e9 / math.sqrt(3.2) / 4
+    impedance = tune._into(tune.line_abcd(50.0, quarter), 100.0)
+    assert impedance.real == pytest.approx(25.0, rel=0.1)
+    assert abs(impedance.imag) < 5.0
+
+
+def test_collector_load_agrees_with_ngspice():
+    # ngspice 45 AC run of spice/line.spice and series_skin with the same values, at 60 GHz
+    impedance = tune.collector_load({"z0": 34.72, "len": 204.3e-6}, {"z0": 51.15, "len": 585.6e-6}, 6.68e-12, 0.467)
+    assert impedance == pytest.approx(9.7818 + 15.3696j, rel=1e-3)
+    assert tune.parallel_resistance(impedance) == pytest.approx(33.93, rel=1e-3)
+
+
+def test_collector_feed_is_read_and_its_absence_refused():
+    core = "xlc_a c_a coll_a series_skin l={6.68p*feed_scale_c} r60=0.467 rdc=0.145\n"
+    assert tune.collector_feed(core) == (pytest.approx(6.68e-12), pytest.approx(0.467))
+    with pytest.raises(tune.TuneError):
+        tune.collector_feed("xlb_a base_a b_a series_skin l=9p r60=1 rdc=0.2\n")
