@@ -125,12 +125,16 @@ crossings: netlist layout
 # outside CI: the lines retuned on the computed feeds, over the five corners, the crossings and
 # the feed window. TUNE_FLAGS=--write puts the chosen values into spice/pa60_core.spice, and
 # --unit tunes the unit's ballast bypass as well (its layout and schematic take it by hand).
+# The margin rows can miss before a retune, so signoff sim's exit status is not the test: the
+# tuner refuses a folder without decks, and counts a deck without figures as a deep miss.
 TUNE_EVALUATIONS ?= 150
 tune: netlist layout
 	rm -rf build/tune
-	signoff sim signoff/pa60.toml sparam --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out build/tune/corners
-	signoff sim tests/crossings/pa60_crossings.toml sparam --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
-		--out build/tune/crossings
+	mkdir -p build/tune
+	-signoff sim signoff/pa60.toml sparam --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out build/tune/corners \
+		> build/tune/corners.log
+	-signoff sim tests/crossings/pa60_crossings.toml sparam --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+		--out build/tune/crossings > build/tune/crossings.log
 	set -o pipefail; $(PYTHON) -m pa60.tune build/tune/corners/spec/sparam --crossings build/tune/crossings/spec/sparam \
 		--evaluations $(TUNE_EVALUATIONS) --jobs $(JOBS) $(TUNE_FLAGS) | tee build/tune/tune.log
 

@@ -409,6 +409,8 @@ def main(argv=None):
     parser.add_argument("--work", default="build/tune/runs")
     parser.add_argument("--unit", action="store_true", help="tune the unit's ballast bypass as well")
     parser.add_argument("--write", action="store_true", help="put the chosen line values into the core netlist")
+    parser.add_argument("--window-raise", type=float, default=0.0,
+                        help="raise the aims of K and mu in the feed window by this, to keep the rows above 1")
     parser.add_argument("--load-aim", type=float,
                         help="hold the collector's parallel load resistance at 60 GHz above this, in ohm")
     options = parser.parse_args(argv)
@@ -420,6 +422,8 @@ def main(argv=None):
     runner = Runner(decks, options.jobs, options.work)
     crossings = set(decks_in(options.crossings)) if options.crossings else set()
 
+    window = [(name, limit + (options.window_raise if name in ("k_min", "mu_min_above_10ghz") else 0), scale, sense)
+              for name, limit, scale, sense in WINDOW]
     plan = []
     for corner in decks:
         plan.append((corner, (1.0, 1.0, 1.0), None, CROSSING if corner in crossings else NOMINAL))
@@ -429,7 +433,7 @@ def main(argv=None):
         codes = [int(code) for code in options.window_codes.split(",")] if corner.startswith("ff") else [None]
         for feeds in window_points():
             for code in codes:
-                plan.append((corner, feeds, code, WINDOW))
+                plan.append((corner, feeds, code, window))
 
     tuned = TUNED + [BYPASS] if options.unit else TUNED
     low = np.array([entry[2] for entry in tuned])
