@@ -110,6 +110,7 @@ review-cases: netlist
 trim-samples: netlist
 	@for corner in tt ss_cold ff_cold; do \
 		signoff sim signoff/pa60.toml trim --corner $$corner --samples 200 -j $(JOBS) --out build/trim_samples/$$corner; done
+	$(PYTHON) -m pa60.trim_records build/trim_samples/tt build/trim_samples/ss_cold build/trim_samples/ff_cold
 
 # outside CI: supply rejection path by path, and the unit's MSG against its size
 psrr-paths: netlist
@@ -123,8 +124,10 @@ crossings: netlist layout
 			--out build/crossings/$$bench | grep -v '^ *$$'; done
 
 # outside CI: the lines retuned on the computed feeds, over the five corners, the crossings and
-# the feed window. TUNE_FLAGS=--write puts the chosen values into spice/pa60_core.spice, and
-# --unit tunes the unit's ballast bypass as well (its layout and schematic take it by hand).
+# the feed window. TUNE_FLAGS=--write puts the chosen values into spice/pa60_core.spice,
+# --unit tunes the unit's ballast bypass as well (its layout and schematic take it by hand),
+# --load-aim holds the collector's parallel load at 60 GHz and --window-raise lifts the
+# window's K and mu aims.
 # The margin rows can miss before a retune, so signoff sim's exit status is not the test: the
 # tuner refuses a folder without decks, and counts a deck without figures as a deep miss.
 TUNE_EVALUATIONS ?= 150

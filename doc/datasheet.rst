@@ -175,24 +175,23 @@ the worst of the five corners unless the condition says otherwise. The runs are 
      - commit 30395e8, 2026-12-23
    * - B
      - ``make trim-samples``, the production trim on 200 mismatch samples at tt, ss_cold and ff_cold
-     - commit 3540195, 2026-12-22
+     - commit 48f32b1, 2026-12-23
    * - C
      - ``make curves CURVES_RUN=`` the spec folder of run A, the curves of run A and bench
        ``iq_code`` at tt, ss_cold and ff_cold, 27 C and 1.2 V
      - commit 30395e8, 2026-12-23
    * - D
      - ``make model-compression model-supply model-ripple``, the model fitted anew at the five corners
-     - commit 3540195, 2026-12-22
+     - commit 1ae66ad, 2026-12-23
    * - E
      - ``make crossings``, benches ``sparam``, ``loop``, ``dac`` and ``bias`` at four corners
        outside the specified set; ``loop`` at ff with wcs passives rerun after its start was mended
        (design notes, Mismatch samples at ff with wcs passives)
      - commit f451d49, 2026-12-23
 
-Runs B and D were made before the feeds were computed, on the lines tuned for feeds of 25, 25
-and 6 pH and the 14 um ballast bypass. They were not run again on this design. The trim and the
-quiescent current depend on the DC path alone, which the feeds change by their DC resistances of
-0.12 to 0.22 ohm, while the model records of run D show the earlier lines.
+The five runs simulate the same circuit. Between f451d49 and 1ae66ad the commits change the
+model's fit, the P1dB code's probes, the benches' starting points, the tuner and the documents,
+and no netlist or layout.
 
 RF at 60 GHz, 50 ohm ports, bias running at mid-scale code 16, not trimmed:
 
@@ -464,9 +463,9 @@ steps, and the macro's current rises monotonically with the code (run C):
      - 0.571 to 0.584 mA
 
 One step is about 1.6 % of 34 mA. In the 200-sample run (run B) the production procedure rejected
-no part, the chosen codes span 2 to 24, and the trimmed currents lie from 33.73 to 34.32 mA. No
+no part, the chosen codes span 4 to 26, and the trimmed currents lie from 33.73 to 34.33 mA. No
 sample of the 600 reaches either end of the code range, although the untrimmed currents spread
-from 30.1 to 43.6 mA. 560 samples took 2 or 3 reading pairs, 40 took 4 or 5, and none took all 6.
+from 29.6 to 41.9 mA. 578 samples took 2 or 3 reading pairs, 20 took 4 or 5, and 2 took all 6.
 
 Production trim procedure
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -621,63 +620,63 @@ transistors' P1dB from the P1dB sweep of the same run (extracted):
      - S_sat
      - sidebands at P1dB, 10 mV at 10 MHz
    * - tt
-     - 9.71 dB
-     - 12.87 dBm
-     - 2.70
-     - +11.63 dBm
-     - +11.51 dBm
-     - 4.4 deg
-     - 6.4 dB/V
-     - -54.4 dBc
-   * - ss_cold
-     - 8.91 dB
-     - 11.95 dBm
-     - 2.70
-     - +10.71 dBm
-     - +10.60 dBm
-     - 5.7 deg
-     - 6.6 dB/V
-     - -54.0 dBc
-   * - ss_hot
-     - 8.07 dB
-     - 11.81 dBm
-     - 2.49
+     - 9.46 dB
+     - 12.73 dBm
+     - 1.90
      - +10.37 dBm
-     - +10.48 dBm
-     - 0.9 deg
+     - +10.34 dBm
+     - 5.9 deg
      - 6.5 dB/V
-     - -54.2 dBc
-   * - ff_cold
-     - 11.10 dB
-     - 13.90 dBm
-     - 2.51
-     - +12.48 dBm
-     - +12.38 dBm
-     - 6.5 deg
-     - 6.3 dB/V
-     - -55.2 dBc
-   * - ff_hot
-     - 10.45 dB
-     - 13.81 dBm
-     - 2.54
-     - +12.42 dBm
-     - +12.35 dBm
-     - 0.5 deg
-     - 6.2 dB/V
+     - -55.5 dBc
+   * - ss_cold
+     - 8.40 dB
+     - 11.89 dBm
+     - 1.73
+     - +9.11 dBm
+     - +8.97 dBm
+     - 5.7 deg
+     - 6.9 dB/V
+     - -55.6 dBc
+   * - ss_hot
+     - 7.60 dB
+     - 11.61 dBm
+     - 1.96
+     - +9.37 dBm
+     - +9.51 dBm
+     - 2.3 deg
+     - 6.4 dB/V
      - -55.1 dBc
+   * - ff_cold
+     - 11.23 dB
+     - 13.87 dBm
+     - 1.81
+     - +11.28 dBm
+     - +11.17 dBm
+     - 7.8 deg
+     - 6.7 dB/V
+     - -55.8 dBc
+   * - ff_hot
+     - 10.50 dB
+     - 13.66 dBm
+     - 1.99
+     - +11.47 dBm
+     - +11.47 dBm
+     - 5.0 deg
+     - 6.3 dB/V
+     - -55.6 dBc
 
-The gain is that of the transient at -20 dBm, which lies 0.14 to 0.19 dB below S21, as in the P1dB
-sweep. The supply reaches the bases 41 to 48 dB down at 10 MHz, and the gain moves only 0.7 to 1.4
-per volt of base bias, so at P1dB drive the sidebands come from the collectors through S_sat. In
-small signal they lie at -65 to -71 dBc. Over the supply range, with the bias loop settled, the gain
-moves 0.52 to 0.99 dB/V.
+The gain is that of the transient at -20 dBm, which lies 0.15 to 0.17 dB below S21, as in the P1dB
+sweep. The supply reaches the bases 41 to 48 dB down at 10 MHz, and S_b is only 2.1 to 5.0 per volt
+of base bias, so at P1dB drive the sidebands come from the collectors through S_sat. In
+small signal they lie at -64 to -66 dBc. Over the supply range, with the bias loop settled, the gain
+moves 0.88 to 1.15 dB/V (run D).
 
-The model's P1dB lies 0.12 dB above the transistors' at tt (+11.63 dBm against +11.51 dBm), where
+The model's P1dB lies 0.03 dB above the transistors' at tt (+10.37 dBm against +10.34 dBm), where
 the goal is at most 1 dB. The model is fitted through the levels of +2 and +8 dBm and checked at
-+5 dBm, where it lies within 0.12 dB of the transistors at every corner. Over the five corners the
-model's P1dB lies from 0.11 dB below to 0.12 dB above the transistors'. The laws are fitted up to
-+8 dBm, and the records stop there, because beyond it the AM-PM series is an extrapolation that
-turns sharply at ff_cold and ss_hot.
++5 dBm, where it lies within 0.08 dB of the transistors at every corner. Over the five corners the
+model's P1dB lies from 0.14 dB below to 0.14 dB above the transistors'. The laws are fitted up to
++8 dBm, and the records stop there, because beyond it the AM-PM series is an extrapolation, which
+already turns back at +8 dBm at four corners.
 
 The records too long for a CI run come from the model (``make model-compression``,
 ``make model-supply`` and ``make model-ripple``, run D, model):
@@ -696,35 +695,35 @@ phase change from small signal in brackets:
      - +6 dBm
      - +8 dBm
    * - tt
-     - -0.29 dBm (0.3 deg)
-     - +9.50 dBm (2.5 deg)
-     - +12.12 dBm (5.3 deg)
-     - +12.61 dBm (7.1 deg)
-     - +12.79 dBm (7.6 deg)
+     - -0.55 dBm (0.5 deg)
+     - +8.97 dBm (4.2 deg)
+     - +11.48 dBm (8.0 deg)
+     - +12.13 dBm (8.8 deg)
+     - +12.46 dBm (4.2 deg)
    * - ss_cold
-     - -1.09 dBm (0.4 deg)
-     - +8.68 dBm (3.4 deg)
-     - +11.25 dBm (6.9 deg)
-     - +11.72 dBm (8.7 deg)
-     - +11.88 dBm (8.0 deg)
+     - -1.61 dBm (0.5 deg)
+     - +7.84 dBm (4.2 deg)
+     - +10.40 dBm (8.0 deg)
+     - +11.11 dBm (8.7 deg)
+     - +11.51 dBm (3.8 deg)
    * - ss_hot
-     - -1.93 dBm (0.0 deg)
-     - +7.88 dBm (0.0 deg)
-     - +10.73 dBm (1.4 deg)
-     - +11.39 dBm (4.3 deg)
-     - +11.67 dBm (12.0 deg)
+     - -2.41 dBm (0.1 deg)
+     - +7.26 dBm (1.3 deg)
+     - +10.07 dBm (3.0 deg)
+     - +10.85 dBm (4.5 deg)
+     - +11.27 dBm (6.2 deg)
    * - ff_cold
-     - +1.10 dBm (0.5 deg)
-     - +10.79 dBm (4.4 deg)
-     - +13.20 dBm (7.8 deg)
-     - +13.65 dBm (7.4 deg)
-     - +13.82 dBm (-1.0 deg)
+     - +1.22 dBm (0.8 deg)
+     - +10.54 dBm (6.5 deg)
+     - +12.79 dBm (11.3 deg)
+     - +13.34 dBm (10.3 deg)
+     - +13.62 dBm (-2.8 deg)
    * - ff_hot
-     - +0.45 dBm (0.0 deg)
-     - +10.23 dBm (0.1 deg)
-     - +12.92 dBm (0.8 deg)
-     - +13.48 dBm (2.3 deg)
-     - +13.70 dBm (6.1 deg)
+     - +0.49 dBm (0.4 deg)
+     - +10.04 dBm (3.5 deg)
+     - +12.52 dBm (6.6 deg)
+     - +13.13 dBm (7.3 deg)
+     - +13.43 dBm (3.7 deg)
 
 Gain, Psat and the output at each corner's P1dB drive against VDD, with the bias loop settled
 (``make model-supply``):
@@ -738,17 +737,25 @@ Gain, Psat and the output at each corner's P1dB drive against VDD, with the bias
      - VDD 1.20 V
      - VDD 1.26 V
    * - tt
-     - 9.67 dB, 12.50 dBm, 11.43 dBm
-     - 9.71 dB, 12.89 dBm, 11.64 dBm
-     - 9.75 dB, 13.26 dBm, 11.82 dBm
+     - 9.41 dB, 12.36 dBm, 10.19 dBm
+     - 9.46 dB, 12.76 dBm, 10.38 dBm
+     - 9.52 dB, 13.14 dBm, 10.54 dBm
+   * - ss_cold
+     - 8.40 dB, 11.91 dBm, 9.12 dBm
+     - 8.45 dB, 12.32 dBm, 9.28 dBm
+     - 8.51 dB, 12.70 dBm, 9.43 dBm
    * - ss_hot
-     - 8.07 dB, 11.84 dBm, 10.38 dBm
-     - 8.13 dB, 12.22 dBm, 10.57 dBm
-     - 8.19 dB, 12.58 dBm, 10.74 dBm
+     - 7.60 dB, 11.63 dBm, 9.38 dBm
+     - 7.67 dB, 12.01 dBm, 9.56 dBm
+     - 7.74 dB, 12.37 dBm, 9.72 dBm
    * - ff_cold
-     - 11.04 dB, 13.13 dBm, 12.07 dBm
-     - 11.07 dB, 13.54 dBm, 12.29 dBm
-     - 11.11 dB, 13.92 dBm, 12.49 dBm
+     - 11.11 dB, 13.05 dBm, 10.89 dBm
+     - 11.17 dB, 13.48 dBm, 11.10 dBm
+     - 11.23 dB, 13.89 dBm, 11.29 dBm
+   * - ff_hot
+     - 10.40 dB, 12.90 dBm, 11.10 dBm
+     - 10.45 dB, 13.30 dBm, 11.30 dBm
+     - 10.50 dB, 13.68 dBm, 11.48 dBm
 
 Each AM sideband of a 10 mV peak ripple at 10 MHz on VDD against the carrier
 (``make model-ripple``):
@@ -764,35 +771,35 @@ Each AM sideband of a 10 mV peak ripple at 10 MHz on VDD against the carrier
      - +6 dBm in
      - +8 dBm in
    * - tt
-     - -68.4 dBc
-     - -62.1 dBc
-     - -52.2 dBc
-     - -49.9 dBc
-     - -49.1 dBc
-   * - ss_cold
-     - -67.1 dBc
-     - -61.1 dBc
-     - -51.7 dBc
-     - -49.6 dBc
-     - -48.8 dBc
-   * - ss_hot
-     - -64.9 dBc
-     - -60.9 dBc
-     - -52.9 dBc
-     - -50.3 dBc
-     - -49.1 dBc
-   * - ff_cold
-     - -71.3 dBc
-     - -61.7 dBc
-     - -52.0 dBc
-     - -50.0 dBc
-     - -49.2 dBc
-   * - ff_hot
-     - -69.9 dBc
-     - -62.9 dBc
-     - -53.0 dBc
+     - -65.7 dBc
+     - -58.8 dBc
+     - -52.4 dBc
      - -50.4 dBc
      - -49.4 dBc
+   * - ss_cold
+     - -65.4 dBc
+     - -58.3 dBc
+     - -52.3 dBc
+     - -50.3 dBc
+     - -49.1 dBc
+   * - ss_hot
+     - -63.7 dBc
+     - -59.3 dBc
+     - -53.2 dBc
+     - -51.0 dBc
+     - -49.7 dBc
+   * - ff_cold
+     - -66.1 dBc
+     - -57.5 dBc
+     - -51.6 dBc
+     - -50.0 dBc
+     - -49.1 dBc
+   * - ff_hot
+     - -65.5 dBc
+     - -59.0 dBc
+     - -52.5 dBc
+     - -50.6 dBc
+     - -49.6 dBc
 
 The sidebands scale with the ripple, 6 dB for each doubling. Every record ran to its end, with no
 failure.

@@ -625,10 +625,43 @@ attempts. The 7 dB row holds with 0.75 dB to spare at the computed feeds.
 
 The search holds only the small-signal figures and runs no power sweep. With the retuned lines
 output P1dB fell to +8.97 dBm at ss_cold and +9.51 dBm at ss_hot (clean-clone CI run of 2026-12-23
-at 30395e8), from +10.48 dBm at ss_hot before the feeds were computed, against the +9.5 dBm aimed
-at in row ``p1db_margin`` (the limit is +4 dBm). The collector feed's resistance and the output
-line, now 51.15 ohm instead of 40.9 ohm, are the likely causes. No attempt has aimed at it yet, and
-``signoff/pending`` lists it as open.
+at 30395e8), against the +9.5 dBm aimed at in row ``p1db_margin`` (the limit is +4 dBm). The next
+section follows it up.
+
+P1dB margin
+-----------
+At ss_cold the P1dB sweep compresses early and softly. Against the gain at -20 dBm in, it has lost
+0.23 dB at -4 dBm in, 0.67 dB at 0 dBm and 1.10 dB at +2 dBm. This is also the low-supply corner
+(1.14 V), and at +2 dBm in the collector swings from 0.51 to 1.77 V around 1.13 V on the core's
+supply node (CI run at 30395e8). Before the feeds were computed, the 6 pH emitter estimate gave 2.3 ohm of
+series feedback at 60 GHz. The computed 0.72 pH gives 0.27 ohm. We made three attempts at the
++9.5 dBm aim. Each P1dB below is a ``signoff sim`` run of bench ``p1db`` (extracted), and each S21
+and K a run of the sparam decks in the search.
+
+1. The collector's load. The unit's parallel load at 60 GHz had fallen from 46.4 ohm on the old
+   lines and estimated feeds to 33.9 ohm, so ``make tune`` (``TUNE_FLAGS=--load-aim 38.5``, 80 tries) also held that
+   load (``pa60.tune.collector_load``, the lumped line model, within 0.1 % of an ngspice AC run).
+   The search reached 37.3 ohm with S21 of 7.79 dB at ss_hot and K of 1.103 at ff_cold, but K in the
+   window fell to 0.998 at ff_cold, code 0. P1dB then fell to +8.73 dBm at ss_cold (tt +10.07 dBm).
+   The output at each drive level moved by less than 0.1 dB, and the small-signal gain rose by
+   0.06 dB. The compression does not come from the load line.
+2. Emitter degeneration, with the lines as landed. Only the emitter feed was changed, to 2.5 pH and
+   to 4 pH. At 2.5 pH P1dB rose to +9.51 dBm at ss_cold, with S21 at ss_hot down to 7.15 dB
+   and K at ff_cold up to 1.40. At 4 pH it was +9.85 dBm, with S21 at 6.66 dB, below the
+   specification's 7 dB. The series feedback linearises the base-emitter junction. It is the lever
+   for P1dB, but it takes gain at the same rate.
+3. Emitter degeneration at 2.5 pH, with the lines retuned to turn the spare K back into gain
+   (``make tune``, 80 tries, 2,075 runs). The search could not recover the gain. S21 at ss_hot
+   reached 7.27 dB and K at ff_cold 1.338, and in the feed window S21 fell to 6.75 dB, below the
+   7 dB row. P1dB was +9.52 dBm at ss_cold and +9.80 dBm at ss_hot, so the aim was met at the
+   cost of a limit.
+
+The emitter feed that raises P1dB at ss_cold by the missing 0.54 dB costs about 0.6 dB of S21
+at ss_hot. With S21 at 7.76 dB, and 7.43 dB in the feed window, that pushes the window below its
+7 dB row. So the landed lines, with 0.72 pH in the emitter, stay, and
+``signoff/pending`` keeps ``p1db_margin`` with these three attempts. A drawn emitter inductance
+would need the unit's gain to rise first, and the feeds' resistance (see above) is where that gain
+goes.
 
 Mismatch samples at ff with wcs passives
 ----------------------------------------

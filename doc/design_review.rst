@@ -77,9 +77,9 @@ feeds were computed, and its lines have since been retuned.
        span of 0.75 to 1.25 of target in 32 codes
      - bench ``trim``, 20 samples at tt, ss_cold and ff_cold in CI: untrimmed sigma 2.1 mA (6.0 %)
        at tt, no code pinned (codes 4 to 22), trimmed current 33.72 to 34.31 mA. The 200-sample run
-       of the production procedure (``make trim-samples``, 2026-12-22 at 21b997b, extracted DAC and
-       buffer): sigma 6.0 % at tt, 5.4 % at ss_cold and 6.7 % at ff_cold, one sample of 600 pinned
-       at code 0 (ff_cold, trimmed to 34.59 mA), none rejected, trimmed currents 33.70 to 34.59 mA.
+       of the production procedure (``make trim-samples``, 2026-12-23 at 48f32b1, every drawn block
+       extracted, on the computed feeds): sigma 5.9 % at tt, 5.3 % at ss_cold and 6.4 % at ff_cold,
+       no sample of 600 pinned (codes 4 to 26), none rejected, trimmed currents 33.73 to 34.33 mA.
    * - R6
      - No unit size meets the gain, power and current budgets together.
      - medium

@@ -52,9 +52,9 @@ WINDOW = [("s21_db", 7.0, 1.0, "min"), ("s11_db", -7.5, 3.0, "max"), ("k_min", 1
 HEIGHT_UM = 9.77
 PERMITTIVITY = 4.1
 
-# Output P1dB tracks the parallel load resistance at the unit's collector, because the units run
-# near class A and reach their current swing first. With --load-aim the search also holds that
-# resistance at 60 GHz, as 10 log10(R/aim) in margin units, so 1 dB of it weighs as 1 dB of S21.
+# With --load-aim the search also holds the parallel load resistance at the unit's collector at
+# 60 GHz, as 10 log10(R/aim) in margin units. A higher load did not raise P1dB at ss_cold, where
+# the compression comes from the input (design notes, P1dB margin), so the default leaves it out.
 FREQUENCY = 60e9
 EFFECTIVE_PERMITTIVITY = 3.2
 PORT_LOAD_OHM = 100.0

@@ -52,7 +52,7 @@ Extraction gives the units' feeds no inductance and their wiring no resistance, 
 
 The macro's MIM area is 33,863 um2 in 22 devices, the largest 7.35 pF (`python3 -m pa60.mim build/xschem/*.spice spice/pa60.spice spice/pa60_core.spice`). At the level nearest P1dB at tt, a run of 10 ns with the bias filter and the device temperatures held (`make p1db-hold`, before the retuning) gave the bench's DC power within 0.4 %. The units run at a PTAT current, so the trimmed current rises by about 17 % from -20 C to 85 C, by design. The sweep of the P1dB bench stops at 3 dB of compression, where the output still rises slowly, so Psat is a lower bound.
 
-The production trim (`pa60/trim.py`) reads the macro's current as the VDD current with EN high less that with EN low at the same code, so the baseband on the shared supply drops out, and searches the code from mid-scale in at most 6 such pairs (12 readings). In the sign-off run it trimmed every sample with 2 to 5 pairs, beside a 5.2 mA load that it is not told. In 200 fixed-seed mismatch samples at each of tt, ss_cold and ff_cold (`make trim-samples`, 2026-12-22 at commit 3540195, extracted, before the feeds were computed; it was not run again on this design) no part was rejected and none pinned at an end of the code range, the trimmed currents lie from 33.73 to 34.32 mA, and the codes span 2 to 24. 560 parts took 2 or 3 pairs, 40 took 4 or 5, and none needed all 6. The untrimmed sigma is 5.9 % at tt, 5.3 % at ss_cold and 6.6 % at ff_cold.
+The production trim (`pa60/trim.py`) reads the macro's current as the VDD current with EN high less that with EN low at the same code, so the baseband on the shared supply drops out, and searches the code from mid-scale in at most 6 such pairs (12 readings). In the sign-off run it trimmed every sample with 2 to 5 pairs, beside a 5.2 mA load that it is not told. In 200 fixed-seed mismatch samples at each of tt, ss_cold and ff_cold (`make trim-samples`, 2026-12-23 at commit 48f32b1, extracted, on the computed feeds) no part was rejected and none pinned at an end of the code range, the trimmed currents lie from 33.73 to 34.33 mA, and the codes span 4 to 26. 578 parts took 2 or 3 pairs, 20 took 4 or 5, and 2 needed all 6. The untrimmed sigma is 5.9 % at tt, 5.3 % at ss_cold and 6.4 % at ff_cold. `python3 -m pa60.trim_records` prints these figures from the run, and `make trim-samples` ends with it.
 
 The behavioural model (`pa60/model.py`) gives gain, AM-AM (a Rapp law), AM-PM and the AM that the supply puts on the carrier, with every parameter fitted by the bench `model` from short runs of the transistors at the same corner. Its P1dB lies 0.12 dB above the transistors' at tt, and from 0.11 dB below to 0.12 dB above at the other corners. A 10 mV ripple at 10 MHz on VDD puts sidebands at about -54 dBc on a carrier at P1dB, and these come from the collectors, because the gain hardly follows the base bias.
 
@@ -100,7 +100,7 @@ make typical
 make check
 ```
 
-The tools needed are ngspice (45), xschem, Magic, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off. Every drawn block's configuration ends with `SIGNOFF PASS`. `signoff/pa60.toml` meets every locked row, the model's goal and both planted circuit faults (a buffer decoupling returned to VSS, caught by the supply rejection row, and an output line entered at 5.115 ohm instead of 51.15 ohm, caught by the model's P1dB row), and ends with `SIGNOFF OPEN`, because three project margins stand in `signoff/pending`. That list, which CI prints, holds four rows: the feeds, which nothing extracts ('tool:', with `make feeds` standing in); the S21 of 8 dB (7.76 dB at ss_hot) and K of 1.1 (1.0998 at ff_cold) aimed at on the computed feeds, each with its three recorded attempts; and the P1dB of +9.5 dBm (+8.97 dBm at ss_cold), on which no attempt has been made yet.
+The tools needed are ngspice (45), xschem, Magic, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off. Every drawn block's configuration ends with `SIGNOFF PASS`. `signoff/pa60.toml` meets every locked row, the model's goal and both planted circuit faults (a buffer decoupling returned to VSS, caught by the supply rejection row, and an output line entered at 5.115 ohm instead of 51.15 ohm, caught by the model's P1dB row), and ends with `SIGNOFF OPEN`, because three project margins stand in `signoff/pending`. That list, which CI prints, holds four rows: the feeds, which nothing extracts ('tool:', with `make feeds` standing in); the S21 of 8 dB (7.76 dB at ss_hot) and K of 1.1 (1.0998 at ff_cold) aimed at on the computed feeds, each with its three recorded attempts; and the P1dB of +9.5 dBm (+8.97 dBm at ss_cold), also with three attempts: the compression at ss_cold comes from the base-emitter junction, and the emitter feedback that linearises it takes the S21 that the 7 dB rows need (design notes, P1dB margin).
 
 Longer runs are make targets outside CI: `make tune` (the lines retuned over the corners, the crossings and the feed window, printing the values it chose and the margins at each corner), `make feed-sweep` (S21 and K against each feed, and its plot), `make review-cases` (the design review's failing cases), `make trim-samples` (200 mismatch samples of the trim a corner), `make crossings` (each block's shortest bench at the crossings of the specified ranges), `make p1db-hold` (the level nearest P1dB held for 10 ns), `make psrr-paths` (supply rejection path by path), `make unit-nx` (unit MSG against its size), `make model-compression`, `make model-supply` and `make model-ripple` (the model's AM-AM and AM-PM, gain and Psat over the supply range, and the sidebands of a supply ripple, fitted anew at the five corners), `make curves` (the datasheet's plots from the last sign-off run) and `make layout-plots` (a picture of each drawn block's layout in `doc/`).
 
