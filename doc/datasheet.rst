@@ -185,13 +185,12 @@ the worst of the five corners unless the condition says otherwise. The runs are 
      - commit 1ae66ad, 2026-12-23
    * - E
      - ``make crossings``, benches ``sparam``, ``loop``, ``dac`` and ``bias`` at four corners
-       outside the specified set; ``loop`` at ff with wcs passives rerun after its start was mended
-       (design notes, Mismatch samples at ff with wcs passives)
-     - commit f451d49, 2026-12-23
+       outside the specified set
+     - commit 6e67286, 2026-12-23
 
-The five runs simulate the same circuit. Between f451d49 and 1ae66ad the commits change the
-model's fit, the P1dB code's probes, the benches' starting points, the tuner and the documents,
-and no netlist or layout.
+The five runs simulate the same circuit. Between 30395e8 and 6e67286 the commits change the
+tuner, the feed check, the unit's own bench, a summary script and the documents, and no netlist
+or layout of the macro.
 
 RF at 60 GHz, 50 ohm ports, bias running at mid-scale code 16, not trimmed:
 
