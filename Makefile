@@ -17,7 +17,7 @@ XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all netlist layout feeds layout-plots curves test typical check signoff review-cases trim-samples psrr-paths crossings p1db-hold \
-	unit-nx model-compression model-supply model-ripple tune feed-sweep clean
+	unit-nx model-compression model-supply model-ripple tune feed-sweep p1db-free clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -160,6 +160,11 @@ feed-sweep: netlist layout
 # outside CI: the level nearest P1dB held for 10 ns, DC power against the sweep's
 p1db-hold: netlist layout
 	signoff sim signoff/pa60.toml p1db_hold --corner tt --out build/p1db_hold
+
+# outside CI: the level nearest P1dB left free for 100 ns from the state that the sweep accepted;
+# it fails if the filter or the die temperature moves past the sweep's tolerance
+p1db-free: netlist layout
+	signoff sim signoff/pa60.toml p1db_free --corner tt --out build/p1db_free
 
 unit-nx: netlist
 	signoff sim signoff/pa60.toml unit_nx --corner ss_hot

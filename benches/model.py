@@ -141,7 +141,7 @@ def main():
                                    levels[FIT_DBM[1]].x, hold=True, supply_offset=offset)
     for label, offset in (("bp", SAT_BASE_STEP_V), ("bm", -SAT_BASE_STEP_V)):
         _, held[label] = run_level(settings, circuit, folder, f"saturation_{label}", measure.emf_for(FIT_DBM[1]),
-                                   levels[FIT_DBM[1]].x + [offset, 0.0], hold=True)
+                                   levels[FIT_DBM[1]].x + [offset, 0.0, 0.0], hold=True)
     output_per_v = (math.log(10) / 20 * (held["p"]["pout_dbm"] - held["m"]["pout_dbm"])
                     / (held["p"]["vdd_v"] - held["m"]["vdd_v"]))
     output_per_base_v = math.log(10) / 20 * (held["bp"]["pout_dbm"] - held["bm"]["pout_dbm"]) / (2 * SAT_BASE_STEP_V)

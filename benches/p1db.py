@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pa60 import measure, spice, steady  # noqa: E402
-from pa60.drive import Circuit, quiescent, run_level, settle  # noqa: E402
+from pa60.drive import TOLERANCE, Circuit, quiescent, run_level, settle  # noqa: E402
 
 # coarse below compression, then 1 dB steps until the gain has fallen 3 dB
 FIRST_LEVELS = [-20.0, -10.0, -4.0, -1.0]
@@ -38,6 +38,7 @@ def levels():
 
 def main(arguments):
     hold_ns = float(arguments[arguments.index("--hold-ns") + 1]) if "--hold-ns" in arguments else None
+    free_ns = float(arguments[arguments.index("--free-ns") + 1]) if "--free-ns" in arguments else None
     started = clock.process_time()
     settings = spice.environment()
     folder = Path(settings["dir"])
@@ -63,7 +64,8 @@ def main(arguments):
         sweep.append((pin, figures, result))
         print(f"level {index}: pin {pin:+.1f} dBm, pout {figures['pout_dbm']:+.2f} dBm, gain {gain:.2f} dB, "
               f"runs {result.runs}, filter {state[0]:.4f} V, rise {state[1]:.2f} K, "
-              f"last steps {result.step[0] * 1e3:.3f} mV {result.step[1]:.3f} K"
+              f"supply extra {state[2] * 1e3:.2f} mA, "
+              f"last steps {result.step[0] * 1e3:.3f} mV {result.step[1]:.3f} K {result.step[2] * 1e3:.3f} mA"
               + ("" if result.converged else ", not converged"))
         if len(sweep) >= 3 and sweep[0][1]["pout_dbm"] - sweep[0][0] - gain >= STOP_COMPRESSION_DB:
             break
@@ -91,11 +93,14 @@ def main(arguments):
         emf = measure.emf_for(level)
         runs = itertools.count(1)
 
-        def drift_long(x):
-            return run_level(settings, circuit, folder, f"stability_{label}_run{next(runs)}", emf, x,
-                             STABILITY_RUN_NS, STABILITY_FIT_FROM)
+        # The supply network stays at its solved state: its own mode rings within a few
+        # nanoseconds, far faster than the loop of the filter and the die temperature.
+        def drift_long(x, supply=result.x[2]):
+            drift, record = run_level(settings, circuit, folder, f"stability_{label}_run{next(runs)}", emf,
+                                      np.append(x, supply), STABILITY_RUN_NS, STABILITY_FIT_FROM)
+            return drift[:2], record
 
-        jacobian_long, _, _ = steady.finite_difference(drift_long, result.x, STABILITY_DELTAS)
+        jacobian_long, _, _ = steady.finite_difference(drift_long, result.x[:2], STABILITY_DELTAS)
         eigenvalues, taus[label] = steady.stability(jacobian_long)
         for number, value in enumerate(sorted(eigenvalues, key=lambda e: -e.real)):
             print(f"eigenvalue_{label}_{number}_per_us = {value.real * 1e-6:.4f}")
@@ -118,6 +123,8 @@ def main(arguments):
     print(f"residual_buffer_mv_per_us = {at_p1db.record['residual_buffer_v_per_s'] * 1e3 * 1e-6:.4f}")
     print(f"step_filter_mv = {at_p1db.step[0] * 1e3:.4f}")
     print(f"step_rise_k = {at_p1db.step[1]:.4f}")
+    print(f"supply_extra_ma = {at_p1db.x[2] * 1e3:.3f}")
+    print(f"vdd_pin_v = {at_p1db.record['vdd_v']:.4f}")
     print(f"levels = {len(sweep)}")
     print(f"unconverged_levels = {sum(not result.converged for _, _, result in sweep)}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -135,6 +142,23 @@ def main(arguments):
         print(f"pdc_hold_error_pct = {100 * (figures['pdc_w'] / held['supply_w'] - 1):.3f}")
         print(f"residual_hold_supply_mv_per_us = {held['residual_supply_v_per_s'] * 1e3 * 1e-6:.4f}")
         print(f"residual_hold_buffer_mv_per_us = {held['residual_buffer_v_per_s'] * 1e3 * 1e-6:.4f}")
+
+    # outside CI: the level nearest P1dB left free for a long run from the state the sweep accepted
+    if free_ns is not None:
+        level, figures, result = sweep[nearest]
+        _, free = run_level(settings, circuit, folder, "free", measure.emf_for(level), result.x,
+                            free_ns, free_ns * 1e-9 / 2)
+        changes = [free["filter_late_v"] - result.x[0], free["rise_late_k"] - result.x[1]]
+        print(f"free_ns = {free_ns:g}")
+        print(f"free_filter_change_mv = {changes[0] * 1e3:.4f}")
+        print(f"free_rise_change_k = {changes[1]:.4f}")
+        print(f"free_pout_change_db = {free['pout_dbm'] - figures['pout_dbm']:.4f}")
+        print(f"free_vdd_change_mv = {(free['vdd_v'] - figures['vdd_v']) * 1e3:.3f}")
+        print(f"pdc_level_mw = {1e3 * figures['pdc_w']:.3f}")
+        print(f"pdc_free_supply_mw = {1e3 * free['supply_w']:.3f}")
+        print(f"pdc_free_error_pct = {100 * (figures['pdc_w'] / free['supply_w'] - 1):.3f}")
+        if not all(abs(change) <= tolerance for change, tolerance in zip(changes, TOLERANCE[:2])):
+            raise steady.SteadyStateError("the accepted state drifted past the sweep's tolerance in the free run")
     return 0
 
 

@@ -566,8 +566,8 @@ the share w carries. Each sideband of a sinusoidal ripple of peak v lies at
 
 The bench ``model`` fits every parameter at its corner from short runs of the transistors through
 the same netlists as every other bench, and writes them with their sources to ``model.json`` in its
-run folder. The drive levels are 0.5 ns transients at 60 GHz with the bias filter voltage and the
-die temperature in steady state, as in the P1dB sweep.
+run folder. The drive levels are 0.5 ns transients at 60 GHz with the bias filter voltage, the
+die temperature and the supply network in steady state, as in the P1dB sweep.
 
 .. list-table::
    :header-rows: 1

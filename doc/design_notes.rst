@@ -658,10 +658,46 @@ and K a run of the sparam decks in the search.
 
 The emitter feed that raises P1dB at ss_cold by the missing 0.54 dB costs about 0.6 dB of S21
 at ss_hot. With S21 at 7.76 dB, and 7.43 dB in the feed window, that pushes the window below its
-7 dB row. So the landed lines, with 0.72 pH in the emitter, stay, and
-``signoff/pending`` keeps ``p1db_margin`` with these three attempts. A drawn emitter inductance
-would need the unit's gain to rise first, and the feeds' resistance (see above) is where that gain
-goes.
+7 dB row. So the landed lines, with 0.72 pH in the emitter, stay. A drawn emitter inductance would need
+the unit's gain to rise first, and the feeds' resistance (see above) is where that gain goes.
+
+Every sweep above started its supply network from the undriven state, which took 0.65 dB of P1dB
+at tt and 0.82 dB at ss_cold (next section). With the supply state solved, the landed design gives
++9.79 dBm at ss_cold and +9.83 dBm at ss_hot, so the aim is met without a change to the circuit,
+and ``p1db_margin`` left ``signoff/pending``. The attempts compare designs on the same bench, so
+their differences stand.
+
+P1dB sweep on a sagging supply
+------------------------------
+Each level of the P1dB sweep is a 0.5 ns run from the slow states that the secant iteration
+proposes, and the runs started the supply network (the bench's 0.1 ohm and 1 nH against the
+decap) from its undriven operating point. The drive raises the supply current at once, the 1 nH
+holds its old current, and the decap sags through the whole run: near P1dB at tt the VDD pin read
+1.167 V where the driven supply settles to 1.196 V. The sweep therefore found the steady state of a
+sagging supply, and in a 100 ns run from the state it accepted the filter node and the die
+temperature still drifted.
+
+The supply network now has a state of its own, solved with the other two. A sink at the VDD pin
+draws the extra current of the driven state in the run's operating point, so the 1 nH starts at
+the driven current and the pin at its driven DC level, and it hands that current to the units over
+the first cycle. The third state is that extra current, its residual the slope of the VDD pin, and
+its tolerance 0.1 mA (about 0.6 mV on the pin within a run). The stability check keeps the supply
+at its solved state and differences the filter and the temperature only, because the supply
+network rings within a few nanoseconds. Bench ``p1db`` at 6e67286 plus this change (``signoff sim``,
+extracted), against the clean-clone CI run at 30395e8:
+
+=========  ==============  ==============  ============  ==============  ===========
+corner     P1dB before     P1dB now        VDD pin now   slowest tau     CPU
+=========  ==============  ==============  ============  ==============  ===========
+tt         +10.34 dBm      +10.99 dBm      1.193 V       53.9 ns         369 s
+ss_cold    +8.97 dBm       +9.79 dBm       1.134 V       58.8 ns         342 s
+ss_hot     +9.51 dBm       +9.83 dBm       1.134 V       46.2 ns         261 s
+=========  ==============  ==============  ============  ==============  ===========
+
+At tt the DC power at P1dB from the device currents (52.4 mW) now lies within 1.5 % of the
+supply's own reading in the same run (53.2 mW). ``make p1db-free`` leaves the level nearest P1dB
+free for 100 ns at tt from the state the sweep accepted, and fails if the filter or the
+temperature moves past the sweep's tolerance (0.5 mV, 0.25 K): FREE_RESULT.
 
 Mismatch samples at ff with wcs passives
 ----------------------------------------

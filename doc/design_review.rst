@@ -160,7 +160,8 @@ feeds were computed, and its lines have since been retuned.
        temperatures pinned: the DC power from the device currents at that level, 47.84 mW, is
        within 0.39 % of the supply's own 48.03 mW at the end of the 10 ns, while the supply
        reading of the 0.5 ns run (50.14 mW) is 4.7 % high. The supply and buffer residuals fall
-       to -0.9 and 7.6 mV/us.
+       to -0.9 and 7.6 mV/us. The supply network is now a solved state of its own, started at its
+       driven DC level in every run (design notes, P1dB sweep on a sagging supply).
    * - R13
      - The gain budget did not hold: 7.55 dB of S21 at ss_hot on the schematic left nothing for
        layout.

@@ -14,11 +14,13 @@ FIT_FROM = 0.2e-9
 CYCLES = 15
 CODE = 16
 
-# steady state of a level: 0.5 mV on the base bias is 2 % of collector current, well inside
-# 0.1 dB of P1dB
-TOLERANCE = [0.5e-3, 0.25]
-MAX_STEP = [50e-3, 30.0]
-DELTAS = [2e-3, 1.0]
+# Slow states of a level: the bias filter voltage, the device temperature rise, and the current
+# that the supply network carries beyond the run's own operating point. 0.5 mV on the base bias
+# is 2 % of collector current, well inside 0.1 dB of P1dB, and 0.1 mA of supply current moves the
+# VDD pin by about 0.6 mV in a run.
+TOLERANCE = [0.5e-3, 0.25, 0.1e-3]
+MAX_STEP = [50e-3, 30.0, 10e-3]
+DELTAS = [2e-3, 1.0, 1e-3]
 
 
 class Circuit:
@@ -50,7 +52,7 @@ def run_level(settings, circuit, folder, name, emf, state, run_ns=RUN_NS, fit_fr
     DC power and base current come from the devices' own currents (the collector and base feeds),
     because the supply network and the buffer output are still settling within the run.
     """
-    v_filter, rise = state
+    v_filter, rise, supply_extra = state
     ic = " ".join([f"v({node})={v_filter:.6f}" for node in circuit.filter_nodes]
                   + [f"v({node})={rise:.4f}" for node in circuit.thermal])
     vectors = ["v(rfout)", "i(vsupply)", "v(xpa.xcore.bf_a)", "v(xpa.xcore.bf_b)", "v(xpa.vbias)",
@@ -66,9 +68,16 @@ def run_level(settings, circuit, folder, name, emf, state, run_ns=RUN_NS, fit_fr
     vdd = settings["vdd"] + supply_offset
     supply = "{vdd}" if supply_offset == 0 else f"{{vdd{supply_offset:+.6g}}}"
 
+    # The drive raises the supply current at once, but the bench's 1 nH holds its operating-point
+    # current, so from the undriven state the decap would sag through every short run. This sink
+    # draws the extra current in the operating point, so that the supply network starts in its
+    # driven DC state, and hands it to the units over the first cycle.
+    supply_start = f"bsupply_start vdd 0 i={supply_extra:.6g}*max(0, 1 - time*{F0:g})"
+
     def body(start):
         return "\n".join([
             bench.pins(CODE, f"vsignal src 0 sin(0 {emf:.6g} {F0:g})", start, supply),
+            supply_start,
             *holds,
             f".ic {ic}",
             ".options method=gear reltol=1e-4 maxord=2",
@@ -87,7 +96,8 @@ def run_level(settings, circuit, folder, name, emf, state, run_ns=RUN_NS, fit_fr
     t = data["time"]
     filter_mean = (data["v(xpa.xcore.bf_a)"] + data["v(xpa.xcore.bf_b)"]) / 2
     rise_mean = np.mean([data[f"v({node})"] for node in circuit.thermal], axis=0)
-    drift = [measure.slope(t, filter_mean, F0, fit_from), measure.slope(t, rise_mean, F0, fit_from)]
+    drift = [measure.slope(t, filter_mean, F0, fit_from), measure.slope(t, rise_mean, F0, fit_from),
+             measure.slope(t, data["v(vdd)"], F0, fit_from)]
     # the feed inductors run from the unit's pin outwards, so collector current reads negative
     collectors = -sum(measure.late_mean(t, data[f"i(l.xpa.xcore.xlc_{unit}.lmain)"], F0, CYCLES) for unit in "ab")
     output = measure.tone(t, data["v(rfout)"], F0, CYCLES)
@@ -99,6 +109,8 @@ def run_level(settings, circuit, folder, name, emf, state, run_ns=RUN_NS, fit_fr
         "pdc_w": vdd * (collectors + settings["rest_a"]),
         "supply_w": -vdd * measure.late_mean(t, data["i(vsupply)"], F0, CYCLES),
         "vdd_v": measure.late_mean(t, data["v(vdd)"], F0, CYCLES),
+        "filter_late_v": measure.late_mean(t, filter_mean, F0, CYCLES),
+        "rise_late_k": measure.late_mean(t, rise_mean, F0, CYCLES),
         "residual_supply_v_per_s": measure.slope(t, data["v(vdd)"], F0, fit_from),
         "residual_buffer_v_per_s": measure.slope(t, data["v(xpa.vbias)"], F0, fit_from),
         "vce_peak_v": measure.largest_peak(t, [data[f"v(xpa.xcore.c_{unit})"] - data[f"v(xpa.xcore.e_{unit})"]
@@ -109,7 +121,8 @@ def run_level(settings, circuit, folder, name, emf, state, run_ns=RUN_NS, fit_fr
 
 
 def quiescent(settings, circuit, folder):
-    """Filter voltage and device temperature rise at the operating point, with no drive.
+    """Filter voltage and device temperature rise at the operating point, with no drive, and no
+    extra supply current.
 
     It also sets settings["rest_a"], the supply current beside the two collectors (bias chain and
     leakage), which DC power under drive adds to the collectors' own currents.
@@ -126,7 +139,7 @@ def quiescent(settings, circuit, folder):
         raise spice.SimulationError(f"bias chain current {settings['rest_a']:.4g} A is out of range")
     filter_v = np.mean([found[f"v({node})"] for node in circuit.filter_nodes])
     rise = np.mean([found[f"v({node})"] for node in circuit.thermal])
-    return np.array([filter_v, rise])
+    return np.array([filter_v, rise, 0.0])
 
 
 def settle(settings, circuit, folder, name, pin_dbm, guess, jacobian, max_runs):
