@@ -701,3 +701,116 @@ the model's Rapp fit tried smoothness values up to 20, and deep in saturation th
 output that saturation takes rounded to 1, so the log of its complement failed (math domain
 error) and the row gave no value at four corners. ``compression_db`` now takes the same law,
 10/p log10(1 + u^(2p)), in log space, and the fault is caught again (clean-clone run at 30395e8).
+
+DC paths of the replica
+-----------------------
+The replica carries the DAC's whole output, 1.98 mA at code 16 and 2.94 mA at code 31 and 85 C
+(``signoff sim signoff/replica.toml bias_replica --corner ff_hot``, extracted, 2026-12-23, where
+the bench's full-scale source stands for code 31). An operating point of the ``bias`` bench's
+ff_hot deck with the real DAC set to code 31 gives 2.936 mA. RF drive does not reach the replica node. As first drawn, both
+collectors met in one Via1 cut beside the column, and the kit cell's 0.24 um collector bar was
+extended in Metal1 to reach it, so the whole current ran along 0.24 um of Metal1 (ratio 8.2) and
+through one cut (7.3). The 0.4 um Metal2 column (3.7) and the 1 um emitter stub (1.47) were over
+their limits as well.
+
+The collector bars are now covered by a Metal1 strap 2.6 um tall with a Via1 array of 20 cuts
+over each device, and a Metal2 strap 2.65 um tall takes both collectors to the column. Pin rep
+covers the column's foot, so the DAC's current enters the strap there and the column above it
+carries only the base current. The emitter strap runs into a 3 um Metal2 leg, which drops into a
+Metal1 pad through a field of 78 Via1 cuts (see the next section for why the return is drawn this
+way). The currents below are those of code 31 at ff_hot from the replica bench. Each device takes
+half, and the base current is about 4 uA (14.9 mV across RB).
+
+===================================================  ========  ==============  ========  =====
+Path                                                 Current   Width or cuts   Limit     Ratio
+===================================================  ========  ==============  ========  =====
+collector Metal1, contacts up to the Via1 rows       1.47 mA   1.85 um         1.85 mA   0.79
+collector Via1 over each device                      1.47 mA   20 cuts         8 mA      0.18
+collector strap in Metal2, between the devices       1.47 mA   2.65 um         5.3 mA    0.28
+collector strap in Metal2, into pin rep              2.94 mA   2.65 um         5.3 mA    0.55
+emitter Via1 in the npn13G2 cell                     1.47 mA   8 cuts          3.2 mA    0.46
+emitter strap in Metal2, each device to the leg      1.47 mA   1.555 um        3.1 mA    0.47
+emitter leg in Metal2                                2.94 mA   3 um            6 mA      0.49
+Via1 field into the Metal1 pad                       2.94 mA   78 cuts         31 mA     0.09
+Metal1 pad, from the field into pin vss              2.94 mA   5 um            5 mA      0.59
+base strap, column and RB leads                      4 uA      0.24 um         0.36 mA   0.01
+===================================================  ========  ==============  ========  =====
+
+The collector Metal1 row takes the whole device current across the 1.85 um length of the kit
+cell's collector bar, although the lowest row of cuts sits over the contacts and takes its share
+straight up. The bar itself no longer carries current along its length. The substrate tap under
+pin vss carries no DC.
+
+DC paths of the replica filter
+------------------------------
+The replica filter has no DC path of its own. What enters its input is the leakage of the buffer's
+input gate and of the MIM, 0.76 nA at code 31 and ff_hot (14 uV across the 20 kohm rppd), from an
+operating point of the ``bias`` bench's ff_hot deck run with the code set to 31 (2026-12-23,
+extracted). The table lists the paths at that figure. Charging the 5 pF at power-up is a transient
+and is not counted.
+
+=============================================  ========  ==============  ========  =======
+Path                                           Current   Width or cuts   Limit     Ratio
+=============================================  ========  ==============  ========  =======
+input pad and lead in Metal2                   0.76 nA   0.36 um         0.72 mA   <1e-5
+Via2, Via3, Via4 and TopVia1 up to TopMetal1   0.76 nA   1 cut each      0.4 mA    <1e-5
+TopMetal1 across to the top plate              0.76 nA   4 um            60 mA     <1e-7
+bottom plate and tap stack to vss              0.76 nA   34 cuts a via   13.6 mA   <1e-7
+=============================================  ========  ==============  ========  =======
+
+Emitter wiring of the unit and the replica
+------------------------------------------
+The units copy the replica's base-emitter voltage, so any drop in a unit's emitter wiring that the
+replica does not repeat at its own current moves the unit current. At 27 C a bare junction moves by
+1 % for every 0.26 mV, and we match the two drops to well inside that. Extraction gives npn13G2
+wiring no resistance, so both were worked out from the drawn metal with the sheet and cut
+resistances that the kit's layer stack file (``sg13g2_typ.itf``) and Magic's extraction file agree
+on: 110 mohm/sq for Metal1, 88 mohm/sq for Metal2 and 9 ohm a Via1 cut.
+
+For the unit we take ``re_dc_mohm`` from ``make feeds``, 123 mohm from the devices through the
+unit's Metal1 plane into the test cell's ground sheet out to its reference planes. About 70 mohm of
+it is the kit cell's own emitter Via1 (128 cuts a unit), 14 mohm the eight Via1 fields into the
+plane (624 cuts), and the remaining 38 mohm the Metal2 straps, the plane and the sheet. The split
+takes every cut of a group at an equal share.
+
+For the replica the path runs from its 16 emitter cuts in the kit cells (0.5625 ohm) along the
+Metal2 strap and leg, through the 78-cut Via1 field and across the Metal1 pad to the near edge of
+pin vss. A finite-difference solve of these layers on a 0.05 um grid, run outside the project's
+scripts, gives 1.005 ohm. By hand, the strap (2.5 um of 1.555 um a device, both in parallel) and
+the 3 um leg out to the field's top give 0.071 and 0.150 ohm, which leaves 0.221 ohm to the field
+and the pad, where the current crosses 6.2 um of Metal2 and Metal1 as well as the 78 cuts
+(0.115 ohm in parallel). As first drawn, to the point label of pin vss on its 1 um stub, the replica had
+0.845 ohm.
+
+The currents come from an operating point of the ``bias`` bench's tt deck at code 16, with the
+replica's current and each unit's emitter drop across its ``xle`` feed printed (2026-12-23,
+extracted). The units take 16.19 mA each and the replica 1.982 mA, a ratio of 8.17, and at code 31
+and ff_hot the same deck gives 24.10 mA and 2.936 mA (8.21). The replica therefore matches the
+unit when its return is 8.17 x 123 mohm, 1.005 ohm, and the leg's length was set to that.
+
+================================  ==========  ==========  ==========  ==========  =============
+Point                             Unit drop   Replica R   Rep. drop   Difference  Mirror error
+================================  ==========  ==========  ==========  ==========  =============
+tt, code 16, as first drawn       1.992 mV    0.845 ohm   1.675 mV    0.32 mV     1.2 %
+tt, code 16, redrawn              1.992 mV    1.005 ohm   1.992 mV    <0.01 mV    <0.05 %
+ff_hot, code 31, redrawn          2.964 mV    1.005 ohm   2.951 mV    0.01 mV     0.05 %
+max sheet and cut R, redrawn      3.79 mV     1.890 ohm   3.746 mV    0.04 mV     0.2 %
+min sheet and cut R, redrawn      1.26 mV     0.648 ohm   1.284 mV    -0.03 mV    -0.1 %
+================================  ==========  ==========  ==========  ==========  =============
+
+The mirror errors use the bare junction's 0.26 mV a percent and are upper bounds. In the same deck,
+1.06 ohm added under the replica raised the unit current by 2.90 % for 2.10 mV, so the macro's own
+sensitivity is nearer 0.72 mV a percent. The last two rows take the minimum and maximum styles of
+Magic's extraction file (85 and 135 mohm/sq for Metal1, 73 and 103 mohm/sq for Metal2, 5 and 20 ohm
+a Via1 cut). A return drawn in metal alone would track the unit's metal but not its Via1 fields,
+and at 20 ohm a cut the first drawing fell 0.66 mV short. That is why the replica drops through a
+Via1 field of the unit's cut count scaled by the current ratio, 78 against 624 / 8.17.
+
+We drew the return in metal rather than adding a device, such as an rsil resistor, that the
+schematic would also carry. The unit's emitter resistance is metal and Via1, and only the same
+layers follow it over process and temperature. An rsil of 1 ohm would be mostly its end
+resistance, with a spread and temperature coefficient of its own. The cost is that the simulation
+does not see the return. The macro's SPICE carries the unit's 123 mohm as ``rdc`` of the ``xle``
+feeds, while the extracted replica has none, so the simulated unit current sits about 2.8 % below
+the drawn one at tt. The replica's pin vss must join the macro's ground sheet directly, because
+every 10 mohm between the pin and the sheet adds 0.03 mV, about 0.1 % of unit current.
