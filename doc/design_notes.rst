@@ -845,8 +845,10 @@ Via1 field of the unit's cut count scaled by the current ratio, 78 against 624 /
 We drew the return in metal rather than adding a device, such as an rsil resistor, that the
 schematic would also carry. The unit's emitter resistance is metal and Via1, and only the same
 layers follow it over process and temperature. An rsil of 1 ohm would be mostly its end
-resistance, with a spread and temperature coefficient of its own. The cost is that the simulation
-does not see the return. The macro's SPICE carries the unit's 123 mohm as ``rdc`` of the ``xle``
-feeds, while the extracted replica has none, so the simulated unit current sits about 2.8 % below
-the drawn one at tt. The replica's pin vss must join the macro's ground sheet directly, because
+resistance, with a spread and temperature coefficient of its own. Extraction sees neither return,
+so the macro's SPICE carries both: the unit's 123 mohm as ``rdc`` of the ``xle`` feeds, and the
+replica's 1.005 ohm as ``rrep_return`` in ``spice/pa60.spice``. Without the second, the simulated
+unit current sat about 2.8 % below the drawn one at tt. The block benches of the DAC, the replica
+and the buffer loop instantiate the replica alone and leave its return out (about 3 mV on the
+replica node at full scale). The replica's pin vss must join the macro's ground sheet directly, because
 every 10 mohm between the pin and the sheet adds 0.03 mV, about 0.1 % of unit current.
