@@ -25,7 +25,8 @@ rtrim2 t2 trim2 1k
 rtrim3 t3 trim3 1k
 rtrim4 t4 trim4 1k
 
-xdac out ibuf iref en trim4 trim3 trim2 trim1 trim0 vdd 0 trim_dac
+xdac out ibuf iref_pin en trim4 trim3 trim2 trim1 trim0 vdd 0 trim_dac
+vref iref_pin iref 0
 vmeas out rep 0
 xrep rep 0 bias_replica
 xfilter rep filtered 0 replica_filter
@@ -65,6 +66,15 @@ let lsb_ua = 1e6*lsb
 let code0 = 1e3*iout[0]
 let code31 = 1e3*iout[31]
 let loss = 100*(iout31more - iout31)/iout31more
+
+* supply, reference and buffer currents at code 31, and the current gain there
+let isupply = -i(vsupply)
+let iref = i(vref)
+let ibranch = i(vibuf)
+let ivdd31 = 1e3*isupply[62]
+let iref31 = 1e6*iref[62]
+let ibuf31 = 1e6*ibranch[62]
+let gain31 = iout31/iref[62]
 echo "iout_code0_ma = $&code0"
 echo "iout_code31_ma = $&code31"
 echo "lsb_ua = $&lsb_ua"
@@ -72,5 +82,9 @@ echo "dnl_max_lsb = $&dnl_max"
 echo "step_min_lsb = $&step_min"
 echo "step_max_lsb = $&step_max"
 echo "headroom_loss_pct = $&loss"
+echo "ivdd_code31_ma = $&ivdd31"
+echo "iref_ua = $&iref31"
+echo "ibuf_ua = $&ibuf31"
+echo "gain_code31 = $&gain31"
 .endc
 .end

@@ -701,3 +701,120 @@ the model's Rapp fit tried smoothness values up to 20, and deep in saturation th
 output that saturation takes rounded to 1, so the log of its complement failed (math domain
 error) and the row gave no value at four corners. ``compression_db`` now takes the same law,
 10/p log10(1 + u^(2p)), in log space, and the fault is caught again (clean-clone run at 30395e8).
+
+DAC reference moved into the array
+----------------------------------
+The reference diode (MRt and MRb) and the buffer bias (MBt and MBb), a third of a unit each, were
+drawn as two 8-finger strips under the channel, in a well of their own. Their outer fingers sat
+0.8 um from that well's edge, with no dummies, and their centroid lay about 212 um from the array's.
+A gradient or a well-proximity shift between them and the units is a gain error of the whole DAC,
+which the trim then pays for in codes.
+
+Both branches now sit inside the array's well, in the centre column of two rows added either side
+of the centre row: the reference below it and the buffer bias above. Each keeps its 8 fingers of
+16/1 um (one triode finger, then seven cascode fingers) and is centred in its slot between two
+seven-finger dummy strips 1 um away. The other six slots of both rows hold dummy units, and the
+rows end in the usual four-finger dummies. The two rows are a mirror pair about the centre row, so
+the fixed part and every binary group keep their centroid at the array's centre, and the
+reference's centroid is now 19.6 um (one row pitch) below it. Four Metal3 tracks of the centre
+column run from the channel up to the buffer row and replace the old Metal5 stubs: vdd, gline and
+ibuf over the middle of the slot, and vdd over the right-hand dummy, which no column track
+crosses. The block grows from 331.2 x 335.8 um to 331.2 x 379.2 um (111,200 to 125,600 um2).
+
+The branches keep a diffusion of 8 fingers against a unit's 24, so the stress from the diffusion's
+ends still differs between them, as it did before.
+
+Magic's extraction carries no well-proximity or gradient terms, so the DAC's simulated figures do
+not move. Before is the layout at 999c076 and after is this one, both extracted, with the DAC bench
+(``signoff sim signoff/trim_dac.toml trim_dac --corner tt,ff_hot`` before, ``signoff run
+signoff/trim_dac.toml`` after). The gain is the output current at code 31 over IREF.
+
+=========================  ==========  ==========
+Figure at tt               Before      After
+=========================  ==========  ==========
+DNL, worst step            0.0030 LSB  0.0030 LSB
+output at code 0           1.4723 mA   1.4723 mA
+output at code 31          2.4611 mA   2.4611 mA
+LSB                        31.90 uA    31.90 uA
+gain at code 31            230.01      230.01
+=========================  ==========  ==========
+
+The worst DNL over the five corners is 0.035 LSB at ss_hot in both (``signoff run
+signoff/trim_dac.toml`` at 999c076 and now). The trim codes of the 600 samples of ``make
+trim-samples`` (4 to 26, at 48f32b1) spread from random mismatch only, and the move does not change
+that in simulation, because every device keeps its size. In four samples at tt (``signoff sim signoff/pa60.toml trim --corner
+tt --samples 4``, extracted) the trim chose codes 22, 15, 11 and 14, and the trimmed current lay
+between 33.955 and 34.128 mA. With the new layout, pa60's bench ``dac`` at tt gives a DNL of
+0.0035 LSB and 2.4604 mA at code 31 (``signoff sim signoff/pa60.toml dac --corner tt``).
+
+DC paths of the trim DAC
+------------------------
+The worst case is code 31 at ff_hot. The DAC bench in ``signoff run signoff/trim_dac.toml`` prints
+the currents there (extracted): 2.940 mA at iout, 2.973 mA from vdd, 12.76 uA through the reference
+and 12.78 uA into the buffer bias. The DAC sees no RF drive. A unit then carries 38.2 uA, and every
+column holds 11 units, 0.42 mA. We take the whole current as entering and leaving at the bus ends,
+where the pins are. Cut counts are read from the written GDS.
+
+=========================================================  ========  =============  ========  =====
+Path                                                       Current   Width or cuts  Limit     Ratio
+=========================================================  ========  =============  ========  =====
+vdd bus in Metal4, at the pin end                          2.97 mA   2.4 um         4.8 mA    0.62
+iout bus in Metal4, at the pin end                         2.94 mA   2.4 um         4.8 mA    0.61
+Via3 of a column's vdd or iout track onto its bus          0.42 mA   6 cuts         2.4 mA    0.18
+vdd and iout tracks in Metal3, one column                  0.42 mA   0.4 um         0.8 mA    0.53
+Via2 of a unit's vdd or iout strap onto its track          38 uA     1 cut          0.4 mA    0.10
+vdd, mid and iout straps in Metal2, one unit               38 uA     2.0 um         4.0 mA    0.01
+Via1 of the inner triode source stripe onto its strap      25 uA     1 cut          0.4 mA    0.06
+inner triode source stripe in Metal1                       25 uA     0.24 um        0.36 mA   0.07
+contacts of the inner triode source stripe                 25 uA     45 cuts        13.5 mA   <0.01
+reference and buffer: tracks, buses, Via2 and Via3         12.8 uA   0.4 um, 1 cut  0.4 mA    0.03
+=========================================================  ========  =============  ========  =====
+
+The three triode fingers at a unit's VDD end share two source stripes, and the inner stripe feeds
+two of them, so it carries two thirds of the unit's current. The reference's current also runs
+through the gline and iref buses, the Metal5 stubs and single Via4 cuts of the enable switch, all
+at least 0.4 um or one cut. Before this change the vdd and iout buses were 0.4 um wide, 3.72 and
+3.68 times their 0.8 mA, and each column's track met its bus through one Via3 cut, 1.05 times its
+limit. The worst ratio was 3.72 before and is 0.62 now, both on the vdd bus.
+
+DC paths of the supply decap and the DC block
+---------------------------------------------
+The supply decap's only DC is the gate leakage of its 41 pF of NMOS: 9.31 uA at ff_hot, from an
+operating point of the extracted block at 1.26 V and 85 C (the deck of ``signoff sim
+signoff/rf_passives.toml supply_decap --corner ff_hot`` with an operating point in place of its AC
+analyses, run outside the benches). VDD and VSS each reach the block at one pin, so none of the
+supply's own current passes through it. Should the macro's top level ever feed VDD along the
+block's TopMetal1 bus, that bus would need a row for the macro's current. Each of the four rows
+takes a quarter of the leakage.
+
+=========================================================  ========  =============  ========  =====
+Path                                                       Current   Width or cuts  Limit     Ratio
+=========================================================  ========  =============  ========  =====
+VDD bus in TopMetal1                                       9.3 uA    4.0 um         60 mA     <0.01
+TopVia1 into a row's gate stack                            2.3 uA    4 cuts         5.6 mA    <0.01
+Via1 to Via4 of a row's gate stack                         2.3 uA    16 cuts each   6.4 mA    <0.01
+gate bar of a row in Metal1, doubled in Metal2             2.3 uA    0.96 um        0.96 mA   <0.01
+channel stripe in Metal2 to the mid bar                    2.3 uA    0.2 um         0.6 mA    <0.01
+mid bars and the feed to the damping resistor in Metal2    9.3 uA    1.8 um         3.6 mA    <0.01
+tie rails in Metal1                                        9.3 uA    0.8 um         0.8 mA    0.01
+spine in Metal1 to the VSS pin                             9.3 uA    2.0 um         2.0 mA    <0.01
+=========================================================  ========  =============  ========  =====
+
+The DC block carries no DC. An operating point of the extracted block at ff_hot with 1.26 V across
+a and b (run in the same way from the deck of bench ``dc_block``) gives exactly 0 A, because the
+kit's cap_rfcmim has no DC path, and its guard ring only ties the substrate. The RF current at the
+pins is AC and is not held against these DC limits.
+
+=========================================================  ========  =============  ========  =====
+Path                                                       Current   Width or cuts  Limit     Ratio
+=========================================================  ========  =============  ========  =====
+top plate feed in TopMetal1 to pin a                       0         5.0 um         75 mA     0
+TopVia2 onto the pad of pin a                              0         6 cuts         60 mA     0
+bottom plate feed in Metal5 to pin b                       0         5.0 um         10 mA     0
+TopVia1 of pin b                                           0         30 cuts        42 mA     0
+TopVia2 onto the pad of pin b                              0         6 cuts         60 mA     0
+guard ring strip in Metal1 at pin vss                      0         1.86 um        1.86 mA   0
+=========================================================  ========  =============  ========  =====
+
+Neither layout was changed, so both worst ratios are the same as before: 0.01 for the supply decap
+and 0 for the DC block.

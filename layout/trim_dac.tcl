@@ -12,18 +12,27 @@
 #   F 3 4 F 4 3 F
 #   4 F 3 F 3 F 4
 #   F 4 2 F 2 4 F
+#   b b b B b b b
 #   F F 1 0 1 F F
+#   b b b R b b b
 #   F 4 2 F 2 4 F
 #   4 F 3 F 3 F 4
 #   F 3 4 F 4 3 F
 #   F 4 F F F 4 F
 #   F F F F F F F
 #
+# The reference diode (R) and the buffer bias (B), a third of a unit each,
+# sit in the centre column of two extra rows either side of the centre
+# row, with a seven-finger dummy on each side and dummy units (b) across
+# the rest of their rows. The extra rows are a mirror pair, so every
+# group keeps its centroid.
+#
 # Wiring: Metal1 on the source and drain stripes, one Metal2 strap a net
 # across each strip, Metal3 tracks up each column, and Metal4 buses in a
-# channel under the array. The reference and buffer strips, the switches,
-# the EN logic, the boost and the gate-line MIM sit under the channel and
-# reach their buses with Metal5 stubs.
+# channel under the array. The centre column has four more tracks for the
+# two branches and their dummies. The switches, the EN logic, the boost
+# and the gate-line MIM sit under the channel and reach their buses with
+# Metal5 stubs.
 
 set map {
     "F F F F F F F"
@@ -55,16 +64,19 @@ set side_w [expr {$side_fingers * $gate_pitch + $region}]
 set buses {vdd iout gline gate0 gate1 gate2 gate3 gate4 mid_fix mid0 mid1 mid2 mid3 mid4
            ibuf iref en en_n vss det bst nor_mid
            trim0 trim1 trim2 trim3 trim4 trim0_n trim1_n trim2_n trim3_n trim4_n}
-set bus_top -2.0
-set bus_pitch 0.8
+# The vdd and iout buses carry the whole DAC current (about 3 mA at code
+# 31 and ff_hot), so they are 2.4 um wide against 0.4 um for the rest.
+set bus_top -1.8
+set bus_space 0.4
 set channel_left -56.0
 set channel_right [expr {2 * $side_w + 1.2 + 7 * $column_pitch}]
-set index 0
+set edge $bus_top
 foreach net $buses {
-    set bus_y($net) [expr {$bus_top - $index * $bus_pitch}]
-    incr index
+    set bus_half($net) [expr {$net in {vdd iout} ? 1.2 : 0.2}]
+    set bus_y($net) [expr {$edge - $bus_half($net)}]
+    set edge [expr {$edge - 2 * $bus_half($net) - $bus_space}]
 }
-set channel_bottom [expr {$bus_top - ($index - 1) * $bus_pitch - 0.6}]
+set channel_bottom [expr {$edge + $bus_space - 0.6}]
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -94,12 +106,12 @@ proc stub {net x y low} {
     square v4 $x $top 0.15
 }
 
-# a Metal3 column track down to its bus
+# a Metal3 column track down to its bus, with Via3 cuts over the bus's width
 proc track {net x top} {
-    global bus_y
-    set bottom $bus_y($net)
-    rect m3 [expr {$x - 0.2}] [expr {$bottom - 0.25}] [expr {$x + 0.2}] $top
-    square v3 $x $bottom 0.15
+    global bus_y bus_half
+    set reach [expr {$bus_half($net) - 0.05}]
+    rect m3 [expr {$x - 0.2}] [expr {$bus_y($net) - $reach - 0.1}] [expr {$x + 0.2}] $top
+    rect v3 [expr {$x - 0.15}] [expr {$bus_y($net) - $reach}] [expr {$x + 0.15}] [expr {$bus_y($net) + $reach}]
 }
 
 # PMOS strip: horizontal diffusion, vertical 16 um fingers, an ntap under
@@ -158,6 +170,15 @@ proc strip {x y nets gate} {
     return $windows
 }
 
+# the tracks that pass over a strip from left to right
+proc over {tracks left right} {
+    set found {}
+    foreach {net x} $tracks {
+        if {$x > $left && $x < $right} {lappend found $net $x}
+    }
+    return $found
+}
+
 # via2 from every strap of a strip onto the tracks that carry its net
 proc tap_tracks {windows tracks} {
     foreach window $windows {
@@ -208,8 +229,33 @@ for {set r 4} {$r <= $unit_fingers} {incr r} {
 }
 set dummy_nets [lrepeat [expr {$unit_fingers + 1}] vdd]
 set side_nets [lrepeat [expr {$side_fingers + 1}] vdd]
-set array_top [expr {13 * $row_pitch}]
 set first_column [expr {$side_w + 1.2}]
+
+# rows from the bottom
+set rows [list dummy]
+for {set line 10} {$line > 5} {incr line -1} {
+    lappend rows [lindex $map $line]
+}
+lappend rows reference [lindex $map 5] buffer
+for {set line 4} {$line >= 0} {incr line -1} {
+    lappend rows [lindex $map $line]
+}
+lappend rows dummy
+set row_count [llength $rows]
+set array_top [expr {$row_count * $row_pitch}]
+
+# reference and buffer branches, each centred in its slot between two
+# seven-finger dummies
+set centre_column 3
+set branch_fingers 8
+set branch_w [expr {$branch_fingers * $gate_pitch + $region}]
+set branch_dummy_fingers 7
+set branch_dummy_w [expr {$branch_dummy_fingers * $gate_pitch + $region}]
+set branch_gap [expr {($unit_w - $branch_w - 2 * $branch_dummy_w) / 2.0}]
+set branch_nets(reference) {vdd mid_ref gline mid_ref gline mid_ref gline mid_ref gline}
+set branch_nets(buffer) {vdd mid_buf ibuf mid_buf ibuf mid_buf ibuf mid_buf ibuf}
+set branch_dummy_nets [lrepeat [expr {$branch_dummy_fingers + 1}] vdd]
+set buffer_top [expr {([lsearch -exact $rows buffer] + 1) * $row_pitch}]
 
 for {set c 0} {$c < 7} {incr c} {
     set codes {}
@@ -235,13 +281,42 @@ for {set c 0} {$c < 7} {incr c} {
         incr i
     }
 
-    for {set row 0} {$row < 13} {incr row} {
+    # The centre column's extra tracks run up to the buffer row only: three
+    # over the middle of the slot where the branches sit, and vdd over the
+    # dummy right of them, which no column track reaches.
+    set local {}
+    if {$c == $centre_column} {
+        set middle [expr {$x0 + $unit_w / 2.0}]
+        set outer [expr {$x0 + $unit_w - $branch_dummy_w / 2.0}]
+        foreach net {vdd gline ibuf vdd} x [list [expr {$middle - 1.0}] $middle [expr {$middle + 1.0}] $outer] {
+            lappend local $net $x
+            track $net $x $buffer_top
+        }
+    }
+
+    for {set row 0} {$row < $row_count} {incr row} {
         set y [expr {$row * $row_pitch}]
-        if {$row == 0 || $row == 12} {
-            tap_tracks [strip $x0 $y $dummy_nets vdd] $tracks
+        set kind [lindex $rows $row]
+        set reach $tracks
+        if {$y < $buffer_top} {lappend reach {*}$local}
+        if {$kind in {reference buffer}} {
+            if {$c != $centre_column} {
+                tap_tracks [strip $x0 $y $dummy_nets vdd] $reach
+                continue
+            }
+            set x $x0
+            foreach nets [list $branch_dummy_nets $branch_nets($kind) $branch_dummy_nets] \
+                    gate {vdd gline vdd} width [list $branch_dummy_w $branch_w $branch_dummy_w] {
+                tap_tracks [strip $x $y $nets $gate] [over $reach $x [expr {$x + $width}]]
+                set x [expr {$x + $width + $branch_gap}]
+            }
             continue
         }
-        set code [lindex [lindex $map [expr {12 - $row - 1}]] $c]
+        if {$kind eq "dummy"} {
+            tap_tracks [strip $x0 $y $dummy_nets vdd] $reach
+            continue
+        }
+        set code [lindex $kind $c]
         if {$code eq "F"} {
             set mid mid_fix
             set gate gline
@@ -250,14 +325,14 @@ for {set c 0} {$c < 7} {incr c} {
             set gate gate$code
         }
         set nets [string map [list mid $mid] $unit_nets]
-        tap_tracks [strip $x0 $y $nets $gate] $tracks
+        tap_tracks [strip $x0 $y $nets $gate] $reach
     }
 }
 
 foreach x0 [list 0 [expr {$channel_right - $side_w}]] {
     set x [expr {$x0 + $side_w / 2.0}]
     track vdd $x $array_top
-    for {set row 0} {$row < 13} {incr row} {
+    for {set row 0} {$row < $row_count} {incr row} {
         tap_tracks [strip $x0 [expr {$row * $row_pitch}] $side_nets vdd] [list vdd $x]
     }
 }
@@ -266,28 +341,11 @@ rect nwell -0.8 0 [expr {$channel_right + 0.8}] $array_top
 # channel
 foreach net $buses {
     set y $bus_y($net)
-    rect m4 $channel_left [expr {$y - 0.2}] $channel_right [expr {$y + 0.2}]
+    rect m4 $channel_left [expr {$y - $bus_half($net)}] $channel_right [expr {$y + $bus_half($net)}]
 }
-
-# reference diode and buffer bias, one third of a unit each
-set strip_y [expr {$channel_bottom - 1.5 - $row_pitch}]
-set reference {vdd mid_ref gline mid_ref gline mid_ref gline mid_ref gline}
-set buffer {vdd mid_buf ibuf mid_buf ibuf mid_buf ibuf mid_buf ibuf}
-set x 0.0
-foreach nets [list $reference $buffer] {
-    set i 0
-    foreach window [strip $x $strip_y $nets gline] {
-        lassign $window net low
-        if {[string match mid* $net]} continue
-        stub $net [expr {$x + 1.0 + $i * 1.2}] [expr {$low + 0.15}] 2
-        incr i
-    }
-    set x [expr {$x + 8 * $gate_pitch + $region + 1.2}]
-}
-rect nwell -0.8 $strip_y [expr {$x - 0.4}] [expr {$strip_y + $row_pitch}]
 
 # switches, EN logic and boost: PMOS row over NMOS row, one x slot each
-set logic_left [expr {$x + 2.0}]
+set logic_left 2.0
 set pmos_y [expr {$channel_bottom - 5.0}]
 set nmos_y [expr {$pmos_y - 12.5}]
 set devices {}
