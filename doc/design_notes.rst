@@ -785,8 +785,7 @@ operating point of the ``bias`` bench's ff_hot deck run with the code set to 31 
 extracted). The table lists the paths at that figure. Charging the 5 pF at power-up is a transient
 and is not counted.
 
-=============================================  ========  ==============  ========  
-
+=============================================  ========  ==============  ========  =======
 Path                                           Current   Width or cuts   Limit     Ratio
 =============================================  ========  ==============  ========  =======
 input pad and lead in Metal2                   0.76 nA   0.36 um         0.72 mA   <1e-5
@@ -853,7 +852,7 @@ unit current sat about 2.8 % below the drawn one at tt. The block benches of the
 and the buffer loop instantiate the replica alone and leave its return out (about 3 mV on the
 replica node at full scale). The replica's pin vss must join the macro's ground sheet directly, because
 every 10 mohm between the pin and the sheet adds 0.03 mV, about 0.1 % of unit current.
-=======
+
 DAC reference moved into the array
 ----------------------------------
 The reference diode (MRt and MRb) and the buffer bias (MBt and MBb), a third of a unit each, were
