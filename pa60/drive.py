@@ -1,6 +1,7 @@
 """pa60 driven by a 60 GHz tone from given slow states, for the P1dB and model benches."""
 
 import itertools
+import re
 
 import numpy as np
 
@@ -21,6 +22,10 @@ CODE = 16
 TOLERANCE = [0.5e-3, 0.25, 0.1e-3]
 MAX_STEP = [50e-3, 30.0, 10e-3]
 DELTAS = [2e-3, 1.0, 1e-3]
+
+# a 0.5 ns run takes about 10 s of CPU; long runs get time in proportion
+RUN_TIMEOUT_S = 600
+RUN_TIMEOUT_S_PER_NS = 45
 
 
 class Circuit:
@@ -74,6 +79,9 @@ def run_level(settings, circuit, folder, name, emf, state, run_ns=RUN_NS, fit_fr
     # driven DC state, and hands it to the units over the first cycle.
     supply_start = f"bsupply_start vdd 0 i={supply_extra:.6g}*max(0, 1 - time*{F0:g})"
 
+    # only the probes are kept, because a long run would otherwise hold every node in memory
+    saved = [re.sub(r"^i\((l\..*)\)$", r"\1#branch", vector) for vector in vectors]
+
     def body(start):
         return "\n".join([
             bench.pins(CODE, f"vsignal src 0 sin(0 {emf:.6g} {F0:g})", start, supply),
@@ -82,6 +90,7 @@ def run_level(settings, circuit, folder, name, emf, state, run_ns=RUN_NS, fit_fr
             f".ic {ic}",
             ".options method=gear reltol=1e-4 maxord=2",
             ".control",
+            f"save {' '.join(saved)}",
             "op",
             f"tran {STEP:.10g} {run_ns}n 0 {2 * STEP:.10g}",
             f"linearize {' '.join(vectors)}",
@@ -91,7 +100,7 @@ def run_level(settings, circuit, folder, name, emf, state, run_ns=RUN_NS, fit_fr
 
     texts = [spice.deck(f"pa60 drive {name}", spice.header(settings["header"]), settings["netlist"], body(start))
              for start in bench.STARTS]
-    spice.run_first(texts, folder, name)
+    spice.run_first(texts, folder, name, timeout=RUN_TIMEOUT_S + RUN_TIMEOUT_S_PER_NS * run_ns)
     data = spice.table(folder / f"{name}.txt", vectors)
     t = data["time"]
     filter_mean = (data["v(xpa.xcore.bf_a)"] + data["v(xpa.xcore.bf_b)"]) / 2

@@ -66,12 +66,12 @@ All nine leaf blocks are drawn, each by one Magic script in `layout/`, and each 
 |---|---|---|---|
 | pa_unit | `signoff/pa_unit.toml` | four npn13G2 of Nx 4 in a row from the kit's KLayout PCell, TopMetal1 collector strap and base manifold fed from the centre, where the line ends land on TopMetal1 pads, each emitter strap dropping into a Metal1 plane beside its device | MSG at 60 GHz of at least 10.4 dB: 12.11 dB at ss_hot extracted, with the computed feeds (`signoff sim signoff/pa_unit.toml pa_unit`, 2026-12-23) |
 | bias_buffer | `signoff/bias_buffer.toml` | rows of kit devices on a Metal4 channel, input pair and mirror common-centroid with dummies, four 70 x 70 um gate-decoupling MIMs | phase margin of at least 50 deg over 20 samples at ff_cold: 58.3 deg extracted |
-| trim_dac | `signoff/trim_dac.toml` | 77 PMOS unit sources in an 11 x 7 common-centroid array, each binary group centred, a row of dummy units above and below | worst step against one LSB over the 32 codes at most 0.5 LSB: 0.035 LSB at ss_hot extracted, without mismatch |
+| trim_dac | `signoff/trim_dac.toml` | 77 PMOS unit sources in an 11 x 7 common-centroid array, each binary group centred, a row of dummy units above and below, and the reference diode and buffer-bias branch in two mirrored rows beside the centre row, between dummies in the array's well | worst step against one LSB over the 32 codes at most 0.5 LSB: 0.035 LSB at ss_hot extracted, without mismatch |
 | dc_block | `signoff/rf_passives.toml` | one 20 x 20 um cap_rfcmim, both plates out through the guard ring on 5 um feeds to TopMetal2 pads | insertion loss at 60 GHz between 50 ohm ports of at most 0.2 dB: 0.187 dB at ff_cold extracted |
 | supply_decap | `signoff/rf_passives.toml` | a 26 x 26 um cap_rfcmim beside four rows of eight 10/10 um NMOS gate fingers, the 33 x 0.5 um rppd upright at the end of the rows | peak impedance at VDD from 10 MHz to 10 GHz behind 0.1 ohm and 1 nH of at most 10 ohm: 9.23 ohm at ss_hot extracted |
 | bias_filter | `signoff/filters.toml` | six 20-finger NMOS gate capacitors in rows between substrate tap rails, the stub's rfcmim in the corner with its bottom plate stacked down onto its guard ring, the out port on its TopMetal1 plate | rejection from in to out at 10 MHz of at least 10.8 dB: 13.17 dB at ff_hot extracted |
 | odd_damp | `signoff/filters.toml` | one rppd, each end stacked straight up to Metal5 and over to a TopMetal1 pad | real part of the impedance between a and b at 60 GHz from 37.5 to 62.5 ohm: 45.96 ohm (ff_hot) to 53.56 ohm (ss_cold) extracted |
-| bias_replica | `signoff/replica.toml` | two npn13G2 of Nx 1 from the same PCell as the unit's and in its orientation, side by side on shared collector, base and emitter straps, the beta-compensation rppd beside them | headroom left to the DAC at its full-scale current of at least 0.16 V: 0.193 V at ss_cold extracted |
+| bias_replica | `signoff/replica.toml` | two npn13G2 of Nx 1 from the same PCell as the unit's and in its orientation, side by side on a Metal1 collector strap with a Via1 array over each device, the emitter return drawn through a Via1 field to match the units' emitter drop, the beta-compensation rppd beside them | headroom left to the DAC at its full-scale current of at least 0.16 V: 0.193 V at ss_cold extracted |
 | replica_filter | `signoff/replica.toml` | one 57.7 x 57.7 um cap_cmim with the 20 kohm rppd upright beside it | rejection from the replica node to the buffer input at 10 MHz of at least 13 dB: 14.28 dB at ff_cold extracted |
 
 The feeds of the unit are not extracted and stay lumped in `pa60_core`, as computed from the test cell. pa60 simulates every block from its layout. Magic counts the DC block's MIM plates against the substrate on top of the kit's model, which costs the drawn block about 0.11 dB of loss (see the design notes). Magic extracts every gate finger as a device of its own, over 3,000 in the DAC and the buffer, 120 in the bias filter and 32 in the supply decap, so `layout/merge_fingers.py` merges the parallel fingers of Magic's netlist into one device each, keeping every wire capacitance and the schematic's device names, and `signoff/pa60.toml` names those netlists. The same step gives the replica's two npn13G2, which share all their nets, the schematic's names, so that the decks' starts on their thermal nodes still land. The planted layout fault (`tests/faults/ballast_shorted.patch`, one ballast resistor drawn shorted) fails the unit's LVS. The unit's LEF gives pin e as the top and side edges of its emitter plane, which the macro's Metal1 ground sheet abuts, and the substrate ties meet that sheet lower on the sides. `layout/feed_cell.tcl` draws this join around the unit, with the ends of the input and output lines in TopMetal2, as the structure from which the feeds are calculated. Its strips have the tuned lines' widths (62 and 19.1 um). It has no configuration of its own, and `make layout` runs the kit's deck on it.
