@@ -59,6 +59,22 @@ build/drc/feed_cell.ok: build/layout/feed_cell.gds layout/drc_markers.py
 		|| { echo "see build/drc/feed_cell.log"; exit 1; }
 	touch $@
 
+# The kit's antenna deck on every drawn block but the feed test cell, each in a
+# run folder of its own. The deck exits 1 on errors as well as on markers, so
+# the report is the verdict, and a missing or unreadable one fails.
+ANTENNAS := $(patsubst build/layout/%.gds,build/antenna/%.ok,$(filter-out build/layout/feed_cell.gds,$(LAYOUTS)))
+
+layout: $(ANTENNAS)
+
+build/antenna/%.ok: build/layout/%.gds layout/drc_markers.py
+	rm -rf build/antenna/$* $@
+	mkdir -p build/antenna
+	python3 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=$< --topcell=$* --antenna_only --mp=1 \
+		--run_dir=build/antenna/$* > build/antenna/$*.log 2>&1 || true
+	$(PYTHON) layout/drc_markers.py build/antenna/$*/$*_$*_antenna.lyrdb \
+		|| { echo "see build/antenna/$*.log"; exit 1; }
+	touch $@
+
 # One Magic script a block. Magic writes rppd without EXTBlock, which LVS
 # needs to see the resistor, so a KLayout step adds it.
 build/layout/%.gds: layout/%.tcl layout/extblock.py | build/layout

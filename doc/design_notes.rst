@@ -701,3 +701,121 @@ the model's Rapp fit tried smoothness values up to 20, and deep in saturation th
 output that saturation takes rounded to 1, so the log of its complement failed (math domain
 error) and the row gave no value at four corners. ``compression_db`` now takes the same law,
 10/p log10(1 + u^(2p)), in log space, and the fault is caught again (clean-clone run at 30395e8).
+
+Antenna deck on the drawn blocks
+--------------------------------
+``make layout`` runs the kit's antenna deck (``run_drc.py --antenna_only``) on the GDS of every
+block drawn in ``layout/`` except the feed test cell, each in its own folder under
+``build/antenna/``, and ``layout/drc_markers.py`` judges the report. Any marker fails the target.
+The deck exits 1 on its own errors as well as on markers, so the report is the verdict, and a
+report that is missing, cannot be read or lists no rule fails too. signoff's drc does not run the
+antenna rules.
+
+==============  ===================================================  =======
+Block           First run                                            Now
+==============  ===================================================  =======
+bias_buffer     15 markers, Ant.b on Metal3 to TopMetal2, 3 a layer  clean
+bias_filter     clean                                                clean
+bias_replica    clean                                                clean
+dc_block        clean                                                clean
+odd_damp        clean                                                clean
+pa_unit         clean                                                clean
+replica_filter  clean                                                clean
+supply_decap    clean                                                clean
+trim_dac        clean                                                clean
+==============  ===================================================  =======
+
+The three markers of each layer in bias_buffer are the gates on EN: the two pull-ups (MENP and
+MOFFP) and the NMOS of the EN inverter (MENN), 0.33 um2 of gate in all. EN runs the full height of
+the channel as a Metal4 track, so the cumulative metal ratio far exceeds the 200 that Ant.b allows
+without a protection diode. An antenna diode (DEN, a dantenna of 0.78 x 0.78 um from EN to VSS)
+is now placed in the channel below the first row and stacked up to the EN track, and the
+schematic carries it too, so that LVS still matches (27 devices). With the diode the deck applies
+Ant.e (20,000), and bias_buffer is clean. ``signoff run signoff/bias_buffer.toml`` passes with it
+(2026-12-23).
+
+odd_damp pins on TopMetal1
+--------------------------
+The LEF of odd_damp gave pins a and b on Metal5 as well as TopMetal1, each only the 1 um square
+of the pad's TopVia1. The labels were points at the pad centres, which lie on the via, and Magic
+writes a label on a via as both of its metals. The labels now cover the whole 3 um TopMetal1 pad,
+so the LEF holds each pin as one TopMetal1 rectangle, with the Metal5 strap under it as an
+obstruction. ``signoff run signoff/filters.toml`` passes its lef check with it (2026-12-23).
+
+DC paths of the buffer, the bias filter and the odd-mode resistor
+-----------------------------------------------------------------
+These blocks carry little current, but the buffer's tracks are 0.6 um wide and most of its bars
+meet them through a single Via3 cut. The worst case is code 31 at ff_hot. The base current of a
+unit rises under drive, and the tables allow 55 uA a unit at code 16 near P1dB, or 68 uA at code
+31, because the DAC gives (48 + code)/64 of its target. The P1dB sweep at ff_hot (``signoff sim
+signoff/pa60.toml p1db --corner ff_hot --samples 0``, 2026-12-23, extracted, code 16) printed
+31.9 uA a unit at P1dB, inside that allowance. The limits are the kit's for DC (SG13G2 Process
+Specification, section 2.15), and a Metal2 wire under 0.3 um is taken at 0.6 mA/um. Cut counts
+are taken from the written GDS.
+
+The buffer's own currents do not follow the code, since its 10 uA bias is a fixed output of the
+DAC. They come from the ff_hot deck of ``signoff sim signoff/bias_buffer.toml bias_buffer --corner
+ff_hot`` (2026-12-23, extracted), rerun with the device currents printed. With the bench's own
+loads (3 kohm to 0.75 V, 49 uA a unit) the buffer draws 0.463 mA from VDD. With the loads
+replaced by two 68 uA sinks, M6 carries 0.378 mA, the sink M7 0.233 mA, the tail M5 0.131 mA and
+each mirror side 66 uA, so 0.509 mA comes in at VDD and 0.377 mA leaves at VSS. Of the 0.145 mA
+at out, 9 uA is the gate leakage of the two filters' C_F at 85 C. The output devices sit in two
+rows of four units, each row with its own bars.
+
+=================================================  ========  ===========  ========  =====
+Path                                               Current   Width/cuts   Limit     Ratio
+=================================================  ========  ===========  ========  =====
+VDD track in Metal4, pin to the first PMOS row     0.51 mA   0.6 um       1.2 mA    0.42
+vdd bar Via3 of an output row                      0.19 mA   1 cut        0.4 mA    0.47
+vdd and out bars in Metal3, output row             0.19 mA   0.5 um       1.0 mA    0.19
+out bar Via3 of an output row                      0.19 mA   1 cut        0.4 mA    0.47
+out track in Metal4, output rows to the sink row   0.38 mA   0.6 um       1.2 mA    0.31
+out bar Via3 of the sink row (M7)                  0.23 mA   1 cut        0.4 mA    0.58
+tail bar Via3 (M5)                                 0.13 mA   1 cut        0.4 mA    0.33
+vss bar in Metal3, sink row                        0.38 mA   0.5 um       1.0 mA    0.38
+vss bar Via3 of the sink row                       0.38 mA   2 cuts       0.8 mA    0.47
+VSS track in Metal4                                0.38 mA   0.6 um       1.2 mA    0.31
+Metal2 stub and Via2 of a stripe (an M7 unit)      15 uA     0.2 um       0.12 mA   0.12
+=================================================  ========  ===========  ========  =====
+
+The vss bar of the sink row takes the sources of M5, M7 and M8, and it met its track through one
+Via3 cut, a ratio of 0.94. A second cut above the bar now joins it to the track, and the worst
+path is the sink row's out bar at 0.58. The supply current does not depend on the drive except
+through the base current, so the VDD track stays below half its limit even with both units at the
+allowance.
+
+The bias filter carries one unit's base current from in through R_F to out and the stub. R_F
+also carries the 4.5 uA of C_F gate leakage, which leaves through the gate bars before the out
+stack.
+
+=================================================  ========  ===========  ========  =====
+Path                                               Current   Width/cuts   Limit     Ratio
+=================================================  ========  ===========  ========  =====
+in, Metal4 from the pin to R_F                     73 uA     2 um         4 mA      0.02
+Via2 and Via3 rows at the R_F in end               73 uA     4 cuts       1.6 mA    0.05
+contacts at each R_F end (the kit's cell)          73 uA     6 cuts       1.8 mA    0.04
+Metal2 from R_F to the out stack                   73 uA     1.0 um       2 mA      0.04
+Via2, Via3 and Via4 of the out stack               68 uA     1 cut each   0.4 mA    0.17
+TopVia1 of the out stack                           68 uA     1 cut        1.4 mA    0.05
+TopMetal1 from the stack to the top plate          68 uA     4 um         60 mA     <0.01
+=================================================  ========  ===========  ========  =====
+
+An odd_damp carries no DC when the two units match, and no even-mode current either. The odd-mode
+current that it damps is RF, which these limits do not cover. Its DC is bounded by a unit's
+whole current flowing on one side only. Between the collectors that is 30 mA a unit at the full
+code under drive (see DC paths of the unit) through the collector feed and choke, 0.21 ohm, which
+gives 6.3 mV across 50 ohm, or 0.13 mA. Between the bases it is at most one unit's 68 uA. The
+table holds the collector resistor.
+
+=================================================  ========  ===========  ========  =====
+Path                                               Current   Width/cuts   Limit     Ratio
+=================================================  ========  ===========  ========  =====
+pad in TopMetal1                                   0.13 mA   3 um         45 mA     <0.01
+TopVia1 under each pad                             0.13 mA   1 cut        1.4 mA    0.09
+Metal5 strap from the pad to the resistor end      0.13 mA   1.2 um       2.4 mA    0.05
+Via2, Via3 and Via4 rows at each end               0.13 mA   8 cuts each  3.2 mA    0.04
+Via1 and contacts at each end (the kit's cell)     0.13 mA   9 and 11     3.3 mA    0.04
+=================================================  ========  ===========  ========  =====
+
+No path of the filter or the odd-mode resistor came near its limit, and neither layout changed
+for current.

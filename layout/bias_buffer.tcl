@@ -189,6 +189,12 @@ unit nmos 0.5 0.13 1 en_n vss en
 unit nmos 2 0.13 1 out vss en_n
 set top [row_end p]
 
+# The vss bar takes the sources of M5, M7 and M8, 0.38 mA at ff_hot, which is
+# nearly the whole rating of one Via3 cut, so a second cut joins it to its track.
+set y [bar_y s vss]
+rect m3 [expr {$track(vss) - 0.3}] $y [expr {$track(vss) + 0.3}] [expr {$y + 0.75}]
+via via3 $track(vss) [expr {$y + 0.45}] 0.15
+
 # input pair, lower half: ABBA
 set bars {tail n1 n2}
 row_start [next_base $top $bars] $bars {inp inn}
@@ -342,6 +348,21 @@ rect m6 $cc_x [expr {$cz_y - 2.0}] [expr {$track(cz) + 2.0}] [expr {$cz_y + 2.0}
 rect m5 [expr {$track(cz) - 1.2}] [expr {$cz_y - 1.2}] [expr {$track(cz) + 1.2}] [expr {$cz_y + 1.2}]
 via via5 $track(cz) $cz_y 0.6
 via via4 $track(cz) $cz_y 0.25
+
+# EN antenna diode in the channel below the first row
+# The gates on EN see the whole Metal4 track, far over the kit's ratio without
+# a diode (Ant.b), so a dantenna ties the track to the substrate.
+box values 0 0 0 0
+magic::gencell sg13g2::dantenna probe w 0.78 l 0.78
+set diode [instance list celldef probe]
+select cell probe
+delete
+set diode_y 1.2
+box values 0 0 0 0
+getcell $diode child 0 0 parent $track(en)um ${diode_y}um
+via via2 $track(en) $diode_y 0.1
+rect m3 [expr {$track(en) - 0.25}] [expr {$diode_y - 0.25}] [expr {$track(en) + 0.25}] [expr {$diode_y + 0.95}]
+via via3 $track(en) [expr {$diode_y + 0.7}] 0.15
 
 # channel
 set channel_top [expr {$top + 1.0}]

@@ -52,10 +52,12 @@ rect psubdiff -1.0 [expr {$tie_y - 0.5}] 1.0 [expr {$tie_y + 0.5}]
 rect psubdiffcont -0.7 [expr {$tie_y - 0.2}] 0.7 [expr {$tie_y + 0.2}]
 rect m1 -1.0 [expr {$tie_y - 0.4}] 1.0 [expr {$tie_y + 0.4}]
 
-# ports in the schematic's order
+# Ports in the schematic's order. A point label on a pad would land on its
+# TopVia1, which Magic writes to the LEF as Metal5 and TopMetal1, so the pad
+# labels cover their whole TopMetal1 square.
 set number 1
-foreach {port layer x y} [list a m6 -$pad_x 0 b m6 $pad_x 0 vss m1 0.8 $tie_y] {
-    box values ${x}um ${y}um ${x}um ${y}um
+foreach {port layer x y half} [list a m6 -$pad_x 0 $pad_half b m6 $pad_x 0 $pad_half vss m1 0.8 $tie_y 0] {
+    box values [expr {$x - $half}]um [expr {$y - $half}]um [expr {$x + $half}]um [expr {$y + $half}]um
     label $port c $layer
     port make $number
     incr number
