@@ -256,6 +256,25 @@ feeds were computed, and its lines have since been retuned.
        ``signoff/pending``
      - ``make feeds`` of 2026-12-23: base 9.08 pH with 1.038 ohm at 60 GHz, collector 6.68 pH with
        0.467 ohm, emitter 0.72 pH with 0.188 ohm, and pytest ``tests/test_feeds.py``
+   * - R27
+     - The DC paths that set the bias broke the kit's current densities: the replica's two
+       collectors met in one Via1 cut and along the kit cell's 0.24 um Metal1 bar (8.2 times over
+       at code 31 and ff_hot), and the DAC's iout and vdd buses were 0.4 um of Metal4 (3.7 times).
+     - high
+     - a Metal1 collector strap with a Via1 array over each replica device, a 2 um column and a
+       3 um emitter leg; DAC buses of 2.4 um with a Via3 row a track; a current-density table for
+       every drawn block at code 31 and ff_hot; a 'tool:' row in ``signoff/pending``
+     - the design notes' DC path tables, worst ratio 0.79 (the replica's collector Metal1); the
+       block configurations ``replica``, ``trim_dac``, ``bias_buffer``, ``filters`` and
+       ``rf_passives`` SIGNOFF PASS on 2026-12-23
+   * - R28
+     - signoff checks no antennas, and the kit's antenna deck failed bias_buffer on Ant.b at the
+       gates on EN, which see the full-height Metal4 channel track.
+     - medium
+     - a dantenna on EN in the buffer, in schematic and layout; the kit's antenna deck run on
+       every drawn block by ``make layout``, failing on any marker or a missing report; a 'tool:'
+       row in ``signoff/pending``
+     - ``make layout`` of 2026-12-23: all nine drawn blocks clean, bias_buffer from 15 markers
 
 R9, R10 and R11 were also raised by a later reading of the plan, as the trim reading on a shared
 supply, the P1dB equilibrium accepted without a stability test, and the odd-mode sign test. They are
