@@ -728,11 +728,23 @@ trim_dac        clean                                                clean
 The three markers of each layer in bias_buffer are the gates on EN: the two pull-ups (MENP and
 MOFFP) and the NMOS of the EN inverter (MENN), 0.33 um2 of gate in all. EN runs the full height of
 the channel as a Metal4 track, so the cumulative metal ratio far exceeds the 200 that Ant.b allows
-without a protection diode. An antenna diode (DEN, a dantenna of 0.78 x 0.78 um from EN to VSS)
-is now placed in the channel below the first row and stacked up to the EN track, and the
-schematic carries it too, so that LVS still matches (27 devices). With the diode the deck applies
-Ant.e (20,000), and bias_buffer is clean. ``signoff run signoff/bias_buffer.toml`` passes with it
-(2026-12-23).
+without a protection diode. An antenna diode (DEN, 0.78 x 0.78 um) is now placed in the channel
+below the first row and stacked up to the EN track, and the schematic carries it too, so that LVS
+still matches (27 devices). With the diode the deck applies Ant.e (20,000), and bias_buffer is
+clean. ``signoff run signoff/bias_buffer.toml`` passes with it (2026-12-23).
+
+DEN was first the kit's n-type antenna diode, dantenna, from EN to VSS. With it, bench ``enable`` at
+tt (``signoff sim signoff/pa60.toml enable --corner tt --samples 0``) did not finish within
+signoff's 30 minutes. The time goes at the EN edge, where ngspice's steps collapse on the diode's
+darea card: the first 5 us of the bench's deck, the edge included, ran in 3 s without the diode and
+had not ended after 78 s with it. A lone dantenna driven by a 10 ns ramp through 1 kohm and 1 pF did
+not finish in 10 s (against 0.02 s) at 85 C for every size from 0.45 to 2 um, and at 27 C for 0.45
+and 0.78 um. With the card's transit time, breakdown or series resistance removed it runs. DEN is
+therefore the kit's p-type antenna diode, dpantenna, from EN to the VDD well, which ran the same
+test at all three diode corners and at -20, 27 and 85 C, and with which bench ``enable`` takes 40 s
+and meets its row (off current 1.31 uA at tt). The diode is reverse biased while EN is low and
+unbiased while EN is high. Note that it conducts if EN is driven above VDD, which no bench does (in
+``powerup`` EN follows the supply).
 
 odd_damp pins on TopMetal1
 --------------------------
@@ -785,7 +797,7 @@ through the base current, so the VDD track stays below half its limit even with 
 allowance.
 
 The bias filter carries one unit's base current from in through R_F to out and the stub. R_F
-also carries the 4.5 uA of C_F gate leakage, which leaves through the gate bars before the out
+also carries the 4.5 uA of C_F gate leakage, which turns into the gate bars at the foot of the out
 stack.
 
 =================================================  ========  ===========  ========  =====

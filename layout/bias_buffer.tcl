@@ -351,18 +351,29 @@ via via4 $track(cz) $cz_y 0.25
 
 # EN antenna diode in the channel below the first row
 # The gates on EN see the whole Metal4 track, far over the kit's ratio without
-# a diode (Ant.b), so a dantenna ties the track to the substrate.
+# a diode (Ant.b). The diode is a dpantenna to VDD: ngspice stalls on the
+# dantenna's darea card at every EN edge, which voids the transient benches.
 box values 0 0 0 0
-magic::gencell sg13g2::dantenna probe w 0.78 l 0.78
+magic::gencell sg13g2::dpantenna probe w 0.78 l 0.78
 set diode [instance list celldef probe]
 select cell probe
 delete
-set diode_y 1.2
+set diode_x $track(en)
+set diode_y 1.4
 box values 0 0 0 0
-getcell $diode child 0 0 parent $track(en)um ${diode_y}um
-via via2 $track(en) $diode_y 0.1
-rect m3 [expr {$track(en) - 0.25}] [expr {$diode_y - 0.25}] [expr {$track(en) + 0.25}] [expr {$diode_y + 0.95}]
-via via3 $track(en) [expr {$diode_y + 0.7}] 0.15
+getcell $diode child 0 0 parent ${diode_x}um ${diode_y}um
+via via2 $diode_x $diode_y 0.1
+rect m3 [expr {$diode_x - 0.25}] [expr {$diode_y - 0.25}] [expr {$diode_x + 0.25}] [expr {$diode_y + 0.95}]
+via via3 $diode_x [expr {$diode_y + 0.7}] 0.15
+
+# its well tap ring to the vdd track, through the ring's left side
+set ring_x [expr {$diode_x - 0.75}]
+rect m1 [expr {$ring_x - 0.15}] [expr {$diode_y - 0.25}] [expr {$ring_x + 0.15}] [expr {$diode_y + 0.25}]
+via via1 $ring_x $diode_y 0.1
+rect m2 [expr {$ring_x - 0.15}] [expr {$diode_y - 0.7}] [expr {$ring_x + 0.15}] [expr {$diode_y + 0.15}]
+via via2 $ring_x [expr {$diode_y - 0.45}] 0.1
+rect m3 [expr {$track(vdd) - 0.3}] [expr {$diode_y - 0.7}] [expr {$ring_x + 0.15}] [expr {$diode_y - 0.2}]
+via via3 $track(vdd) [expr {$diode_y - 0.45}] 0.15
 
 # channel
 set channel_top [expr {$top + 1.0}]

@@ -142,7 +142,7 @@ C {lab_pin.sym} 1620 990 0 1 {name=l9061 lab=out}
 C {lab_pin.sym} 1580 1020 0 0 {name=l9062 lab=en_n}
 C {lab_pin.sym} 1620 1050 0 1 {name=l9063 lab=vss}
 C {lab_pin.sym} 1620 1020 0 1 {name=l9064 lab=vss}
-C {sg13g2_pr/dantenna.sym} 1400 1160 0 0 {name=DEN model=dantenna l=0.78u w=0.78u spiceprefix=X}
-C {lab_pin.sym} 1400 1130 0 1 {name=l9065 lab=en}
-C {lab_pin.sym} 1400 1190 0 1 {name=l9066 lab=vss}
+C {sg13g2_pr/dpantenna.sym} 1400 1160 0 0 {name=DEN model=dpantenna l=0.78u w=0.78u spiceprefix=X}
+C {lab_pin.sym} 1400 1130 0 1 {name=l9065 lab=vdd}
+C {lab_pin.sym} 1400 1190 0 1 {name=l9066 lab=en}
 T {Antenna diode: the EN gates see the whole Metal4 track of the channel} 1440 1150 0 0 0.2 0.2 {}
