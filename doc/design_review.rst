@@ -271,7 +271,7 @@ feeds were computed, and its lines have since been retuned.
      - signoff checks no antennas, and the kit's antenna deck failed bias_buffer on Ant.b at the
        gates on EN, which see the full-height Metal4 channel track.
      - medium
-     - a dantenna on EN in the buffer, in schematic and layout; the kit's antenna deck run on
+     - an antenna diode on EN in the buffer (dpantenna to the VDD well), in schematic and layout; the kit's antenna deck run on
        every drawn block by ``make layout``, failing on any marker or a missing report; a 'tool:'
        row in ``signoff/pending``
      - ``make layout`` of 2026-12-23: all nine drawn blocks clean, bias_buffer from 15 markers
