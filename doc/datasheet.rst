@@ -175,7 +175,7 @@ the worst of the five corners unless the condition says otherwise. The runs are 
      - commit 30395e8, 2026-12-23
    * - B
      - ``make trim-samples``, the production trim on 200 mismatch samples at tt, ss_cold and ff_cold
-     - commit 48f32b1, 2026-12-23
+     - commit 002c989, 2026-12-23
    * - C
      - ``make curves CURVES_RUN=`` the spec folder of run A, the curves of run A and bench
        ``iq_code`` at tt, ss_cold and ff_cold, 27 C and 1.2 V
@@ -462,9 +462,9 @@ steps, and the macro's current rises monotonically with the code (run C):
      - 0.571 to 0.584 mA
 
 One step is about 1.6 % of 34 mA. In the 200-sample run (run B) the production procedure rejected
-no part, the chosen codes span 4 to 26, and the trimmed currents lie from 33.73 to 34.33 mA. No
+no part, the chosen codes span 2 to 24, and the trimmed currents lie from 33.71 to 34.33 mA. No
 sample of the 600 reaches either end of the code range, although the untrimmed currents spread
-from 29.6 to 41.9 mA. 578 samples took 2 or 3 reading pairs, 20 took 4 or 5, and 2 took all 6.
+from 30.4 to 43.3 mA. 562 samples took 2 or 3 reading pairs, 36 took 4 or 5, and 2 took all 6.
 
 Production trim procedure
 ~~~~~~~~~~~~~~~~~~~~~~~~~

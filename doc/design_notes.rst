@@ -697,7 +697,16 @@ ss_hot     +9.51 dBm       +9.83 dBm       1.134 V       46.2 ns         261 s
 At tt the DC power at P1dB from the device currents (52.4 mW) now lies within 1.5 % of the
 supply's own reading in the same run (53.2 mW). ``make p1db-free`` leaves the level nearest P1dB
 free for 100 ns at tt from the state the sweep accepted, and fails if the filter or the
-temperature moves past the sweep's tolerance (0.5 mV, 0.25 K): FREE_RESULT.
+temperature moves past the sweep's tolerance (0.5 mV, 0.25 K). Its run of 2026-12-23 at 002c989
+(extracted, 29 min of wall time) fails that test. Over the 100 ns the filter node rose 0.96 mV and
+the die temperature 0.09 K, the carrier 0.026 dB and the VDD pin 2.1 mV, and the DC power of the
+sweep lies 0.8 % below the supply's reading at the end. A review run from the old start had seen
+7 mV, 1.3 K and 0.16 dB. With the slowest time constant at 54 ns, the 0.96 mV means that the
+accepted state sits about 1.1 mV from its equilibrium, although the secant's last step was
+0.09 mV. The 0.5 ns runs still see the buffer output settling (2.5 mV/ns at the accepted state)
+and the supply ringing, which bias the filter's drift within the run. The carrier change is
+inside 0.1 dB of P1dB, but the state is not inside the tolerance, so ``signoff/pending`` keeps the
+item open.
 
 Mismatch samples at ff with wcs passives
 ----------------------------------------

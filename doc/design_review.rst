@@ -77,9 +77,10 @@ feeds were computed, and its lines have since been retuned.
        span of 0.75 to 1.25 of target in 32 codes
      - bench ``trim``, 20 samples at tt, ss_cold and ff_cold in CI: untrimmed sigma 2.1 mA (6.0 %)
        at tt, no code pinned (codes 4 to 22), trimmed current 33.72 to 34.31 mA. The 200-sample run
-       of the production procedure (``make trim-samples``, 2026-12-23 at 48f32b1, every drawn block
-       extracted, on the computed feeds): sigma 5.9 % at tt, 5.3 % at ss_cold and 6.4 % at ff_cold,
-       no sample of 600 pinned (codes 4 to 26), none rejected, trimmed currents 33.73 to 34.33 mA.
+       of the production procedure (``make trim-samples``, 2026-12-23 at 002c989, every drawn block
+       extracted, the DAC's reference inside its array): sigma 5.7 % at tt, 5.1 % at ss_cold and
+       6.3 % at ff_cold, no sample of 600 pinned (codes 2 to 24), none rejected, trimmed currents
+       33.71 to 34.33 mA.
    * - R6
      - No unit size meets the gain, power and current budgets together.
      - medium

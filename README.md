@@ -52,7 +52,7 @@ Extraction gives the units' feeds no inductance and their wiring no resistance, 
 
 The macro's MIM area is 33,863 um2 in 22 devices, the largest 7.35 pF (`python3 -m pa60.mim build/xschem/*.spice spice/pa60.spice spice/pa60_core.spice`). At the level nearest P1dB at tt, a run of 10 ns with the bias filter and the device temperatures held (`make p1db-hold`, before the retuning) gave the bench's DC power within 0.4 %. The units run at a PTAT current, so the trimmed current rises by about 17 % from -20 C to 85 C, by design. The sweep of the P1dB bench stops at 3 dB of compression, where the output still rises slowly, so Psat is a lower bound.
 
-The production trim (`pa60/trim.py`) reads the macro's current as the VDD current with EN high less that with EN low at the same code, so the baseband on the shared supply drops out, and searches the code from mid-scale in at most 6 such pairs (12 readings). In the sign-off run it trimmed every sample with 2 to 5 pairs, beside a 5.2 mA load that it is not told. In 200 fixed-seed mismatch samples at each of tt, ss_cold and ff_cold (`make trim-samples`, 2026-12-23 at commit 48f32b1, extracted, on the computed feeds) no part was rejected and none pinned at an end of the code range, the trimmed currents lie from 33.73 to 34.33 mA, and the codes span 4 to 26. 578 parts took 2 or 3 pairs, 20 took 4 or 5, and 2 needed all 6. The untrimmed sigma is 5.9 % at tt, 5.3 % at ss_cold and 6.4 % at ff_cold. `python3 -m pa60.trim_records` prints these figures from the run, and `make trim-samples` ends with it.
+The production trim (`pa60/trim.py`) reads the macro's current as the VDD current with EN high less that with EN low at the same code, so the baseband on the shared supply drops out, and searches the code from mid-scale in at most 6 such pairs (12 readings). In the sign-off run it trimmed every sample with 2 to 5 pairs, beside a 5.2 mA load that it is not told. In 200 fixed-seed mismatch samples at each of tt, ss_cold and ff_cold (`make trim-samples`, 2026-12-23 at commit 002c989, extracted, with the DAC's reference inside its array and the replica's emitter return drawn) no part was rejected and none pinned at an end of the code range, the trimmed currents lie from 33.71 to 34.33 mA, and the codes span 2 to 24. 562 parts took 2 or 3 pairs, 36 took 4 or 5, and 2 needed all 6. The untrimmed sigma is 5.7 % at tt, 5.1 % at ss_cold and 6.3 % at ff_cold. `python3 -m pa60.trim_records` prints these figures from the run, and `make trim-samples` ends with it.
 
 The behavioural model (`pa60/model.py`) gives gain, AM-AM (a Rapp law), AM-PM and the AM that the supply puts on the carrier, with every parameter fitted by the bench `model` from short runs of the transistors at the same corner. Its P1dB lies 0.12 dB above the transistors' at tt, and from 0.11 dB below to 0.12 dB above at the other corners. A 10 mV ripple at 10 MHz on VDD puts sidebands at about -54 dBc on a carrier at P1dB, and these come from the collectors, because the gain hardly follows the base bias.
 
