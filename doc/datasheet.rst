@@ -186,7 +186,7 @@ the worst of the five corners unless the condition says otherwise. The runs are 
    * - E
      - ``make crossings``, benches ``sparam``, ``loop``, ``dac`` and ``bias`` at four corners
        outside the specified set
-     - commit 6e67286, 2026-12-23
+     - commit 170780e, 2026-12-23
 
 The five runs simulate the same circuit. Between 30395e8 and 6e67286 the commits change the
 tuner, the feed check, the unit's own bench, a summary script and the documents, and no netlist
@@ -293,9 +293,10 @@ of a mode in band is about 1.2 there.
 Outside the five corners, every row that the benches of run E carry is met at each of its four
 crossings: ss at 1.26 V and -20 C, ff at 1.14 V and 85 C, ss at 1.14 V and 85 C with bcs passives,
 and ff at 1.26 V and -20 C with wcs passives. S21 is lowest with slow transistors and fast passives
-(7.57 dB), K is lowest with fast transistors and slow passives (1.023), and the buffer's phase
-margin is lowest at ff, 1.14 V and 85 C (53.9 deg), all extracted. The two margins aimed at on the
-computed feeds, S21 of 8 dB and K of 1.1, are missed at those two crossings as at the corners.
+(7.59 dB), K is lowest with fast transistors and slow passives (1.025), and the buffer's phase
+margin is lowest at ff, 1.14 V and 85 C (53.9 deg), all extracted. The margins aimed at on the
+computed feeds, S21 of 8 dB and K of 1.1, are not held at those two crossings, where the aims do
+not apply.
 
 Bias and supply:
 

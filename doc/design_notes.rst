@@ -304,11 +304,13 @@ margin is 54.2 deg (ff at 1.14 V, 85 C), the lowest DC loop gain 47.3 dB, the la
 passives). The DAC's DNL stays below 0.03 LSB.
 
 With the lines retuned on the computed feeds (``make crossings`` of 2026-12-23 at f451d49, the
-loop at ff with wcs passives rerun after its start was mended, and again at 6e67286 in one pass
-with the same figures) every row still holds at the four crossings. S21 is lowest with slow transistors and fast passives (7.57 dB) and K with fast
-transistors and slow passives (1.023). The lowest phase margin is 53.9 deg (ff at 1.14 V, 85 C), the
-lowest DC loop gain 47.4 dB, the largest follow error 0.58 mV, the smallest saturation margin of
-the buffer's output PMOS 107 mV and the DAC's DNL at most 0.023 LSB.
+loop at ff with wcs passives rerun after its start was mended) every row still held at the four
+crossings. After the replica's return, the DAC's buses and reference and the buffer's EN diode were
+drawn, ``make crossings`` at 170780e ran in one pass. S21 is lowest with slow transistors and fast
+passives (7.59 dB) and K with fast transistors and slow passives (1.025). The lowest phase margin
+is 53.9 deg (ff at 1.14 V, 85 C), the lowest DC loop gain 47.4 dB, the largest follow error
+0.58 mV, the smallest saturation margin of the buffer's output PMOS 104 mV and the DAC's DNL at
+most 0.023 LSB.
 
 Odd-mode records ended inside the last window
 ---------------------------------------------

@@ -48,7 +48,7 @@ The figures are from `signoff run signoff/pa60.toml` in the clean-clone run of `
 | output P1dB of the model | goal: within 1 dB of the transistors at tt | +10.37 dBm, 0.03 dB above the transistors | +9.11 dBm (ss_cold), 0.14 dB above the transistors |
 | carrier over each AM sideband, 10 mV peak at 10 MHz on VDD, P1dB drive (model) | at least 40 dB (project) | 55.6 dB | 55.1 dB (ss_hot) |
 
-Extraction gives the units' feeds no inductance and their wiring no resistance, so each feed is a lumped series element in `pa60_core`, computed by `layout/feeds.py` (`make feeds`, run in CI, which fails if `pa60_core` differs from it by more than 3 %). The script takes the drawn test cell `layout/feed_cell.tcl` (a unit with the ends of its lines in TopMetal2 over a Metal1 ground sheet, joined to the emitter plane as the macro joins it), meshes its metal, and fits a T to the impedance between the two line ends by partial elements. On 2026-12-23 at f451d49 it gave a base feed of 9.08 pH with 1.038 ohm at 60 GHz (0.222 ohm at DC), a collector feed of 6.68 pH with 0.467 ohm (0.145 ohm) and an emitter feed of 0.72 pH with 0.188 ohm (0.123 ohm), against the estimates of 25, 25 and 6 pH without resistance before. The lines and the ballast bypass were retuned on them by `make tune` (design notes, Feeds computed, and the lines retuned on them). The rows `s21_feeds`, `s11_feeds`, `k_feeds` and `mu_feeds` hold S21, S11, K and mu with each feed inductance at 0.7 and 1.3 times its computed value, all eight combinations at every corner, K and mu also at trim codes 0 and 31; the resistances are not scaled. The 1 dB S21 margin and the 0.1 K margin aimed at on the computed feeds are missed by 0.24 dB and 0.0002 and stand in `signoff/pending` with their attempts, and so does the +9.5 dBm P1dB aim (+8.97 dBm at ss_cold). `make feed-sweep` draws S21 at ss_hot and K at ff_cold against each feed from half to twice its value ([doc/pa60_feeds.png](doc/pa60_feeds.png)): within the window S21 stays above 7.4 dB and K above 1.06, and K reaches 1 only with the base feed at twice its value. At the crossings of the specified ranges (`make crossings`, 2026-12-23 at 6e67286, extracted) S21 is at least 7.57 dB and K at least 1.023. The lowest mu of every corner falls at 1 GHz, where the DC blocks make both ports reflective, and rises to about 1.07 at 10 GHz; in band its lowest point at ff_cold is 1.20 at 53.5 GHz. Nothing extracts inductance, so `signoff/pending` keeps a 'tool:' row for the feeds with `make feeds` as its stand-in.
+Extraction gives the units' feeds no inductance and their wiring no resistance, so each feed is a lumped series element in `pa60_core`, computed by `layout/feeds.py` (`make feeds`, run in CI, which fails if `pa60_core` differs from it by more than 3 %). The script takes the drawn test cell `layout/feed_cell.tcl` (a unit with the ends of its lines in TopMetal2 over a Metal1 ground sheet, joined to the emitter plane as the macro joins it), meshes its metal, and fits a T to the impedance between the two line ends by partial elements. On 2026-12-23 at f451d49 it gave a base feed of 9.08 pH with 1.038 ohm at 60 GHz (0.222 ohm at DC), a collector feed of 6.68 pH with 0.467 ohm (0.145 ohm) and an emitter feed of 0.72 pH with 0.188 ohm (0.123 ohm), against the estimates of 25, 25 and 6 pH without resistance before. The lines and the ballast bypass were retuned on them by `make tune` (design notes, Feeds computed, and the lines retuned on them). The rows `s21_feeds`, `s11_feeds`, `k_feeds` and `mu_feeds` hold S21, S11, K and mu with each feed inductance at 0.7 and 1.3 times its computed value, all eight combinations at every corner, K and mu also at trim codes 0 and 31; the resistances are not scaled. The 1 dB S21 margin and the 0.1 K margin aimed at on the computed feeds are missed by 0.24 dB and 0.0002 and stand in `signoff/pending` with their attempts, and so does the +9.5 dBm P1dB aim (+8.97 dBm at ss_cold). `make feed-sweep` draws S21 at ss_hot and K at ff_cold against each feed from half to twice its value ([doc/pa60_feeds.png](doc/pa60_feeds.png)): within the window S21 stays above 7.4 dB and K above 1.06, and K reaches 1 only with the base feed at twice its value. At the crossings of the specified ranges (`make crossings`, 2026-12-23 at 170780e, extracted) S21 is at least 7.59 dB and K at least 1.025. The lowest mu of every corner falls at 1 GHz, where the DC blocks make both ports reflective, and rises to about 1.07 at 10 GHz; in band its lowest point at ff_cold is 1.20 at 53.5 GHz. Nothing extracts inductance, so `signoff/pending` keeps a 'tool:' row for the feeds with `make feeds` as its stand-in.
 
 The macro's MIM area is 33,863 um2 in 22 devices, the largest 7.35 pF (`python3 -m pa60.mim build/xschem/*.spice spice/pa60.spice spice/pa60_core.spice`). At the level nearest P1dB at tt, a run of 10 ns with the bias filter and the device temperatures held (`make p1db-hold`, before the retuning) gave the bench's DC power within 0.4 %. The units run at a PTAT current, so the trimmed current rises by about 17 % from -20 C to 85 C, by design. The sweep of the P1dB bench stops at 3 dB of compression, where the output still rises slowly, so Psat is a lower bound.
 
