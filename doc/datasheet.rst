@@ -170,27 +170,27 @@ the worst of the five corners unless the condition says otherwise. The runs are 
      - sources, date
    * - A
      - ``signoff run signoff/pa60.toml`` in a clean-clone run of ``.ci/run``, every row at the five
-       corners, and the model fitted at each; it ends SIGNOFF OPEN on three project margins in
+       corners, and the model fitted at each; it ends SIGNOFF OPEN on one project margin in
        ``signoff/pending``, and both planted faults are caught
-     - commit 30395e8, 2026-12-23
+     - commit 170780e, 2026-12-23
    * - B
      - ``make trim-samples``, the production trim on 200 mismatch samples at tt, ss_cold and ff_cold
      - commit 002c989, 2026-12-23
    * - C
      - ``make curves CURVES_RUN=`` the spec folder of run A, the curves of run A and bench
        ``iq_code`` at tt, ss_cold and ff_cold, 27 C and 1.2 V
-     - commit 30395e8, 2026-12-23
+     - commit 2704340, 2026-12-23
    * - D
      - ``make model-compression model-supply model-ripple``, the model fitted anew at the five corners
-     - commit 1ae66ad, 2026-12-23
+     - commit 2704340, 2026-12-23
    * - E
      - ``make crossings``, benches ``sparam``, ``loop``, ``dac`` and ``bias`` at four corners
        outside the specified set
      - commit 170780e, 2026-12-23
 
-The five runs simulate the same circuit. Between 30395e8 and 6e67286 the commits change the
-tuner, the feed check, the unit's own bench, a summary script and the documents, and no netlist
-or layout of the macro.
+The five runs simulate the same circuit. Run B started at 002c989, before the buffer's EN antenna
+diode and second vss cut were drawn, which leave its DC trim unchanged, and the commits from
+170780e to 2704340 change documents and pictures only.
 
 RF at 60 GHz, 50 ohm ports, bias running at mid-scale code 16, not trimmed:
 
@@ -207,20 +207,20 @@ RF at 60 GHz, 50 ohm ports, bias running at mid-scale code 16, not trimmed:
    * - S21
      - 60 GHz
      - at least 7 dB, also over 20 samples at ss_hot (project), aim 8 dB (project, missed)
-     - 9.62 dB
-     - 7.76 dB (ss_hot), 7.66 dB over 20 samples there
+     - 9.66 dB
+     - 7.79 dB (ss_hot), 7.69 dB over 20 samples there
      - extracted, A
    * - S11
      - 60 GHz
      - at most -7 dB
-     - -15.7 dB
-     - -12.2 dB (ff_cold)
+     - -15.8 dB
+     - -12.4 dB (ff_cold)
      - extracted, A
    * - Rollett K, lowest
      - 1 to 110 GHz
      - above 1
-     - 1.266
-     - 1.0998 (ff_cold), 1.082 at code 0
+     - 1.267
+     - 1.102 (ff_cold), 1.083 at code 0
      - extracted, A
    * - mu, lowest
      - 1 to 110 GHz, lowest at 1 GHz at every corner, where the DC blocks reflect
@@ -237,44 +237,44 @@ RF at 60 GHz, 50 ohm ports, bias running at mid-scale code 16, not trimmed:
    * - gain
      - -15 dBm tone, transient
      - at least 7 dB
-     - 9.60 dB
-     - 7.75 dB (ss_hot)
+     - 9.64 dB
+     - 7.77 dB (ss_hot)
      - extracted, A
    * - output P1dB
      - power sweep
      - at least +4 dBm
-     - +10.34 dBm
-     - +8.97 dBm (ss_cold)
+     - +11.03 dBm
+     - +9.85 dBm (ss_cold)
      - extracted, A
    * - DC power at P1dB drive
      - tt only
      - at most 90 mW
-     - 48.9 mW
+     - 53.0 mW
      - tt only
      - extracted, A
    * - Psat, largest output of the sweep
      - sweep ends at 3 dB of compression, so a lower bound
      - at least +10 dBm (stretch)
-     - +12.12 dBm
-     - +11.14 dBm (ss_hot)
+     - +12.87 dBm
+     - +11.56 dBm (ss_hot)
      - extracted, A
    * - peak PAE
      - power sweep
      - at least 12 % (stretch)
-     - 22.4 %
-     - 17.7 % (ss_hot)
+     - 23.8 %
+     - 18.7 % (ss_hot)
      - extracted, A
    * - peak collector-emitter voltage
      - at P1dB
      - printed
-     - 1.91 V
-     - 2.08 V (ff_hot)
+     - 1.98 V
+     - 2.18 V (ff_cold)
      - extracted, A
    * - slowest time constant of bias and device temperature
      - under drive, at P1dB and at the last level
      - 0 to 125 ns (project)
-     - 55.6 ns
-     - 59.8 ns (ss_cold)
+     - 53.1 ns
+     - 59.2 ns (ss_cold)
      - extracted, A
    * - odd-mode growth after opposite kicks into the bases
      - idle and at P1dB drive, and 20 mismatch samples idle at ff_cold
@@ -286,7 +286,7 @@ RF at 60 GHz, 50 ohm ports, bias running at mid-scale code 16, not trimmed:
 The two mu figures describe different things. The lowest mu of every corner falls at 1 GHz, where
 the DC blocks make both ports reflective (S11 near 0 dB), and mu then rises steadily with frequency.
 The lowest mu above 10 GHz is the value at the 10 GHz edge of that same slope, not a mode in band.
-In band mu has its own minima: at ff_cold (run A's deck, with mu written out against frequency)
+In band mu has its own minima: at ff_cold (the deck of the CI run at 30395e8, mu against frequency)
 they are 1.23 at 26.5 GHz, 1.20 at 53.5 GHz and 1.17 at the 110 GHz edge, so the closest approach
 of a mode in band is about 1.2 there.
 
@@ -414,8 +414,8 @@ Curves
    Output power, gain and PAE against available input power at 60 GHz at the five corners, code 16.
    Each level has the bias filter and the device temperatures in steady state. A diamond marks P1dB.
    Every level settled within the bench's runs, so no level carries the cross of the legend. The
-   sweep's small-signal gain lies 0.15 to 0.17 dB below S21 at every corner (7.60 dB at ss_hot
-   against 7.76 dB), so it is not the figure that the gain limit is held to. Extracted, run A.
+   sweep's small-signal gain lies 0.15 to 0.17 dB below S21 at every corner (7.62 dB at ss_hot
+   against 7.79 dB), so it is not the figure that the gain limit is held to. Extracted, run A.
 
 .. figure:: pa60_psrr.png
 
@@ -620,61 +620,61 @@ transistors' P1dB from the P1dB sweep of the same run (extracted):
      - S_sat
      - sidebands at P1dB, 10 mV at 10 MHz
    * - tt
-     - 9.46 dB
-     - 12.73 dBm
-     - 1.90
-     - +10.37 dBm
-     - +10.34 dBm
-     - 5.9 deg
-     - 6.5 dB/V
-     - -55.5 dBc
-   * - ss_cold
-     - 8.40 dB
-     - 11.89 dBm
-     - 1.73
-     - +9.11 dBm
-     - +8.97 dBm
-     - 5.7 deg
-     - 6.9 dB/V
-     - -55.6 dBc
-   * - ss_hot
-     - 7.60 dB
-     - 11.61 dBm
-     - 1.96
-     - +9.37 dBm
-     - +9.51 dBm
-     - 2.3 deg
-     - 6.4 dB/V
-     - -55.1 dBc
-   * - ff_cold
-     - 11.23 dB
-     - 13.87 dBm
-     - 1.81
-     - +11.28 dBm
-     - +11.17 dBm
-     - 7.8 deg
-     - 6.7 dB/V
-     - -55.8 dBc
-   * - ff_hot
-     - 10.50 dB
-     - 13.66 dBm
-     - 1.99
-     - +11.47 dBm
-     - +11.47 dBm
-     - 5.0 deg
+     - 9.50 dB
+     - 13.51 dBm
+     - 1.87
+     - +11.07 dBm
+     - +11.03 dBm
+     - 5.2 deg
      - 6.3 dB/V
-     - -55.6 dBc
+     - -55.9 dBc
+   * - ss_cold
+     - 8.43 dB
+     - 12.64 dBm
+     - 1.72
+     - +9.82 dBm
+     - +9.85 dBm
+     - 5.4 deg
+     - 6.7 dB/V
+     - -55.9 dBc
+   * - ss_hot
+     - 7.62 dB
+     - 12.35 dBm
+     - 1.80
+     - +9.76 dBm
+     - +9.87 dBm
+     - 2.2 deg
+     - 6.3 dB/V
+     - -55.5 dBc
+   * - ff_cold
+     - 11.29 dB
+     - 14.59 dBm
+     - 1.94
+     - +12.30 dBm
+     - +12.30 dBm
+     - 6.6 deg
+     - 6.1 dB/V
+     - -56.0 dBc
+   * - ff_hot
+     - 10.55 dB
+     - 14.44 dBm
+     - 1.96
+     - +12.20 dBm
+     - +12.09 dBm
+     - 3.6 deg
+     - 6.0 dB/V
+     - -56.0 dBc
 
 The gain is that of the transient at -20 dBm, which lies 0.15 to 0.17 dB below S21, as in the P1dB
-sweep. The supply reaches the bases 41 to 48 dB down at 10 MHz, and S_b is only 2.1 to 5.0 per volt
+sweep. The supply reaches the bases 42 to 49 dB down at 10 MHz, and S_b is only 2.1 to 4.8 per volt
 of base bias, so at P1dB drive the sidebands come from the collectors through S_sat. In
 small signal they lie at -64 to -66 dBc. Over the supply range, with the bias loop settled, the gain
-moves 0.88 to 1.15 dB/V (run D).
+moves 0.86 to 1.17 dB/V (run D).
 
-The model's P1dB lies 0.03 dB above the transistors' at tt (+10.37 dBm against +10.34 dBm), where
+The model's P1dB lies 0.05 dB above the transistors' at tt (+11.08 dBm against +11.03 dBm), where
 the goal is at most 1 dB. The model is fitted through the levels of +2 and +8 dBm and checked at
-+5 dBm, where it lies within 0.08 dB of the transistors at every corner. Over the five corners the
-model's P1dB lies from 0.14 dB below to 0.14 dB above the transistors'. The laws are fitted up to
++5 dBm, where it lies within 0.15 dB of the transistors at every corner. Over the five corners the
+model's P1dB lies from 0.11 dB below to 0.11 dB above the transistors'. The laws are fitted up to
 +8 dBm, and the records stop there, because beyond it the AM-PM series is an extrapolation, which
 already turns back at +8 dBm at four corners.
 
@@ -695,35 +695,35 @@ phase change from small signal in brackets:
      - +6 dBm
      - +8 dBm
    * - tt
-     - -0.55 dBm (0.5 deg)
-     - +8.97 dBm (4.2 deg)
-     - +11.48 dBm (8.0 deg)
-     - +12.13 dBm (8.8 deg)
-     - +12.46 dBm (4.2 deg)
+     - -0.51 dBm (0.4 deg)
+     - +9.12 dBm (3.4 deg)
+     - +11.90 dBm (6.3 deg)
+     - +12.69 dBm (6.7 deg)
+     - +13.13 dBm (2.3 deg)
    * - ss_cold
-     - -1.61 dBm (0.5 deg)
-     - +7.84 dBm (4.2 deg)
-     - +10.40 dBm (8.0 deg)
-     - +11.11 dBm (8.7 deg)
-     - +11.51 dBm (3.8 deg)
+     - -1.58 dBm (0.4 deg)
+     - +8.00 dBm (3.5 deg)
+     - +10.79 dBm (6.6 deg)
+     - +11.63 dBm (7.1 deg)
+     - +12.13 dBm (2.6 deg)
    * - ss_hot
-     - -2.41 dBm (0.1 deg)
-     - +7.26 dBm (1.3 deg)
-     - +10.07 dBm (3.0 deg)
-     - +10.85 dBm (4.5 deg)
-     - +11.27 dBm (6.2 deg)
+     - -2.39 dBm (0.1 deg)
+     - +7.30 dBm (1.1 deg)
+     - +10.29 dBm (2.6 deg)
+     - +11.23 dBm (3.8 deg)
+     - +11.80 dBm (5.3 deg)
    * - ff_cold
-     - +1.22 dBm (0.8 deg)
-     - +10.54 dBm (6.5 deg)
-     - +12.79 dBm (11.3 deg)
-     - +13.34 dBm (10.3 deg)
-     - +13.62 dBm (-2.8 deg)
+     - +1.29 dBm (0.6 deg)
+     - +10.83 dBm (4.7 deg)
+     - +13.36 dBm (8.0 deg)
+     - +14.00 dBm (6.6 deg)
+     - +14.33 dBm (-4.6 deg)
    * - ff_hot
-     - +0.49 dBm (0.4 deg)
-     - +10.04 dBm (3.5 deg)
-     - +12.52 dBm (6.6 deg)
-     - +13.13 dBm (7.3 deg)
-     - +13.43 dBm (3.7 deg)
+     - +0.54 dBm (0.3 deg)
+     - +10.19 dBm (2.3 deg)
+     - +12.96 dBm (4.3 deg)
+     - +13.72 dBm (4.5 deg)
+     - +14.12 dBm (1.3 deg)
 
 Gain, Psat and the output at each corner's P1dB drive against VDD, with the bias loop settled
 (``make model-supply``):
@@ -737,25 +737,25 @@ Gain, Psat and the output at each corner's P1dB drive against VDD, with the bias
      - VDD 1.20 V
      - VDD 1.26 V
    * - tt
-     - 9.41 dB, 12.36 dBm, 10.19 dBm
-     - 9.46 dB, 12.76 dBm, 10.38 dBm
-     - 9.52 dB, 13.14 dBm, 10.54 dBm
+     - 9.45 dB, 13.14 dBm, 10.91 dBm
+     - 9.50 dB, 13.53 dBm, 11.09 dBm
+     - 9.56 dB, 13.90 dBm, 11.24 dBm
    * - ss_cold
-     - 8.40 dB, 11.91 dBm, 9.12 dBm
-     - 8.45 dB, 12.32 dBm, 9.28 dBm
-     - 8.51 dB, 12.70 dBm, 9.43 dBm
+     - 8.43 dB, 12.65 dBm, 9.83 dBm
+     - 8.49 dB, 13.05 dBm, 9.99 dBm
+     - 8.54 dB, 13.42 dBm, 10.14 dBm
    * - ss_hot
-     - 7.60 dB, 11.63 dBm, 9.38 dBm
-     - 7.67 dB, 12.01 dBm, 9.56 dBm
-     - 7.74 dB, 12.37 dBm, 9.72 dBm
+     - 7.62 dB, 12.38 dBm, 9.77 dBm
+     - 7.69 dB, 12.75 dBm, 9.94 dBm
+     - 7.76 dB, 13.11 dBm, 10.09 dBm
    * - ff_cold
-     - 11.11 dB, 13.05 dBm, 10.89 dBm
-     - 11.17 dB, 13.48 dBm, 11.10 dBm
-     - 11.23 dB, 13.89 dBm, 11.29 dBm
+     - 11.17 dB, 13.84 dBm, 11.93 dBm
+     - 11.23 dB, 14.23 dBm, 12.13 dBm
+     - 11.30 dB, 14.61 dBm, 12.31 dBm
    * - ff_hot
-     - 10.40 dB, 12.90 dBm, 11.10 dBm
-     - 10.45 dB, 13.30 dBm, 11.30 dBm
-     - 10.50 dB, 13.68 dBm, 11.48 dBm
+     - 10.45 dB, 13.72 dBm, 11.85 dBm
+     - 10.50 dB, 14.10 dBm, 12.04 dBm
+     - 10.55 dB, 14.47 dBm, 12.21 dBm
 
 Each AM sideband of a 10 mV peak ripple at 10 MHz on VDD against the carrier
 (``make model-ripple``):
@@ -771,35 +771,35 @@ Each AM sideband of a 10 mV peak ripple at 10 MHz on VDD against the carrier
      - +6 dBm in
      - +8 dBm in
    * - tt
-     - -65.7 dBc
-     - -58.8 dBc
-     - -52.4 dBc
-     - -50.4 dBc
-     - -49.4 dBc
-   * - ss_cold
-     - -65.4 dBc
-     - -58.3 dBc
-     - -52.3 dBc
-     - -50.3 dBc
-     - -49.1 dBc
-   * - ss_hot
-     - -63.7 dBc
-     - -59.3 dBc
-     - -53.2 dBc
-     - -51.0 dBc
-     - -49.7 dBc
-   * - ff_cold
-     - -66.1 dBc
-     - -57.5 dBc
-     - -51.6 dBc
+     - -65.9 dBc
+     - -60.2 dBc
+     - -53.7 dBc
+     - -51.4 dBc
      - -50.0 dBc
-     - -49.1 dBc
+   * - ss_cold
+     - -65.6 dBc
+     - -59.6 dBc
+     - -53.5 dBc
+     - -51.2 dBc
+     - -49.8 dBc
+   * - ss_hot
+     - -63.8 dBc
+     - -59.8 dBc
+     - -54.3 dBc
+     - -51.9 dBc
+     - -50.3 dBc
+   * - ff_cold
+     - -66.4 dBc
+     - -59.6 dBc
+     - -53.0 dBc
+     - -51.0 dBc
+     - -49.9 dBc
    * - ff_hot
-     - -65.5 dBc
-     - -59.0 dBc
-     - -52.5 dBc
-     - -50.6 dBc
-     - -49.6 dBc
+     - -65.7 dBc
+     - -60.5 dBc
+     - -53.9 dBc
+     - -51.6 dBc
+     - -50.3 dBc
 
 The sidebands scale with the ripple, 6 dB for each doubling. Every record ran to its end, with no
 failure.

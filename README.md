@@ -19,36 +19,36 @@ Lines, stubs and chokes are lumped models with Q = 15 at 60 GHz, outside the dra
 
 ## Results
 
-The figures are from `signoff run signoff/pa60.toml` in the clean-clone run of `.ci/run` of 2026-12-23 at commit 30395e8, in which all nine leaf blocks are simulated from their extracted layouts and the units' feeds are the computed ones. The model's figures come from the model bench of the same run, fitted at each corner from its own short runs of the extracted circuit. The typical column is at tt (1.2 V, 27 C), and the worst column is the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot. Quiescent currents are at 27 C and 1.2 V at tt, ss and ff, over 20 fixed-seed mismatch samples each.
+The figures are from `signoff run signoff/pa60.toml` in the clean-clone run of `.ci/run` of 2026-12-23 at commit 170780e, in which all nine leaf blocks are simulated from their extracted layouts and the units' feeds are the computed ones. The model's figures come from the model bench of the same run, fitted at each corner from its own short runs of the extracted circuit. The typical column is at tt (1.2 V, 27 C), and the worst column is the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot. Quiescent currents are at 27 C and 1.2 V at tt, ss and ff, over 20 fixed-seed mismatch samples each.
 
 | figure | limit | extracted, typical | extracted, worst (corner) |
 |---|---|---|---|
-| S21 at 60 GHz | at least 7 dB (project aim 8 dB, missed) | 9.62 dB | 7.76 dB (ss_hot), 7.66 dB over 20 samples there |
-| S11 at 60 GHz | at most -7 dB | -15.7 dB | -12.2 dB (ff_cold) |
-| Rollett K, lowest from 1 to 110 GHz | above 1 (project aim 1.1, missed) | 1.266 | 1.0998 (ff_cold), 1.082 at code 0 |
+| S21 at 60 GHz | at least 7 dB (project aim 8 dB, missed) | 9.66 dB | 7.79 dB (ss_hot), 7.69 dB over 20 samples there |
+| S11 at 60 GHz | at most -7 dB | -15.8 dB | -12.4 dB (ff_cold) |
+| Rollett K, lowest from 1 to 110 GHz | above 1 (project aim 1.1) | 1.267 | 1.102 (ff_cold), 1.083 at code 0 |
 | mu, lowest from 1 to 110 GHz | above 1 | 1.0118 at 1 GHz | 1.0087 (ff_cold) at 1 GHz; in band at least 1.20 |
-| S21, S11, K and mu with each feed inductance at 0.7 and 1.3 times its value | as above | | 7.43 dB, -9.93 dB, 1.002 and 1.004 (ss_hot and ff_cold) |
-| gain of a -15 dBm tone, bias running | at least 7 dB | 9.60 dB | 7.75 dB (ss_hot) |
-| output P1dB | at least +4 dBm (project aim +9.5 dBm, missed) | +10.34 dBm | +8.97 dBm (ss_cold) |
-| DC power at P1dB drive | at most 90 mW | 48.9 mW | tt only |
-| peak collector-emitter voltage at P1dB | printed | 1.91 V | 2.08 V (ff_hot) |
-| Psat, largest output of the sweep (stretch) | at least +10 dBm | +12.12 dBm | +11.14 dBm (ss_hot) |
-| peak PAE (stretch) | at least 12 % | 22.4 % | 17.7 % (ss_hot) |
-| slowest time constant of the bias and temperature under drive | 0 to 125 ns | 55.6 ns | 59.8 ns (ss_cold) |
+| S21, S11, K and mu with each feed inductance at 0.7 and 1.3 times its value | as above | | 7.46 dB, -10.06 dB, 1.003 and 1.006 (ss_hot and ff_cold) |
+| gain of a -15 dBm tone, bias running | at least 7 dB | 9.64 dB | 7.77 dB (ss_hot) |
+| output P1dB | at least +4 dBm (project aim +9.5 dBm) | +11.03 dBm | +9.85 dBm (ss_cold) |
+| DC power at P1dB drive | at most 90 mW | 53.0 mW | tt only |
+| peak collector-emitter voltage at P1dB | printed | 1.98 V | 2.18 V (ff_cold) |
+| Psat, largest output of the sweep (stretch) | at least +10 dBm | +12.87 dBm | +11.56 dBm (ss_hot) |
+| peak PAE (stretch) | at least 12 % | 23.8 % | 18.7 % (ss_hot) |
+| slowest time constant of the bias and temperature under drive | 0 to 125 ns | 53.1 ns | 59.2 ns (ss_cold) |
 | odd-mode growth after opposite kicks, idle and driven | at most 0.9 | 0 | 0 (decayed, all and 20 samples at ff_cold) |
-| rejection from VDD to each base at 10 MHz | at least 30 dB | 45.9 dB | 41.4 dB (ss_hot), 40.8 dB over 20 samples |
+| rejection from VDD to each base at 10 MHz | at least 30 dB | 46.2 dB | 41.6 dB (ss_hot), 41.0 dB over 20 samples |
 | buffer follow error | at most 2 mV | 0.48 mV | 0.51 mV (ss_cold), 1.43 mV over 20 samples |
 | buffer loop gain at DC | at least 40 dB | 54.1 dB | 47.5 dB (ss_hot) |
-| buffer phase margin | at least 45 deg | 57.2 deg | 54.2 deg (ff_hot), 53.9 deg over 20 samples at ff_cold (row 50 deg) |
-| settling after power-up, slower of codes 16 and 31 | at most 10 us | 6.95 us | 8.89 us (ss_hot) |
+| buffer phase margin | at least 45 deg | 57.2 deg | 54.2 deg (ff_hot), 53.8 deg over 20 samples at ff_cold (row 50 deg) |
+| settling after power-up, slower of codes 16 and 31 | at most 10 us | 6.98 us | 8.97 us (ss_hot) |
 | supply current with EN low | at most 20 uA | 1.31 uA | 10.7 uA (ff_hot) |
-| quiescent current after the production trim, read through EN beside a 5.2 mA load | 34 mA +/-6 % | | 33.76 to 34.27 mA over the three corners |
-| quiescent current at mid-scale, before trim | printed | | 30.4 to 39.1 mA over the three corners |
-| trimmed current change from -20 C to 85 C | printed | | 16.5 to 18.7 % over the three corners |
-| output P1dB of the model | goal: within 1 dB of the transistors at tt | +10.37 dBm, 0.03 dB above the transistors | +9.11 dBm (ss_cold), 0.14 dB above the transistors |
-| carrier over each AM sideband, 10 mV peak at 10 MHz on VDD, P1dB drive (model) | at least 40 dB (project) | 55.6 dB | 55.1 dB (ss_hot) |
+| quiescent current after the production trim, read through EN beside a 5.2 mA load | 34 mA +/-6 % | | 33.72 to 34.30 mA over the three corners |
+| quiescent current at mid-scale, before trim | printed | | 31.1 to 40.6 mA over the three corners |
+| trimmed current change from -20 C to 85 C | printed | | 16.1 to 18.4 % over the three corners |
+| output P1dB of the model | goal: within 1 dB of the transistors at tt | +11.08 dBm, 0.05 dB above the transistors | +9.76 dBm (ss_hot), 0.11 dB below the transistors |
+| carrier over each AM sideband, 10 mV peak at 10 MHz on VDD, P1dB drive (model) | at least 40 dB (project) | 55.9 dB | 55.5 dB (ss_hot) |
 
-Extraction gives the units' feeds no inductance and their wiring no resistance, so each feed is a lumped series element in `pa60_core`, computed by `layout/feeds.py` (`make feeds`, run in CI, which fails if `pa60_core` differs from it by more than 3 %). The script takes the drawn test cell `layout/feed_cell.tcl` (a unit with the ends of its lines in TopMetal2 over a Metal1 ground sheet, joined to the emitter plane as the macro joins it), meshes its metal, and fits a T to the impedance between the two line ends by partial elements. On 2026-12-23 at f451d49 it gave a base feed of 9.08 pH with 1.038 ohm at 60 GHz (0.222 ohm at DC), a collector feed of 6.68 pH with 0.467 ohm (0.145 ohm) and an emitter feed of 0.72 pH with 0.188 ohm (0.123 ohm), against the estimates of 25, 25 and 6 pH without resistance before. The lines and the ballast bypass were retuned on them by `make tune` (design notes, Feeds computed, and the lines retuned on them). The rows `s21_feeds`, `s11_feeds`, `k_feeds` and `mu_feeds` hold S21, S11, K and mu with each feed inductance at 0.7 and 1.3 times its computed value, all eight combinations at every corner, K and mu also at trim codes 0 and 31; the resistances are not scaled. The 1 dB S21 margin and the 0.1 K margin aimed at on the computed feeds are missed by 0.24 dB and 0.0002 and stand in `signoff/pending` with their attempts, and so does the +9.5 dBm P1dB aim (+8.97 dBm at ss_cold). `make feed-sweep` draws S21 at ss_hot and K at ff_cold against each feed from half to twice its value ([doc/pa60_feeds.png](doc/pa60_feeds.png)): within the window S21 stays above 7.4 dB and K above 1.06, and K reaches 1 only with the base feed at twice its value. At the crossings of the specified ranges (`make crossings`, 2026-12-23 at 170780e, extracted) S21 is at least 7.59 dB and K at least 1.025. The lowest mu of every corner falls at 1 GHz, where the DC blocks make both ports reflective, and rises to about 1.07 at 10 GHz; in band its lowest point at ff_cold is 1.20 at 53.5 GHz. Nothing extracts inductance, so `signoff/pending` keeps a 'tool:' row for the feeds with `make feeds` as its stand-in.
+Extraction gives the units' feeds no inductance and their wiring no resistance, so each feed is a lumped series element in `pa60_core`, computed by `layout/feeds.py` (`make feeds`, run in CI, which fails if `pa60_core` differs from it by more than 3 %). The script takes the drawn test cell `layout/feed_cell.tcl` (a unit with the ends of its lines in TopMetal2 over a Metal1 ground sheet, joined to the emitter plane as the macro joins it), meshes its metal, and fits a T to the impedance between the two line ends by partial elements. On 2026-12-23 at f451d49 it gave a base feed of 9.08 pH with 1.038 ohm at 60 GHz (0.222 ohm at DC), a collector feed of 6.68 pH with 0.467 ohm (0.145 ohm) and an emitter feed of 0.72 pH with 0.188 ohm (0.123 ohm), against the estimates of 25, 25 and 6 pH without resistance before. The lines and the ballast bypass were retuned on them by `make tune` (design notes, Feeds computed, and the lines retuned on them). The rows `s21_feeds`, `s11_feeds`, `k_feeds` and `mu_feeds` hold S21, S11, K and mu with each feed inductance at 0.7 and 1.3 times its computed value, all eight combinations at every corner, K and mu also at trim codes 0 and 31; the resistances are not scaled. Of the margins aimed at on the computed feeds, the 1 dB of S21 is missed by 0.21 dB and stands in `signoff/pending` with its attempts, while K of 1.1 and P1dB of +9.5 dBm are met (design notes, P1dB margin and P1dB sweep on a sagging supply). `make feed-sweep` draws S21 at ss_hot and K at ff_cold against each feed from half to twice its value ([doc/pa60_feeds.png](doc/pa60_feeds.png)): within the window S21 stays above 7.4 dB and K above 1.06, and K reaches 1 only with the base feed at twice its value. At the crossings of the specified ranges (`make crossings`, 2026-12-23 at 170780e, extracted) S21 is at least 7.59 dB and K at least 1.025. The lowest mu of every corner falls at 1 GHz, where the DC blocks make both ports reflective, and rises to about 1.07 at 10 GHz; in band its lowest point at ff_cold is 1.20 at 53.5 GHz. Nothing extracts inductance, so `signoff/pending` keeps a 'tool:' row for the feeds with `make feeds` as its stand-in.
 
 The macro's MIM area is 33,863 um2 in 22 devices, the largest 7.35 pF (`python3 -m pa60.mim build/xschem/*.spice spice/pa60.spice spice/pa60_core.spice`). At the level nearest P1dB at tt, a run of 10 ns with the bias filter and the device temperatures held (`make p1db-hold`, before the retuning) gave the bench's DC power within 0.4 %. The units run at a PTAT current, so the trimmed current rises by about 17 % from -20 C to 85 C, by design. The sweep of the P1dB bench stops at 3 dB of compression, where the output still rises slowly, so Psat is a lower bound.
 
@@ -100,7 +100,7 @@ make typical
 make check
 ```
 
-The tools needed are ngspice (45), xschem, Magic, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off. Every drawn block's configuration ends with `SIGNOFF PASS`. `signoff/pa60.toml` meets every locked row, the model's goal and both planted circuit faults (a buffer decoupling returned to VSS, caught by the supply rejection row, and an output line entered at 5.115 ohm instead of 51.15 ohm, caught by the model's P1dB row), and ends with `SIGNOFF OPEN`, because three project margins stand in `signoff/pending`. That list, which CI prints, holds four rows: the feeds, which nothing extracts ('tool:', with `make feeds` standing in); the S21 of 8 dB (7.76 dB at ss_hot) and K of 1.1 (1.0998 at ff_cold) aimed at on the computed feeds, each with its three recorded attempts; and the P1dB of +9.5 dBm (+8.97 dBm at ss_cold), also with three attempts: the compression at ss_cold comes from the base-emitter junction, and the emitter feedback that linearises it takes the S21 that the 7 dB rows need (design notes, P1dB margin).
+The tools needed are ngspice (45), xschem, Magic, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off. Every drawn block's configuration ends with `SIGNOFF PASS`. `signoff/pa60.toml` meets every locked row, the model's goal and both planted circuit faults (a buffer decoupling returned to VSS, caught by the supply rejection row, and an output line entered at 5.115 ohm instead of 51.15 ohm, caught by the model's P1dB row), and ends with `SIGNOFF OPEN`, because one project margin stands in `signoff/pending`. That list, which CI prints, holds five rows: the feeds, which nothing extracts ('tool:', with `make feeds` standing in); the current densities and the antennas, which signoff does not check ('tool:', with the design notes' DC path tables and the kit's antenna deck in `make layout` standing in); the S21 of 8 dB aimed at on the computed feeds (7.79 dB at ss_hot), with its three recorded attempts; and the 100 ns free run of the P1dB level (`make p1db-free`), whose filter node still moves 0.96 mV against the sweep's 0.5 mV tolerance. The K of 1.1 (1.102 at ff_cold) and the P1dB of +9.5 dBm (+9.85 dBm at ss_cold) aimed at on the computed feeds are met.
 
 Longer runs are make targets outside CI: `make tune` (the lines retuned over the corners, the crossings and the feed window, printing the values it chose and the margins at each corner), `make feed-sweep` (S21 and K against each feed, and its plot), `make review-cases` (the design review's failing cases), `make trim-samples` (200 mismatch samples of the trim a corner), `make crossings` (each block's shortest bench at the crossings of the specified ranges), `make p1db-hold` (the level nearest P1dB held for 10 ns), `make psrr-paths` (supply rejection path by path), `make unit-nx` (unit MSG against its size), `make model-compression`, `make model-supply` and `make model-ripple` (the model's AM-AM and AM-PM, gain and Psat over the supply range, and the sidebands of a supply ripple, fitted anew at the five corners), `make curves` (the datasheet's plots from the last sign-off run) and `make layout-plots` (a picture of each drawn block's layout in `doc/`).
 
