@@ -235,7 +235,9 @@ feeds were computed, and its lines have since been retuned.
      - sign-off run of 2026-12-23, extracted: S21 at least 7.43 dB, S11 at most -9.93 dB, K at
        least 1.002 and mu at least 1.004 over the window (ff_cold, code 0, base and collector at
        1.3, emitter at 0.7). At the computed feeds S21 is 7.76 dB at ss_hot and K 1.0998 at ff_cold,
-       short of the 8 dB and 1.1 aims, which stand in ``signoff/pending``. Case
+       short of the 8 dB and 1.1 aims. In the CI run at 170780e, with the replica's emitter return
+       lumped, S21 is 7.79 dB (its aim still in ``signoff/pending``) and K 1.102, which meets its
+       aim; the window gives 7.46 dB, -10.06 dB, 1.003 and 1.006. Case
        ``r20_lines_for_estimated_feeds``: the landed lines on the computed feeds give 5.89 dB at
        ss_hot.
    * - R21
