@@ -105,8 +105,8 @@ def run_level(settings, circuit, folder, name, emf, state, run_ns=RUN_NS, fit_fr
     t = data["time"]
     filter_mean = (data["v(xpa.xcore.bf_a)"] + data["v(xpa.xcore.bf_b)"]) / 2
     rise_mean = np.mean([data[f"v({node})"] for node in circuit.thermal], axis=0)
-    drift = [measure.slope(t, filter_mean, F0, fit_from), measure.slope(t, rise_mean, F0, fit_from),
-             measure.slope(t, data["v(vdd)"], F0, fit_from)]
+    supply_slope = measure.slope(t, data["v(vdd)"], F0, fit_from)
+    drift = [measure.slope(t, filter_mean, F0, fit_from), measure.slope(t, rise_mean, F0, fit_from), supply_slope]
     # the feed inductors run from the unit's pin outwards, so collector current reads negative
     collectors = -sum(measure.late_mean(t, data[f"i(l.xpa.xcore.xlc_{unit}.lmain)"], F0, CYCLES) for unit in "ab")
     output = measure.tone(t, data["v(rfout)"], F0, CYCLES)
@@ -120,7 +120,7 @@ def run_level(settings, circuit, folder, name, emf, state, run_ns=RUN_NS, fit_fr
         "vdd_v": measure.late_mean(t, data["v(vdd)"], F0, CYCLES),
         "filter_late_v": measure.late_mean(t, filter_mean, F0, CYCLES),
         "rise_late_k": measure.late_mean(t, rise_mean, F0, CYCLES),
-        "residual_supply_v_per_s": measure.slope(t, data["v(vdd)"], F0, fit_from),
+        "residual_supply_v_per_s": supply_slope,
         "residual_buffer_v_per_s": measure.slope(t, data["v(xpa.vbias)"], F0, fit_from),
         "vce_peak_v": measure.largest_peak(t, [data[f"v(xpa.xcore.c_{unit})"] - data[f"v(xpa.xcore.e_{unit})"]
                                                 for unit in "ab"], F0, CYCLES),
