@@ -710,6 +710,16 @@ and the supply ringing, which bias the filter's drift within the run. The carrie
 inside 0.1 dB of P1dB, but the state is not inside the tolerance, so ``signoff/pending`` keeps the
 item open.
 
+Long driven runs and the tuner's start
+--------------------------------------
+The first ``make p1db-free`` never ended. Each driven run had the fixed 600 s time-out of a short
+run, so the 100 ns run was killed and retried from every start in turn, and ngspice kept every
+node of the macro in memory (1.1 GB after six minutes). Driven runs now save only their probes and
+get 600 s plus 45 s a nanosecond. ``make tune`` had stopped at its first step, because the margin
+rows miss before a retune and ``signoff sim`` then exits non-zero. The target now ignores that exit
+status, and the tuner refuses a folder without decks and counts a deck without figures as a deep
+miss.
+
 Mismatch samples at ff with wcs passives
 ----------------------------------------
 Two of 20 mismatch samples of bench ``sparam`` at the crossing ff_cold_wcs_passives (seeds 3 and 8)
