@@ -335,11 +335,11 @@ Bias and supply:
      - 2.13 mA (6.0 %)
      - 2.39 mA, 6.6 % (ff_cold)
      - extracted, B
-   * - change of the trimmed current
-     - from -20 C to 85 C
+   * - largest change of the trimmed current from its 27 C value, at -20 C or 85 C
+     - code held from the trim at 27 C and 1.2 V, tt, ss and ff process, 20 mismatch samples each
      - printed
-     - 16.7 to 18.5 %
-     - 18.7 % (ff_cold)
+     -
+     - 16.1 to 18.4 % over the three corners
      - extracted, A
    * - rejection from VDD to each base
      - 10 MHz
@@ -356,8 +356,8 @@ Bias and supply:
    * - settling after power-up
      - VDD and IREF ramp from zero over 1 us, slower of codes 16 and 31
      - at most 10 us (project)
-     - 6.95 us
-     - 8.89 us (ss_hot)
+     - 6.98 us
+     - 8.97 us (ss_hot)
      - extracted, A
    * - settling after EN rises
      - code 16, supply current within 1 % and buffer output within 2 mV
@@ -433,9 +433,13 @@ Bias trim
 ---------
 
 The units run at a PTAT current, which holds their gm, and with it the gain, over temperature. The
-trim sets that current once, at 27 C and 1.2 V, and the trimmed current then rises by about 17 %
-from -20 C to 85 C by design. The DAC spans about 0.75 to 1.23 of its mid-scale current in 32 binary
-steps, and the macro's current rises monotonically with the code (run C):
+trim sets that current once, at 27 C and 1.2 V, and by design the trimmed current then lies about
+17 % above its 27 C value at 85 C (run A). That is the side of the largest change in the table of
+bias and supply: a PTAT current moves further over the 58 K from 27 C to 85 C than over the 47 K
+down to -20 C. At -20 C the current lies below its 27 C value, but run A's reading there was not
+kept, so no figure is given for that side or for the span from -20 C to 85 C. The DAC spans about
+0.75 to 1.23 of its mid-scale current in 32 binary steps, and the macro's current rises
+monotonically with the code (run C):
 
 .. list-table::
    :header-rows: 1

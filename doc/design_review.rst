@@ -278,6 +278,12 @@ feeds were computed, and its lines have since been retuned.
        every drawn block by ``make layout``, failing on any marker or a missing report; a 'tool:'
        row in ``signoff/pending``
      - ``make layout`` of 2026-12-23: all nine drawn blocks clean, bias_buffer from 15 markers
+   * - R29
+     - The trimmed current's largest change from 27 C, the 85 C side, was labelled its change from
+       -20 C to 85 C.
+     - medium
+     - row renamed; 85 C side stated alone
+     - 16.1 to 18.4 %, CI run at 170780e
 
 R9, R10 and R11 were also raised by a later reading of the plan, as the trim reading on a shared
 supply, the P1dB equilibrium accepted without a stability test, and the odd-mode sign test. They are

@@ -44,13 +44,13 @@ The figures are from `signoff run signoff/pa60.toml` in the clean-clone run of `
 | supply current with EN low | at most 20 uA | 1.31 uA | 10.7 uA (ff_hot) |
 | quiescent current after the production trim, read through EN beside a 5.2 mA load | 34 mA +/-6 % | | 33.72 to 34.30 mA over the three corners |
 | quiescent current at mid-scale, before trim | printed | | 31.1 to 40.6 mA over the three corners |
-| trimmed current change from -20 C to 85 C | printed | | 16.1 to 18.4 % over the three corners |
+| largest change of the trimmed current from its 27 C value, at -20 C or 85 C | printed | | 16.1 to 18.4 % over the three corners |
 | output P1dB of the model | goal: within 1 dB of the transistors at tt | +11.08 dBm, 0.05 dB above the transistors | +9.76 dBm (ss_hot), 0.11 dB below the transistors |
 | carrier over each AM sideband, 10 mV peak at 10 MHz on VDD, P1dB drive (model) | at least 40 dB (project) | 55.9 dB | 55.5 dB (ss_hot) |
 
 Extraction gives the units' feeds no inductance and their wiring no resistance, so each feed is a lumped series element in `pa60_core`, computed by `layout/feeds.py` (`make feeds`, run in CI, which fails if `pa60_core` differs from it by more than 3 %). The script takes the drawn test cell `layout/feed_cell.tcl` (a unit with the ends of its lines in TopMetal2 over a Metal1 ground sheet, joined to the emitter plane as the macro joins it), meshes its metal, and fits a T to the impedance between the two line ends by partial elements. On 2026-12-23 at f451d49 it gave a base feed of 9.08 pH with 1.038 ohm at 60 GHz (0.222 ohm at DC), a collector feed of 6.68 pH with 0.467 ohm (0.145 ohm) and an emitter feed of 0.72 pH with 0.188 ohm (0.123 ohm), against the estimates of 25, 25 and 6 pH without resistance before. The lines and the ballast bypass were retuned on them by `make tune` (design notes, Feeds computed, and the lines retuned on them). The rows `s21_feeds`, `s11_feeds`, `k_feeds` and `mu_feeds` hold S21, S11, K and mu with each feed inductance at 0.7 and 1.3 times its computed value, all eight combinations at every corner, K and mu also at trim codes 0 and 31; the resistances are not scaled. Of the margins aimed at on the computed feeds, the 1 dB of S21 is missed by 0.21 dB and stands in `signoff/pending` with its attempts, while K of 1.1 and P1dB of +9.5 dBm are met (design notes, P1dB margin and P1dB sweep on a sagging supply). `make feed-sweep` draws S21 at ss_hot and K at ff_cold against each feed from half to twice its value ([doc/pa60_feeds.png](doc/pa60_feeds.png)): within the window S21 stays above 7.4 dB and K above 1.06, and K reaches 1 only with the base feed at twice its value. At the crossings of the specified ranges (`make crossings`, 2026-12-23 at 170780e, extracted) S21 is at least 7.59 dB and K at least 1.025. The lowest mu of every corner falls at 1 GHz, where the DC blocks make both ports reflective, and rises to about 1.07 at 10 GHz; in band its lowest point at ff_cold is 1.20 at 53.5 GHz. Nothing extracts inductance, so `signoff/pending` keeps a 'tool:' row for the feeds with `make feeds` as its stand-in.
 
-The macro's MIM area is 33,863 um2 in 22 devices, the largest 7.35 pF (`python3 -m pa60.mim build/xschem/*.spice spice/pa60.spice spice/pa60_core.spice`). At the level nearest P1dB at tt, a run of 10 ns with the bias filter and the device temperatures held (`make p1db-hold`, before the retuning) gave the bench's DC power within 0.4 %. The units run at a PTAT current, so the trimmed current rises by about 17 % from -20 C to 85 C, by design. The sweep of the P1dB bench stops at 3 dB of compression, where the output still rises slowly, so Psat is a lower bound.
+The macro's MIM area is 33,863 um2 in 22 devices, the largest 7.35 pF (`python3 -m pa60.mim build/xschem/*.spice spice/pa60.spice spice/pa60_core.spice`). At the level nearest P1dB at tt, a run of 10 ns with the bias filter and the device temperatures held (`make p1db-hold`, before the retuning) gave the bench's DC power within 0.4 %. The units run at a PTAT current, so by design the trimmed current rises with temperature: it lies about 17 % above its 27 C value at 85 C. That is the side of the table's largest change: a PTAT current moves further over the 58 K from 27 C to 85 C than over the 47 K down to -20 C. At -20 C the current lies below its 27 C value, but the sign-off run's reading there was not kept, so no figure is given for that side or for the span from -20 C to 85 C. The sweep of the P1dB bench stops at 3 dB of compression, where the output still rises slowly, so Psat is a lower bound.
 
 The production trim (`pa60/trim.py`) reads the macro's current as the VDD current with EN high less that with EN low at the same code, so the baseband on the shared supply drops out, and searches the code from mid-scale in at most 6 such pairs (12 readings). In the sign-off run it trimmed every sample with 2 to 5 pairs, beside a 5.2 mA load that it is not told. In 200 fixed-seed mismatch samples at each of tt, ss_cold and ff_cold (`make trim-samples`, 2026-12-23 at commit 002c989, extracted, with the DAC's reference inside its array and the replica's emitter return drawn) no part was rejected and none pinned at an end of the code range, the trimmed currents lie from 33.71 to 34.33 mA, and the codes span 2 to 24. 562 parts took 2 or 3 pairs, 36 took 4 or 5, and 2 needed all 6. The untrimmed sigma is 5.7 % at tt, 5.1 % at ss_cold and 6.3 % at ff_cold. `python3 -m pa60.trim_records` prints these figures from the run, and `make trim-samples` ends with it.
 
