@@ -283,7 +283,7 @@ feeds were computed, and its lines have since been retuned.
        -20 C to 85 C.
      - medium
      - row renamed; 85 C side stated alone
-     - 16.1 to 18.4 %, CI run at 170780e
+     - 16.1 to 18.4 %, extracted, CI run at 170780e
 
 R9, R10 and R11 were also raised by a later reading of the plan, as the trim reading on a shared
 supply, the P1dB equilibrium accepted without a stability test, and the odd-mode sign test. They are
