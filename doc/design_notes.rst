@@ -273,6 +273,16 @@ Magic's cap_cmim generator caps w and l at 30 um unless told otherwise, and in b
 30 x 30 um device for the filter's 57.7 um with nothing more than a "problems occurred" line. The
 filter script passes wmax and lmax of 60 um, as the buffer's does with 75 um for its decoupling.
 
+Replica collector strap beside the emitter Metal2
+-------------------------------------------------
+The replica's Metal2 collector strap started at y = 1.0 um, 0.23 um above the emitter Metal2 (the
+strap between the two devices and each device's own emitter Metal2, top at 0.77 um). Both are wider
+than 0.39 um and run side by side for 9.85 um, so rule M2.e asks 0.24 um there; only M2.b's 0.21 um
+was met. The kit's KLayout deck, run as signoff runs it, executed M2.e and gave no marker on that
+layout, and neither does it now. A KLayout space check of the merged Metal2 at 0.24 um found the one
+edge pair, 9.85 um long at y = 0.885 um. The strap and the column now start at 1.05 um, which leaves
+0.28 um and still encloses the Via1 rows by 0.05 um, and the same space check finds none.
+
 The replica row misses a shorted resistor
 -----------------------------------------
 The replica's row holds the headroom left to the DAC at its full-scale current to 0.16 V. In

@@ -63,16 +63,20 @@ box values 0 0 0 0
 getcell $resistor child 0 0 parent ${resistor_x}um ${resistor_y}um
 
 # collectors: Metal1 up from each collector bar, a Via1 array over each
-# device and a Metal2 strap across both into the column
+# device and a Metal2 strap across both into the column. The strap runs
+# 9.85 um beside the emitter Metal2 (top at 0.77) and both are wider than
+# 0.39 um, so Mn.e asks 0.24 um between them, not Mn.b's 0.21 um: its foot
+# at 1.05 leaves 0.28 um and still encloses the Via1 by 0.05 um.
 set strap_top 3.6
+set strap_bottom 1.05
 rect m1 [expr {-$half - 0.925}] 1.01 [expr {$half + 0.925}] $strap_top
 foreach x [list -$half $half] {
     rect via1 [expr {$x - 0.825}] 1.1 [expr {$x + 0.825}] [expr {$strap_top - 0.05}]
 }
-rect m2 [expr {-$half - 0.925}] 1.0 $column_right [expr {$strap_top + 0.05}]
+rect m2 [expr {-$half - 0.925}] $strap_bottom $column_right [expr {$strap_top + 0.05}]
 
 # column up to the resistor's top end
-rect m2 $column_left 1.0 $column_right [expr {$top_y + 0.185}]
+rect m2 $column_left $strap_bottom $column_right [expr {$top_y + 0.185}]
 rect m2 $column_left [expr {$top_y - 0.185}] $resistor_x [expr {$top_y + 0.185}]
 
 # bases to the bottom end
@@ -108,7 +112,7 @@ rect psubdiffcont [expr {-$pad_half + 0.2}] [expr {$tap_y - 0.2}] [expr {$pad_ha
 # ports
 # The DAC's current lands on the column's foot, so the column above it
 # carries only the base current.
-edge_pin rep m2 $column_left 1.0 $column_right [expr {$strap_top + 0.05}] 1
+edge_pin rep m2 $column_left $strap_bottom $column_right [expr {$strap_top + 0.05}] 1
 edge_pin vss m1 -$pad_half $pin_bottom $pad_half $pin_top 2
 
 select top cell
