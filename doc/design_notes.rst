@@ -781,7 +781,7 @@ through one cut (7.3). The 0.4 um Metal2 column (3.7) and the 1 um emitter stub 
 their limits as well.
 
 The collector bars are now covered by a Metal1 strap 2.6 um tall with a Via1 array of 20 cuts
-over each device, and a Metal2 strap 2.65 um tall takes both collectors to the column. Pin rep
+over each device, and a Metal2 strap 2.6 um tall takes both collectors to the column. Pin rep
 covers the column's foot, so the DAC's current enters the strap there and the column above it
 carries only the base current. The emitter strap runs into a 3 um Metal2 leg, which drops into a
 Metal1 pad through a field of 78 Via1 cuts (see the next section for why the return is drawn this
@@ -793,8 +793,8 @@ Path                                                 Current   Width or cuts   L
 ===================================================  ========  ==============  ========  =====
 collector Metal1, contacts up to the Via1 rows       1.47 mA   1.85 um         1.85 mA   0.79
 collector Via1 over each device                      1.47 mA   20 cuts         8 mA      0.18
-collector strap in Metal2, between the devices       1.47 mA   2.65 um         5.3 mA    0.28
-collector strap in Metal2, into pin rep              2.94 mA   2.65 um         5.3 mA    0.55
+collector strap in Metal2, between the devices       1.47 mA   2.6 um          5.2 mA    0.28
+collector strap in Metal2, into pin rep              2.94 mA   2.6 um          5.2 mA    0.57
 emitter Via1 in the npn13G2 cell                     1.47 mA   8 cuts          3.2 mA    0.46
 emitter strap in Metal2, each device to the leg      1.47 mA   1.555 um        3.1 mA    0.47
 emitter leg in Metal2                                2.94 mA   3 um            6 mA      0.49
